@@ -1,0 +1,245 @@
+"""Discrete-time loop of the regulator, many cases at once."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import params
+from .params import Timing
+
+OFF, CHARGE, SEARCH, TRACK, FORCED = range(5)
+STATE_NAMES = ("OFF", "CHARGE", "SEARCH", "TRACK", "FORCED")
+
+# Grid of the unit tables; every table point must lie on it
+GRID_STEP = 0.005
+GRID_TOP = 1.40
+
+
+@dataclass(frozen=True)
+class Case:
+    corner: params.Corner
+    controller: params.Controller
+    capacitance: float
+    load: float
+    step_load: float | None = None
+    step_time: float = 0.0
+    step_edge: float = 10e-9
+    forced_code: int | None = None
+    initial_vout: float = 0.0
+
+
+@dataclass
+class Run:
+    time: np.ndarray
+    vout: np.ndarray
+    edge_time: np.ndarray
+    code: np.ndarray
+    state: np.ndarray
+    bleed: np.ndarray
+    track_time: np.ndarray
+    search_end_code: np.ndarray
+    cases: list = field(default_factory=list)
+
+
+def _steps(value, time_step, what):
+    count = value / time_step
+    if abs(count - round(count)) > 1e-6:
+        raise ValueError(f"{what} ({value} s) is not a whole number of time steps")
+    return int(round(count))
+
+
+def _unit_grid(corners):
+    grid = np.arange(0.0, GRID_TOP + GRID_STEP / 2, GRID_STEP)
+    tables = []
+    for corner in corners:
+        on_grid = corner.volts / GRID_STEP
+        if np.any(np.abs(on_grid - np.round(on_grid)) > 1e-6) or corner.volts[-1] > GRID_TOP:
+            raise ValueError(f"corner {corner.name} table is off the {GRID_STEP} V grid")
+        tables.append(np.interp(grid, corner.volts, corner.amps))
+    return np.array(tables)
+
+
+def simulate(cases, duration, timing=Timing()):
+    """Run every case from EN rising at t = 0 for `duration` seconds."""
+    if not cases:
+        raise ValueError("no cases to simulate")
+    dt = timing.time_step
+    n_steps = _steps(duration, dt, "duration")
+    period = _steps(timing.clock_period, dt, "clock period")
+    if period % 2:
+        raise ValueError("half clock period is not a whole number of time steps")
+    half = period // 2
+    first_rise = _steps(timing.first_rise, dt, "first rising edge")
+    driver = _steps(timing.driver_delay, dt, "driver delay")
+    if driver >= half:
+        raise ValueError("driver delay must be shorter than half a clock")
+    count = len(cases)
+    lanes = np.arange(count)
+
+    # Per-case constants
+    corners = {}
+    corner_index = np.empty(count, dtype=np.int64)
+    for i, case in enumerate(cases):
+        corner_index[i] = corners.setdefault(id(case.corner), len(corners))
+    corners = {index: case.corner for case, index in zip(cases, corner_index)}
+    corners = [corners[index] for index in range(len(corners))]
+    grid = _unit_grid(corners).ravel()
+    grid_base = corner_index * int(round(GRID_TOP / GRID_STEP + 1))
+    grid_last = int(round(GRID_TOP / GRID_STEP)) - 1
+
+    def column(getter, dtype=float):
+        return np.array([getter(case) for case in cases], dtype=dtype)
+
+    capacitance = column(lambda c: c.capacitance)
+    if np.any(capacitance <= 0):
+        raise ValueError("capacitance must be positive")
+    load_start = column(lambda c: c.load)
+    load_end = column(lambda c: c.load if c.step_load is None else c.step_load)
+    step_time = column(lambda c: c.step_time)
+    step_edge = column(lambda c: c.step_edge)
+    if np.any(step_edge <= 0):
+        raise ValueError("load step edge must be positive")
+    offset = column(lambda c: c.corner.comparator_offset)
+    delay = column(lambda c: c.corner.comparator_delay) / dt
+    delay_whole = np.floor(delay).astype(np.int64)
+    delay_fraction = delay - delay_whole
+    charge_code = column(lambda c: c.controller.charge_code, np.int64)
+    step0 = column(lambda c: c.controller.step0, np.int64)
+    kick = column(lambda c: c.controller.kick, np.int64)
+    p = column(lambda c: c.controller.p, np.int64)
+    bleed_current = column(lambda c: c.controller.bleed_current)
+    forced = column(lambda c: c.forced_code is not None, bool)
+    forced_code = column(lambda c: c.forced_code or 0, np.int64)
+
+    # Controller registers
+    state = np.full(count, OFF, dtype=np.int64)
+    acc = np.zeros(count, dtype=np.int64)
+    code = np.zeros(count, dtype=np.int64)
+    step = np.zeros(count, dtype=np.int64)
+    last = np.zeros(count, dtype=bool)
+    settled = np.zeros(count, dtype=bool)
+    bleed = np.zeros(count, dtype=bool)
+    latch = np.ones(count, dtype=bool)
+    latch_enable = np.zeros(count, dtype=bool)
+    sync_count = 0
+    array_code = np.zeros(count, dtype=np.float64)
+    array_bleed = np.zeros(count, dtype=np.float64)
+    track_time = np.full(count, np.nan)
+    search_end_code = np.full(count, -1, dtype=np.int64)
+
+    # History for the comparator delay
+    ring_size = int(delay_whole.max()) + 4
+    v = column(lambda c: c.initial_vout)
+    ring = np.tile(v, (ring_size, 1))
+
+    # Records
+    vout = np.empty((count, n_steps + 1), dtype=np.float32)
+    vout[:, 0] = v
+    edge_steps = np.arange(first_rise + half, n_steps + 1, period)
+    edge_codes = np.zeros((count, len(edge_steps)), dtype=np.int16)
+    edge_states = np.zeros((count, len(edge_steps)), dtype=np.int8)
+    edge_bleed = np.zeros((count, len(edge_steps)), dtype=bool)
+    edge_count = 0
+
+    def derivative(volts, t):
+        position = volts / GRID_STEP
+        index = np.clip(np.floor(position).astype(np.int64), 0, grid_last)
+        fraction = np.clip(position - index, 0.0, 1.0)
+        unit = grid[grid_base + index] * (1 - fraction) + grid[grid_base + index + 1] * fraction
+        ramp = np.clip((t - step_time) / step_edge, 0.0, 1.0)
+        load = load_start + (load_end - load_start) * ramp
+        foldback = np.clip(volts / params.FOLDBACK_VOLTAGE, 0.0, 1.0)
+        current = (
+            array_code * unit
+            - (load + params.SENSE_CURRENT) * foldback
+            - array_bleed * bleed_current * volts / params.BLEED_REFERENCE_VOLTAGE
+        )
+        return current / capacitance
+
+    apply_at = -1
+    for n in range(n_steps):
+        t = n * dt
+        since_rise = n - first_rise
+
+        # Latch sample on the rising edge
+        if since_rise >= 0 and since_rise % period == 0:
+            sync_count += 1
+            older = ring[(n - delay_whole) % ring_size, lanes]
+            oldest = ring[(n - delay_whole - 1) % ring_size, lanes]
+            sensed = older * (1 - delay_fraction) + oldest * delay_fraction
+            sample = params.VREF + offset - sensed > 0
+            latch = np.where(latch_enable, sample, latch)
+
+        # Controller update on the falling edge
+        if since_rise >= half and (since_rise - half) % period == 0:
+            dec = latch
+            before = state.copy()
+
+            start = (before == OFF) & (sync_count >= timing.sync_clocks)
+            state = np.where(start, np.where(forced, FORCED, CHARGE), state)
+            code = np.where(start & ~forced, charge_code, code)
+            latch_enable = latch_enable | start
+
+            in_forced = (before == FORCED) | (start & forced)
+            code = np.where(in_forced, forced_code, code)
+
+            leave = (before == CHARGE) & ~dec
+            state = np.where(leave, SEARCH, state)
+            step = np.where(leave, step0, step)
+            acc = np.where(leave, np.clip(charge_code - step0, 0, 255), acc)
+            code = np.where(leave, np.clip(acc - kick, 0, 255), code)
+            last = np.where(leave, False, last)
+
+            search = before == SEARCH
+            step = np.where(search & (dec != last), np.maximum(1, step >> 1), step)
+            acc = np.where(search, np.clip(acc + np.where(dec, step, -step), 0, 255), acc)
+            code = np.where(search, np.clip(acc + np.where(dec, kick, -kick), 0, 255), code)
+            last = np.where(search, dec, last)
+            state = np.where(search & (step == 1), TRACK, state)
+
+            track = before == TRACK
+            acc = np.where(track, np.clip(acc + np.where(dec, 1, -1), 0, 255), acc)
+            code = np.where(track, np.clip(acc + np.where(dec, p, -p), 0, 255), code)
+            settled = np.where(track, settled | dec, False)
+
+            # The bleed stays allowed in TRACK until the first "below", so an
+            # output left high by SEARCH at light load still comes down.
+            unsettled = (state == SEARCH) | ((state == TRACK) & ~settled)
+            bleed = unsettled & (code == 0) & ~dec
+
+            entered = (state == TRACK) & (before != TRACK)
+            track_time = np.where(entered, t, track_time)
+            search_end_code = np.where(entered, code, search_end_code)
+
+            edge_codes[:, edge_count] = code
+            edge_states[:, edge_count] = state
+            edge_bleed[:, edge_count] = bleed
+            edge_count += 1
+            apply_at = n + driver
+
+        # New code at the array after the driver delay
+        if n == apply_at:
+            array_code = code.astype(np.float64)
+            array_bleed = bleed.astype(np.float64)
+
+        # Fourth-order Runge-Kutta step
+        k1 = derivative(v, t)
+        k2 = derivative(v + 0.5 * dt * k1, t + 0.5 * dt)
+        k3 = derivative(v + 0.5 * dt * k2, t + 0.5 * dt)
+        k4 = derivative(v + dt * k3, t + dt)
+        v = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+        ring[(n + 1) % ring_size] = v
+        vout[:, n + 1] = v
+
+    return Run(
+        time=np.arange(n_steps + 1) * dt,
+        vout=vout,
+        edge_time=edge_steps[:edge_count] * dt,
+        code=edge_codes[:, :edge_count],
+        state=edge_states[:, :edge_count],
+        bleed=edge_bleed[:, :edge_count],
+        track_time=track_time,
+        search_end_code=search_end_code,
+        cases=list(cases),
+    )

@@ -1,0 +1,150 @@
+"""Corner parameters and controller settings of the misty-drop loop model."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# Unit current of one pass unit (sg13_lv_pmos w=0.3u l=0.13u, gate at 0 V)
+# against VOUT, in "volts:microamperes" pairs. Entered by hand from the lsb
+# bench's .dc at each corner on the schematic.
+UNIT_CURRENT_TABLES = {
+    "typ": (
+        "0.00:64.4 0.10:63.2 0.20:62.0 0.30:60.6 0.40:58.9 0.50:56.8 0.60:54.1 "
+        "0.70:50.5 0.75:48.3 0.80:45.6 0.85:42.5 0.90:38.7 0.95:34.3 1.00:29.0 "
+        "1.05:23.0 1.10:16.1 1.15:8.4 1.20:0.0"
+    ),
+    "slow_cold": (
+        "0.00:36.3 0.10:35.6 0.20:34.8 0.30:33.9 0.40:32.9 0.50:31.6 0.60:30.0 "
+        "0.70:27.8 0.75:26.2 0.80:24.3 0.85:21.8 0.90:18.7 0.95:14.7 1.00:9.8 "
+        "1.05:3.9 1.08:0.0"
+    ),
+    "slow_hot": (
+        "0.00:35.2 0.10:34.6 0.20:33.8 0.30:32.9 0.40:31.9 0.50:30.6 0.60:28.9 "
+        "0.70:26.5 0.75:24.8 0.80:22.8 0.85:20.2 0.90:17.1 0.95:13.3 1.00:8.7 "
+        "1.05:3.5 1.08:0.0"
+    ),
+    "fast_cold": (
+        "0.00:114.6 0.10:112.8 0.20:110.8 0.30:108.5 0.40:105.8 0.50:102.6 "
+        "0.60:98.5 0.70:93.3 0.75:90.2 0.80:86.6 0.85:82.4 0.90:77.6 0.95:72.0 "
+        "1.00:65.5 1.05:58.1 1.10:49.7 1.15:40.2 1.20:29.5 1.25:17.9 1.30:5.3 "
+        "1.32:0.0"
+    ),
+    "fast_hot": (
+        "0.00:104.8 0.10:103.2 0.20:101.2 0.30:99.0 0.40:96.4 0.50:93.2 "
+        "0.60:89.1 0.70:84.0 0.75:80.9 0.80:77.4 0.85:73.4 0.90:68.8 0.95:63.6 "
+        "1.00:57.6 1.05:50.9 1.10:43.3 1.15:34.8 1.20:25.5 1.25:15.4 1.30:4.5 "
+        "1.32:0.0"
+    ),
+}
+
+# Supply of each corner (V), as locked for signoff
+CORNER_SUPPLY = {
+    "typ": 1.2,
+    "slow_cold": 1.08,
+    "slow_hot": 1.08,
+    "fast_cold": 1.32,
+    "fast_hot": 1.32,
+}
+
+# Comparator decision delay (s) at 5 mV overdrive, the worse edge, typed in
+# from the lttc_delay bench on the schematic at typ, slow_cold and fast_hot.
+# slow_hot and fast_cold were not run and take the slower neighbour.
+COMPARATOR_DELAY = {
+    "typ": 24e-9,
+    "slow_cold": 35e-9,
+    "slow_hot": 35e-9,
+    "fast_cold": 24e-9,
+    "fast_hot": 22e-9,
+}
+
+CORNERS = tuple(UNIT_CURRENT_TABLES)
+
+
+def parse_iv(text):
+    """Parse "V:uA" pairs into (volts, amperes) arrays and check them."""
+    volts = []
+    amps = []
+    for pair in text.split():
+        fields = pair.split(":")
+        if len(fields) != 2:
+            raise ValueError(f"I-V pair {pair!r} is not V:uA")
+        volts.append(float(fields[0]))
+        amps.append(float(fields[1]) * 1e-6)
+    volts = np.array(volts)
+    amps = np.array(amps)
+
+    if len(volts) < 2:
+        raise ValueError("I-V table needs at least two points")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(amps)):
+        raise ValueError("I-V table has a value that is not a number")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("I-V table voltages must rise strictly")
+    if np.any(np.diff(amps) > 0):
+        raise ValueError("I-V table current must not rise with VOUT")
+    if volts[0] != 0.0 or amps[-1] != 0.0 or np.any(amps < 0):
+        raise ValueError("I-V table must start at 0 V and end at zero current")
+    return volts, amps
+
+
+@dataclass(frozen=True, eq=False)
+class Corner:
+    name: str
+    supply: float
+    volts: np.ndarray
+    amps: np.ndarray
+    comparator_delay: float
+    comparator_offset: float = 0.0
+
+    def unit_current(self, vout):
+        """Current of one unit (A) at VOUT, linear between table points."""
+        return np.interp(vout, self.volts, self.amps)
+
+
+def corner(name, offset=0.0, supply=None):
+    """Corner by name. Only the corner's own supply is modelled."""
+    if name not in UNIT_CURRENT_TABLES:
+        raise KeyError(f"unknown corner {name!r}")
+    own_supply = CORNER_SUPPLY[name]
+    if supply is not None and abs(supply - own_supply) > 1e-9:
+        raise ValueError(
+            f"corner {name} has its unit table at {own_supply} V only, not {supply} V"
+        )
+    volts, amps = parse_iv(UNIT_CURRENT_TABLES[name])
+    if abs(volts[-1] - own_supply) > 1e-9:
+        raise ValueError(f"corner {name} table does not end at its supply")
+    return Corner(name, own_supply, volts, amps, COMPARATOR_DELAY[name], offset)
+
+
+@dataclass(frozen=True)
+class Controller:
+    charge_code: int
+    step0: int
+    kick: int
+    p: int
+    bleed_current: float = 2e-3
+
+    def __post_init__(self):
+        for field in ("charge_code", "step0", "kick", "p"):
+            value = getattr(self, field)
+            if not 0 <= value <= 255 or int(value) != value:
+                raise ValueError(f"{field} = {value} is not a code from 0 to 255")
+        if self.step0 < 1:
+            raise ValueError("step0 must be at least 1")
+        if self.bleed_current < 0:
+            raise ValueError("bleed current must not be negative")
+
+
+# Loop timing and the output (SI units)
+@dataclass(frozen=True)
+class Timing:
+    clock_period: float = 50e-9
+    first_rise: float = 15e-9
+    sync_clocks: int = 3
+    driver_delay: float = 2e-9
+    time_step: float = 0.5e-9
+
+
+VREF = 0.9
+SENSE_CURRENT = 1e-6
+FOLDBACK_VOLTAGE = 0.2
+BLEED_REFERENCE_VOLTAGE = 0.9

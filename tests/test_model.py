@@ -1,0 +1,193 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import choose, figures, loop, params  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def linear_corner(delay=5e-9, offset=0.0):
+    # 50 uA/V per unit down to zero at 1.2 V
+    return params.Corner("linear", 1.2, np.array([0.0, 1.2]), np.array([60e-6, 0.0]), delay, offset)
+
+
+# Plant against the closed form
+
+
+def test_forced_code_charges_as_rc():
+    corner = linear_corner()
+    controller = params.Controller(255, 64, 0, 1)
+    run = loop.simulate([loop.Case(corner, controller, 1e-9, 0.0, forced_code=100)], 1e-6)
+
+    # Rising edges at 15, 65 and 115 ns fill the synchroniser, so the code
+    # reaches the array at the falling edge at 140 ns plus 2 ns of driver delay
+    start = 142e-9
+    tau = 1e-9 / (100 * 50e-6)
+    expected = np.where(run.time > start, 1.2 * (1 - np.exp(-(run.time - start) / tau)), 0.0)
+    assert np.max(np.abs(run.vout[0] - expected)) < 1e-3
+    assert run.code[0, 1] == 0 and run.code[0, 2] == 100
+
+
+def test_unit_current_interpolates_table():
+    typ = params.corner("typ")
+    assert typ.unit_current(0.9) == pytest.approx(38.7e-6)
+    assert typ.unit_current(0.725) == pytest.approx(49.4e-6)
+    assert typ.unit_current(1.25) == 0.0
+
+
+# Controller sequence
+
+
+def test_charge_then_search_codes():
+    controller = params.Controller(200, 32, 4, 1)
+    run = loop.simulate([loop.Case(params.corner("typ"), controller, 1e-9, 2e-3)], 1e-6)
+    states = [loop.STATE_NAMES[s] for s in run.state[0]]
+    assert states[:3] == ["OFF", "OFF", "CHARGE"]
+    assert run.edge_time[2] == pytest.approx(140e-9)
+    assert run.code[0, 2] == 200
+
+    first_search = states.index("SEARCH")
+    assert run.code[0, first_search] == 200 - 32 - 4
+
+
+def test_bleed_only_with_array_off_and_above():
+    controller = params.Controller(255, 64, 0, 1, 2e-3)
+    run = loop.simulate([loop.Case(params.corner("fast_cold"), controller, 1e-9, 0.0)], 2e-6)
+    bleed = run.bleed[0]
+    assert bleed.any()
+    assert np.all(run.code[0, bleed] == 0)
+    assert np.all(run.state[0, bleed] == loop.SEARCH)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.015])
+def test_loop_regulates_to_reference_plus_offset(offset):
+    corner = linear_corner(offset=offset)
+    controller = params.Controller(255, 32, 2, 1)
+    run = loop.simulate([loop.Case(corner, controller, 1e-9, 1e-3)], 4e-6)
+    error = figures.mean_error(run.time, run.vout[0], 3e-6, 4e-6)
+    assert error == pytest.approx(offset, abs=4e-3)
+
+
+# Figures on hand-made waveforms
+
+
+def test_wake_time_on_hand_made_waveform():
+    time = np.arange(0, 3001) * 1e-9
+    vout = np.full(time.size, 0.9)
+    vout[time < 1.0e-6] = 0.0
+    vout[(time >= 1.0e-6) & (time < 1.2e-6)] = 0.95
+    vout[(time >= 1.2e-6) & (time < 1.5e-6)] = 0.92
+    vout[(time >= 1.5e-6) & (time < 1.6e-6)] = 0.921
+    assert figures.wake_time(time, vout) == pytest.approx(1.6e-6)
+
+    never = np.where(time < 2.7e-6, 0.0, 0.9)
+    assert math.isnan(figures.wake_time(time, never))
+
+
+def test_ripple_and_error_on_triangle():
+    time = np.arange(0, 2001) * 1e-9
+    phase = (time / 100e-9) % 1.0
+    triangle = 0.015 * (4 * np.abs(phase - 0.5) - 1)
+    vout = 0.91 + triangle
+    assert figures.ripple(time, vout, 0, 2e-6) == pytest.approx(0.030, abs=1e-4)
+    assert figures.mean_error(time, vout, 0, 2e-6) == pytest.approx(0.010, abs=1e-4)
+
+
+def test_undershoot_and_settling_on_dip():
+    time = np.arange(0, 5001) * 1e-9
+    dip = np.interp(time, [0, 1.0e-6, 1.1e-6, 2.1e-6, 5e-6], [0.9, 0.9, 0.8, 0.9, 0.9])
+    assert figures.undershoot(time, dip, 1e-6) == pytest.approx(0.100, abs=1e-6)
+    assert figures.settle_time(time, dip, 1e-6) == pytest.approx(0.85e-6, abs=2e-9)
+
+    stuck = np.where(time < 1e-6, 0.9, 0.8)
+    assert math.isnan(figures.settle_time(time, stuck, 1e-6))
+
+
+@pytest.mark.parametrize(
+    "values, kwargs, expected",
+    [
+        ([-30.0, 10.0], {"magnitude": True}, (0, -30.0)),
+        ([10.0, -30.0], {"magnitude": True}, (1, -30.0)),
+        ([12.0, 35.0], {}, (1, 35.0)),
+        ([35.0, 12.0], {}, (0, 35.0)),
+        ([1.8, 0.9], {"largest": False}, (1, 0.9)),
+        ([0.9, 1.8], {"largest": False}, (0, 0.9)),
+    ],
+)
+def test_worst_in_both_orders(values, kwargs, expected):
+    assert figures.worst(values, **kwargs) == expected
+
+
+def test_worst_takes_nan():
+    index, value = figures.worst([5.0, float("nan")])
+    assert index == 1 and math.isnan(value)
+
+
+def test_score_takes_worst_margin_in_both_orders():
+    controller = params.Controller(255, 32, 2, 1)
+    wake = {"t_wake_us": 1.0, "error_mv": 5.0, "ripple_mv": 15.0}
+    worse = {"t_wake_us": 1.5, "error_mv": -20.0, "ripple_mv": 15.0}
+    keys = [("steady", "typ", 1e-9, 2e-3), ("steady", "slow_hot", 1e-9, 2e-3)]
+    one = choose.score(controller, dict(zip(keys, [wake, worse])))
+    other = choose.score(controller, dict(zip(keys, [worse, wake])))
+    assert one.margin == pytest.approx(0.2) and other.margin == pytest.approx(0.2)
+
+    broken = dict(zip(keys, [wake, dict(worse, t_wake_us=float("nan"))]))
+    assert choose.score(controller, broken).margin == -math.inf
+
+
+def test_minimum_charge_code_at_slow_hot():
+    # (2 mA + 1 nF * 0.9 V / 1 us) / 17.1 uA
+    assert choose.minimum_charge_code() == 170
+
+
+# Inputs that must fail
+
+
+@pytest.mark.parametrize("name", ["model_iv_unsorted.txt", "model_iv_rising.txt", "model_iv_garbled.txt"])
+def test_bad_iv_table_fails(name):
+    with pytest.raises(ValueError):
+        params.parse_iv((CASES / name).read_text())
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        params.corner("nokit")
+
+
+def test_other_supply_fails():
+    with pytest.raises(ValueError):
+        params.corner("typ", supply=1.32)
+
+
+@pytest.mark.parametrize("settings", [(256, 32, 2, 1), (200, 0, 2, 1), (200, 32, -1, 1)])
+def test_bad_controller_fails(settings):
+    with pytest.raises(ValueError):
+        params.Controller(*settings)
+
+
+def test_time_step_off_the_clock_fails():
+    case = loop.Case(params.corner("typ"), params.Controller(255, 32, 2, 1), 1e-9, 1e-3)
+    with pytest.raises(ValueError):
+        loop.simulate([case], 1e-6, params.Timing(time_step=0.3e-9))
+    with pytest.raises(ValueError):
+        loop.simulate([], 1e-6)
+
+
+def test_bad_waveform_fails():
+    time = np.arange(0, 101) * 1e-9
+    vout = np.full(time.size, 0.9)
+    vout[50] = np.nan
+    with pytest.raises(ValueError):
+        figures.ripple(time, vout, 0, 100e-9)
+    with pytest.raises(ValueError):
+        figures.ripple(time, np.full(time.size, 0.9), 200e-9, 300e-9)
+    with pytest.raises(ValueError):
+        figures.wake_time(time, np.full(time.size - 1, 0.9))
