@@ -1,0 +1,23 @@
+error: stairs of 0.2, 0.5, 1, 2 and 4 mA into 1 nF, 8 us each, measured over the last 2 us of each
+.include $ROOT/spice/dldo.spice
+.include $ROOT/build/ctrl/ctrl_cosim.spice
+.include $ROOT/benches/regulator.inc
+.include $ROOT/benches/pins_idle.inc
+
+ven ens 0 pwl(0 0 110n 0 111n {vdd})
+ren ens en 50
+
+* load profile in mA, 10 ns edges; the first stair also covers the wake-up
+vprofile profile 0 pwl(0 0.2 10u 0.2 10.01u 0.5 18u 0.5 18.01u 1 26u 1 26.01u 2 34u 2 34.01u 4)
+bload vout 0 i = 1m * v(profile) * min(1, max(v(vout), 0) / 0.2)
+cload vout 0 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
+tran 5n 42u
+wrdata wave.txt vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
+.endc
+.end

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Figures of the whole-regulator benches, from the waveform table a deck writes with wrdata."""
+
+import os
+import sys
+
+import numpy as np
+
+VREF = 0.9
+
+
+class WaveError(Exception):
+    pass
+
+
+def load_wave(path):
+    if not os.path.isfile(path):
+        raise WaveError(f"no waveform table at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise WaveError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise WaveError(f"{path}:{number}: not a number") from None
+    if len(header) < 2 or header[0] != "time":
+        raise WaveError(f"{path}: header must start with time, got {header[:3]}")
+    if len(rows) < 2:
+        raise WaveError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time is not sorted")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def column(wave, name):
+    if name not in wave:
+        raise WaveError(f"waveform has no column {name}")
+    return wave[name]
+
+
+def window(time, values, start, stop):
+    """Samples inside [start, stop], with both ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return times, np.interp(times, time, values)
+
+
+def mean(time, values, start, stop):
+    times, samples = window(time, values, start, stop)
+    return np.trapezoid(samples, times) / (stop - start)
+
+
+def peak_to_peak(time, values, start, stop):
+    _, samples = window(time, values, start, stop)
+    return samples.max() - samples.min()
+
+
+def codes(wave, vdd, bits=8):
+    total = np.zeros_like(column(wave, "time"), dtype=int)
+    for bit in range(bits):
+        total += (column(wave, f"xdut.sw{bit}") > vdd / 2).astype(int) << bit
+    return total
+
+
+def wake_time(time, vout, t_enable, band=0.02, hold=500e-9):
+    """Start of the first interval of at least `hold` inside VREF +- band, from t_enable."""
+    outside = np.abs(vout - VREF) > band
+    start = None
+    for index in range(len(time)):
+        if time[index] < t_enable:
+            continue
+        if outside[index]:
+            start = None
+        elif start is None:
+            start = _band_entry(time, vout, index, band)
+        if start is not None and time[index] - start >= hold:
+            return start - t_enable
+    raise WaveError(f"VOUT never stayed within {band * 1e3:g} mV for {hold * 1e9:g} ns")
+
+
+def _band_entry(time, vout, index, band):
+    if index == 0:
+        return time[0]
+    level = VREF + band if vout[index - 1] > VREF else VREF - band
+    v0, v1 = vout[index - 1], vout[index]
+    if v1 == v0:
+        return time[index]
+    fraction = (level - v0) / (v1 - v0)
+    return time[index - 1] + min(max(fraction, 0.0), 1.0) * (time[index] - time[index - 1])
+
+
+def settle_time(time, vout, t_step, band=0.025):
+    """Time from t_step until VOUT is last outside VREF +- band; the run must end inside."""
+    after = time >= t_step
+    outside = after & (np.abs(vout - VREF) > band)
+    if outside[-1]:
+        raise WaveError("VOUT is outside the band at the end of the run")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return _band_entry(time, vout, last + 1, band) - t_step
+
+
+def undershoot(time, vout, t_step, before=1e-6):
+    """Drop from the mean over `before` ahead of the step to the lowest VOUT after it."""
+    level = mean(time, vout, t_step - before, t_step)
+    return level - vout[time >= t_step].min()
+
+
+def gated_mean(time, values, keep):
+    """Time-weighted mean of values over the samples where keep is true, and the time kept."""
+    weights = np.zeros_like(time)
+    steps = np.diff(time)
+    both = keep[1:] & keep[:-1]
+    weights[1:] += np.where(both, steps / 2, 0)
+    weights[:-1] += np.where(both, steps / 2, 0)
+    kept = weights.sum()
+    if kept <= 0:
+        raise WaveError("no interval satisfies the averaging condition")
+    return float((weights * values).sum() / kept), float(kept)
+
+
+def sample(time, values, instants):
+    instants = np.asarray(instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise WaveError("a sampling instant is outside the run")
+    return np.interp(instants, time, values)
+
+
+# benches
+
+def regulate(wave, vdd):
+    time, vout = column(wave, "time"), column(wave, "vout")
+    level = mean(time, vout, 4e-6, 6e-6)
+    print(f"vout_mean_v = {level:.6f}")
+    print(f"error_mv = {abs(level - VREF) * 1e3:.3f}")
+
+
+def wakeup(wave, vdd, t_enable=110e-9):
+    time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
+    code = codes(wave, vdd)
+    ready = np.nonzero((dout > vdd / 2) & (time > t_enable))[0]
+    if len(ready) == 0:
+        raise WaveError("READY never rose")
+    print(f"t_wake_us = {wake_time(time, vout, t_enable) * 1e6:.4f}")
+    print(f"t_ready_us = {(time[ready[0]] - t_enable) * 1e6:.4f}")
+    print(f"code_search_end = {code[ready[0]]}")
+    last = time >= time[-1] - 1e-6
+    print(f"code_settled = {np.mean(code[last]):.1f}")
+
+
+STAIRS_MA = (0.2, 0.5, 1.0, 2.0, 4.0)
+
+
+def error(wave, vdd, t_first=2e-6, stair=8e-6, measured=2e-6):
+    time, vout = column(wave, "time"), column(wave, "vout")
+    code = codes(wave, vdd)
+    for index, load in enumerate(STAIRS_MA):
+        stop = t_first + (index + 1) * stair
+        start = stop - measured
+        level = mean(time, vout, start, stop)
+        inside = (time >= start) & (time <= stop)
+        span = int(code[inside].max() - code[inside].min())
+        print(f"stair {load} mA: mean {level:.4f} V, code {code[inside].min()} to {code[inside].max()}")
+        print(f"error_mv = {abs(level - VREF) * 1e3:.3f}")
+        print(f"ripple_mv = {peak_to_peak(time, vout, start, stop) * 1e3:.3f}")
+        print(f"code_span = {span}")
+
+
+def loadstep(wave, vdd, t_step=6e-6):
+    time, vout = column(wave, "time"), column(wave, "vout")
+    print(f"undershoot_mv = {undershoot(time, vout, t_step) * 1e3:.3f}")
+    print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
+
+
+def quiescent(wave, vdd, t_from=1e-6):
+    time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
+    supply = column(wave, "isupply") + column(wave, "iref")
+    keep = (time >= t_from) & (np.abs(vout - VREF) <= 0.02) & (dout > vdd / 2)
+    current, kept = gated_mean(time, supply, keep)
+    print(f"iq_window_us = {kept * 1e6:.3f}")
+    print(f"iq_vout_min_v = {vout[keep].min():.4f}")
+    print(f"iq_vout_max_v = {vout[keep].max():.4f}")
+    print(f"iq_ua = {current * 1e6:.3f}")
+
+
+def forced(wave, vdd, t_first=1e-6, hold=200e-9, count=256, margin=10e-9):
+    time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
+    instants = t_first + (np.arange(count) + 1) * hold - margin
+    level = sample(time, vout, instants)
+    pin = sample(time, dout, instants) > vdd / 2
+    steps = np.diff(level)
+    judged = (level >= 0.45) & (level <= vdd) & (np.abs(level - VREF) > 0.03)
+    wrong = judged & (pin != (level < VREF))
+    print(f"vout_code0_v = {level[0]:.4f}")
+    print(f"vout_code255_v = {level[-1]:.4f}")
+    print(f"min_step_mv = {steps.min() * 1e3:.4f}")
+    print(f"min_step_code = {int(np.argmin(steps))}")
+    print(f"decision_judged = {int(judged.sum())}")
+    print(f"decision_errors = {int(wrong.sum())}")
+
+
+BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
+           "loadstep": loadstep, "quiescent": quiescent, "forced": forced}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        print("figures.py: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](load_wave(os.path.join(folder, "wave.txt")), vdd)
+    except WaveError as problem:
+        print(f"figures.py {argv[1]}: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,40 @@
+forced: TEST high, CODE counting 0 to 255, each code held 200 ns, 450 ohm and 20 pF on VOUT
+.include $ROOT/spice/dldo.spice
+.include $ROOT/build/ctrl/ctrl_cosim.spice
+.include $ROOT/benches/regulator.inc
+
+ven ens 0 pwl(0 0 110n 0 111n {vdd})
+ren ens en 50
+vtest tests 0 {vdd}
+rtest tests test 50
+
+* binary count from 1 us, code k held from 1 us + k * 200 ns
+vcode0 codes0 0 pulse(0 {vdd} 1.1995u 1n 1n 199n 400n)
+vcode1 codes1 0 pulse(0 {vdd} 1.3995u 1n 1n 399n 800n)
+vcode2 codes2 0 pulse(0 {vdd} 1.7995u 1n 1n 799n 1.6u)
+vcode3 codes3 0 pulse(0 {vdd} 2.5995u 1n 1n 1.599u 3.2u)
+vcode4 codes4 0 pulse(0 {vdd} 4.1995u 1n 1n 3.199u 6.4u)
+vcode5 codes5 0 pulse(0 {vdd} 7.3995u 1n 1n 6.399u 12.8u)
+vcode6 codes6 0 pulse(0 {vdd} 13.7995u 1n 1n 12.799u 25.6u)
+vcode7 codes7 0 pulse(0 {vdd} 26.5995u 1n 1n 25.599u 51.2u)
+rcode0 codes0 code0 50
+rcode1 codes1 code1 50
+rcode2 codes2 code2 50
+rcode3 codes3 code3 50
+rcode4 codes4 code4 50
+rcode5 codes5 code5 50
+rcode6 codes6 code6 50
+rcode7 codes7 code7 50
+
+rload vout 0 450
+cload vout 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vout dout
+tran 5n 52.3u
+wrdata wave.txt vout dout
+.endc
+.end

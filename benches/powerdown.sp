@@ -1,0 +1,23 @@
+powerdown: EN low with the clock running, controller as kit standard cells
+.include $ROOT/spice/dldo.spice
+.include $ROOT/build/ctrl/ctrl_cells.spice
+.include $ROOT/benches/regulator.inc
+.include $ROOT/benches/pins_idle.inc
+
+ven ens 0 0
+ren ens en 50
+
+cload vout 0 1n
+
+.control
+set num_threads=1
+save vout vsupply#branch vrefsrc#branch
+tran 5n 2u
+meas tran isupply avg i(vsupply) from=1u to=2u
+meas tran iref avg i(vrefsrc) from=1u to=2u
+meas tran vout_max max v(vout) from=1u to=2u
+let ipd_ua = -(isupply + iref) * 1e6
+print vout_max
+print ipd_ua
+.endc
+.end

@@ -1,0 +1,22 @@
+quiescent: no load, 1 nF, controller as kit standard cells, supply and reference current while regulating
+.include $ROOT/spice/dldo.spice
+.include $ROOT/build/ctrl/ctrl_cells.spice
+.include $ROOT/benches/regulator.inc
+.include $ROOT/benches/pins_idle.inc
+
+ven ens 0 pwl(0 0 110n 0 111n {vdd})
+ren ens en 50
+
+cload vout 0 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vout dout vsupply#branch vrefsrc#branch
+tran 5n 5u
+let isupply = -i(vsupply)
+let iref = -i(vrefsrc)
+wrdata wave.txt vout dout isupply iref
+.endc
+.end

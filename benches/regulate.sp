@@ -1,0 +1,22 @@
+regulate: wake-up, then 1 mA into 1 nF, mean VOUT over 4 to 6 us
+.include $ROOT/spice/dldo.spice
+.include $ROOT/build/ctrl/ctrl_cosim.spice
+.include $ROOT/benches/regulator.inc
+.include $ROOT/benches/pins_idle.inc
+
+ven ens 0 pwl(0 0 110n 0 111n {vdd})
+ren ens en 50
+
+* load folds back below 0.2 V
+bload vout 0 i = 1m * min(1, max(v(vout), 0) / 0.2)
+cload vout 0 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
+tran 5n 6u
+wrdata wave.txt vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
+.endc
+.end

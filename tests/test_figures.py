@@ -1,0 +1,182 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import figures  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_wave(folder, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path = folder / "wave.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+# reading
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(figures.WaveError):
+        figures.load_wave(str(tmp_path / "wave.txt"))
+
+
+def test_garbled_wave_fails():
+    with pytest.raises(figures.WaveError):
+        figures.load_wave(os.path.join(CASES, "figures_garbled_wave.txt"))
+
+
+def test_short_row_fails():
+    with pytest.raises(figures.WaveError):
+        figures.load_wave(os.path.join(CASES, "figures_short_row_wave.txt"))
+
+
+def test_missing_column_fails(tmp_path):
+    wave = figures.load_wave(str(write_wave(tmp_path, {"time": [0, 1e-6], "vout": [0.9, 0.9]})))
+    with pytest.raises(figures.WaveError):
+        figures.column(wave, "dout")
+
+
+def test_window_outside_run_fails():
+    time = np.array([0, 1e-6])
+    with pytest.raises(figures.WaveError):
+        figures.mean(time, np.array([0.9, 0.9]), 0.5e-6, 2e-6)
+
+
+# wake-up
+
+def test_wake_time_skips_a_pass_that_does_not_hold():
+    # enters the band at 0.9778 us, leaves at 1.02 us, comes back at 1.18 us and stays
+    time = np.array([0, 1e-6, 1.1e-6, 1.2e-6, 3e-6])
+    vout = np.array([0, 0.9, 1.0, 0.9, 0.9])
+    assert figures.wake_time(time, vout, 0.1e-6) == pytest.approx(1.08e-6, rel=1e-6)
+
+
+def test_wake_time_exponential():
+    time = np.linspace(0, 5e-6, 50001)
+    vout = 0.9 * (1 - np.exp(-time / 0.5e-6))
+    expected = -0.5e-6 * np.log(0.02 / 0.9)
+    assert figures.wake_time(time, vout, 0.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_wake_time_never_settles_fails():
+    time = np.linspace(0, 2e-6, 101)
+    with pytest.raises(figures.WaveError):
+        figures.wake_time(time, np.full_like(time, 0.8), 0.0)
+
+
+# load step
+
+def test_undershoot_and_settle_known_dip():
+    time = np.array([0, 6e-6, 6.1e-6, 7.1e-6, 10e-6])
+    vout = np.array([0.9, 0.9, 0.8, 0.9, 0.9])
+    assert figures.undershoot(time, vout, 6e-6) == pytest.approx(0.1, rel=1e-9)
+    assert figures.settle_time(time, vout, 6e-6) == pytest.approx(0.85e-6, rel=1e-6)
+
+
+def test_undershoot_ignores_dips_before_the_step():
+    time = np.array([0, 3e-6, 3.5e-6, 4e-6, 6e-6, 6.1e-6, 7e-6, 10e-6])
+    vout = np.array([0.9, 0.9, 0.7, 0.9, 0.9, 0.85, 0.9, 0.9])
+    assert figures.undershoot(time, vout, 6e-6) == pytest.approx(0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.8, 0.86), (0.86, 0.8)])
+def test_settle_takes_the_last_excursion_in_either_order(first, second):
+    time = np.array([0, 6e-6, 6.1e-6, 6.3e-6, 7e-6, 7.1e-6, 7.3e-6, 10e-6])
+    vout = np.array([0.9, 0.9, first, 0.9, 0.9, second, 0.9, 0.9])
+    entry = 7.1e-6 + (0.875 - second) / (0.9 - second) * 0.2e-6
+    assert figures.settle_time(time, vout, 6e-6) == pytest.approx(entry - 6e-6, rel=1e-6)
+
+
+def test_settle_outside_at_end_fails():
+    time = np.array([0, 6e-6, 7e-6])
+    with pytest.raises(figures.WaveError):
+        figures.settle_time(time, np.array([0.9, 0.9, 0.8]), 6e-6)
+
+
+# code and current
+
+def test_codes_bit_order(tmp_path):
+    columns = {"time": np.array([0.0, 1e-9])}
+    for bit in range(8):
+        columns[f"xdut.sw{bit}"] = np.array([1.2 if bit == 0 else 0.0, 1.2 if bit == 7 else 0.0])
+    assert list(figures.codes(columns, 1.2)) == [1, 128]
+
+
+def test_gated_mean_counts_only_kept_time():
+    time = np.linspace(0, 4e-6, 4001)
+    keep = time >= 2e-6
+    current = np.where(keep, 10e-6, 100e-6)
+    value, kept = figures.gated_mean(time, current, keep)
+    assert value == pytest.approx(10e-6, rel=1e-9)
+    assert kept == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_gated_mean_with_nothing_kept_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(figures.WaveError):
+        figures.gated_mean(time, np.zeros_like(time), np.zeros_like(time, dtype=bool))
+
+
+# forced codes
+
+def forced_wave(levels, pins, hold=200e-9, t_first=1e-6):
+    time, vout, dout = [0.0], [levels[0]], [pins[0]]
+    for index, (level, pin) in enumerate(zip(levels, pins)):
+        start = t_first + index * hold
+        time += [start + 1e-9, start + hold - 1e-9]
+        vout += [level, level]
+        dout += [pin, pin]
+    return {"time": np.array(time), "vout": np.array(vout), "dout": np.array(dout)}
+
+
+def test_forced_counts_a_wrong_pin_and_finds_the_smallest_step(capsys):
+    levels = np.linspace(0.0, 1.1, 256)
+    pins = np.where(levels < 0.9, 1.2, 0.0)
+    levels[100] = levels[99] - 0.002
+    pins[200] = 1.2 - pins[200]
+    near = int(np.argmin(np.abs(levels - 0.9)))
+    pins[near] = 1.2 - pins[near]
+    figures.forced(forced_wave(levels, pins), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["min_step_mv"]) == pytest.approx(-2.0, abs=1e-3)
+    assert int(printed["min_step_code"]) == 99
+    assert int(printed["decision_errors"]) == 1
+
+
+@pytest.mark.parametrize("bad", [10, 240])
+def test_forced_smallest_step_anywhere(capsys, bad):
+    levels = np.linspace(0.0, 1.1, 256)
+    levels[bad + 1] = levels[bad] + 0.0001
+    figures.forced(forced_wave(levels, np.where(levels < 0.9, 1.2, 0.0)), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["min_step_code"]) == bad
+    assert float(printed["min_step_mv"]) == pytest.approx(0.1, abs=1e-4)
+
+
+# command line
+
+def test_main_without_vdd_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert figures.main(["figures.py", "regulate"]) == 2
+
+
+def test_main_regulate_known_mean(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 6e-6, 601)
+    write_wave(tmp_path, {"time": time, "vout": np.where(time > 3.5e-6, 0.91, 0.5)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert figures.main(["figures.py", "regulate"]) == 0
+    assert "error_mv = 10.000" in capsys.readouterr().out
+
+
+def test_main_unknown_bench_fails():
+    assert figures.main(["figures.py", "nokit"]) == 2
