@@ -11,6 +11,8 @@ cload vout 0 1n
 
 .control
 set num_threads=1
+* KLU solver
+option klu
 save vout vsupply#branch vrefsrc#branch
 tran 5n 2u
 meas tran isupply avg i(vsupply) from=1u to=2u

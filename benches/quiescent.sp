@@ -11,6 +11,8 @@ cload vout 0 1n
 
 .control
 set num_threads=1
+* KLU solver
+option klu
 set wr_singlescale
 set wr_vecnames
 save vout dout vsupply#branch vrefsrc#branch

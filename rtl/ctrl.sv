@@ -10,7 +10,7 @@ module ctrl #(
     parameter int CHARGE_CODE = 170,
     parameter int STEP0 = 16,
     parameter int KICK = 8,
-    parameter int P = 1
+    parameter int P = 2
 ) (
     input  logic       clk,
     input  logic       en,
