@@ -34,7 +34,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout dout
-tran 5n 52.3u
+* 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
+tran 5n 52.3u 0 1n
 wrdata wave.txt vout dout
 .endc
 .end

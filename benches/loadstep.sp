@@ -16,7 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout
-tran 5n 10u
+* 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
+tran 5n 10u 0 1n
 wrdata wave.txt vout
 .endc
 .end

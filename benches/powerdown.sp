@@ -11,10 +11,9 @@ cload vout 0 1n
 
 .control
 set num_threads=1
-* KLU solver
-option klu
 save vout vsupply#branch vrefsrc#branch
-tran 5n 2u
+* 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
+tran 5n 2u 0 1n
 meas tran isupply avg i(vsupply) from=1u to=2u
 meas tran iref avg i(vrefsrc) from=1u to=2u
 meas tran vout_max max v(vout) from=1u to=2u

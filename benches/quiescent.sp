@@ -11,12 +11,11 @@ cload vout 0 1n
 
 .control
 set num_threads=1
-* KLU solver
-option klu
 set wr_singlescale
 set wr_vecnames
 save vout dout vsupply#branch vrefsrc#branch
-tran 5n 5u
+* 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
+tran 5n 5u 0 1n
 let isupply = -i(vsupply)
 let iref = -i(vrefsrc)
 wrdata wave.txt vout dout isupply iref

@@ -16,7 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
-tran 5n 4u
+* 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
+tran 5n 4u 0 1n
 wrdata wave.txt vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
 .endc
 .end

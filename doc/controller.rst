@@ -47,11 +47,12 @@ sat() clamps to 0..255.
      - code = CODE pins, latch_en 1, pd 0, bleed 0, ready 0
 
 The bleed output is registered. It is 1 for the clock after a falling edge at
-which the next state is SEARCH, the next code is 0 and dec is 0, that is when
-VOUT is still above the reference with the array already off. It switches an
-NMOS on VOUT that removes the wake-up overshoot at light load. In TRACK only
-acc, code and the decision flip-flop are clocked, and the rest sit behind kit
-clock gates to save quiescent current.
+which the next code is 0 and dec is 0, in SEARCH or in TRACK before its first
+"below", that is when VOUT is still above the reference with the array already
+off. It switches an NMOS on VOUT that removes the wake-up overshoot at light
+load. Once TRACK has seen its first "below" only acc, code and the decision
+flip-flop are clocked, and the rest sit behind kit clock gates to save
+quiescent current, so the bleed stays off from then on.
 
 Registers and parameters
 ------------------------
@@ -103,11 +104,12 @@ Registers and parameters
      - 8
      - proportional kick in SEARCH
    * - P
-     - 1
+     - 2
      - proportional kick in TRACK
 
-The bleed NMOS is sized to sink 2 mA at VOUT = 0.9 V (its current is taken as
-proportional to VOUT in the model).
+The bleed NMOS is sized to sink 0.2 mA at VOUT = 0.9 V, which moves 1 nF by
+10 mV in one clock (its current is taken as proportional to VOUT in the
+model).
 
 Choosing the values
 -------------------
@@ -116,30 +118,33 @@ The values come from the loop model in ``model/``. It steps VOUT on a 0.5 ns
 grid with a fourth-order Runge-Kutta step between clock events, with the array
 as k identical units whose current against VOUT is interpolated from the .dc of
 one unit at each corner. The load folds back linearly below 0.2 V, the sense
-inverter draws 1 uA and the comparator sees VOUT through its decision delay
-(5 ns at typ and the fast corners, 10 ns at slow_hot, 15 ns at slow_cold, no
-offset). Every parameter is entered by hand until the block benches feed the
-model, so the figures below are model estimates with hand-entered parameters.
+inverter draws 1 uA and the comparator sees VOUT through its decision delay at
+5 mV of overdrive (24 ns at typ and fast_cold, 35 ns at the slow corners,
+22 ns at fast_hot, from the lttc_delay bench), with no offset. Every parameter
+is typed in by hand from the block benches at typ and two corners, so the
+figures below are model estimates.
 
-``python3 -m model.choose`` (from the project root, about 80 s on two
-processes) evaluates 240 settings of CHARGE_CODE (170, 192, 224, 255), STEP0
-(16 to 128), KICK (0 to 16) and P (1, 2) at all five corners, 1 and 2 nF and
-loads of 0 to 4 mA, and then five bleed currents from 0.5 to 8 mA for the six
-best. Each setting is ranked by its worst margin against the specification's
-rows (wake-up, output error, loop_stability, load-step undershoot and
-settling), with the 30 mV limit-cycle budget as the tie-break.
-``python3 -m model.choose --only 170 16 8 1 2`` prints the tables for one
-setting. With the same search settings, P = 0 gives up to 198 mV of limit
-cycle at fast_hot, because the accumulator then has to walk across the whole
-dead band, and P = 2 gives 43 mV at fast_cold.
+``python3 -m model.choose`` evaluates 240 settings of CHARGE_CODE (170, 192,
+224, 255), STEP0 (16 to 128), KICK (0 to 16) and P (1, 2) at all five corners,
+1 and 2 nF and loads of 0 to 4 mA, and then five bleed currents from 0.1 to
+2 mA for the six best. Each setting is ranked by its worst margin against the
+specification's rows (wake-up, output error, loop_stability, load-step
+undershoot and settling), with the 30 mV limit-cycle budget as the tie-break.
+``python3 -m model.choose --only 170 16 8 2 0.2`` prints the tables for the
+chosen setting, and the tables below are its output.
 
 CHARGE_CODE must carry the 2 mA wake load and charge 1 nF to 0.9 V within
 1 us at slow_hot, which needs at least code 170 at 17.1 uA per unit. The
 lowest allowed value wins, because wake-up is limited by the overshoot at the
 fast corners, where code 170 already gives over 13 mA. A small STEP0 with a
 large KICK walks the code down quickly after CHARGE and still reaches step 1
-in four reversals. P = 1 gives the smallest limit cycle and still keeps the
-load-step undershoot below 100 mV at every corner.
+in four reversals.
+
+The search ranked P = 1 first, with the smallest limit cycle at 1 nF and
+0.5 mA or more. On transistors at typ, though, P = 1 left the code saturating
+at 0 on the 0.2 mA stair and gave 54 mV of ripple there (see the design notes),
+so P is now 2. With P = 2 the code keeps a two-sided cycle around the settled
+code even at light load.
 
 Note that a load above the CHARGE_CODE current never ends CHARGE (4 mA at
 slow_hot needs code 234). The output then sits just below the reference with
@@ -151,7 +156,7 @@ Predicted figures
 -----------------
 
 Wake-up at 2 mA into 1 nF, from EN to the start of the first 500 ns held
-within 20 mV of 0.9 V:
+within 20 mV of 0.9 V, and the no-load wake-up into 1 nF:
 
 .. list-table::
    :header-rows: 1
@@ -161,31 +166,43 @@ within 20 mV of 0.9 V:
      - TRACK entry (us)
      - code at SEARCH end
      - settled code
+     - no load, TRACK entry (us)
+     - no load, t_wake (us)
    * - typ
-     - 1.58
-     - 1.70
-     - 43
-     - 51.7
+     - 2.11
+     - 2.09
+     - 45
+     - 51.9
+     - 2.79
+     - 5.12
    * - slow_cold
-     - 0.93
-     - 1.45
-     - 99
+     - 1.32
+     - 1.74
+     - 101
      - 107.0
+     - 2.69
+     - 2.97
    * - slow_hot
-     - 0.86
-     - 1.30
-     - 109
+     - 1.31
+     - 1.69
+     - 111
      - 117.0
+     - 2.59
+     - 2.27
    * - fast_cold
-     - 1.61
-     - 1.60
-     - 17
+     - 2.23
+     - 1.89
+     - 19
      - 25.8
+     - 3.54
+     - not within 12 us
    * - fast_hot
-     - 1.53
-     - 1.50
+     - 1.97
+     - 1.94
      - 21
      - 29.0
+     - 3.49
+     - 9.23
 
 Steady state over 0.2 to 4 mA into 1 and 2 nF (the worst case of each), and
 the 0.5 to 1 mA step with 10 ns edges into 2 nF:
@@ -199,47 +216,52 @@ the 0.5 to 1 mA step with 10 ns edges into 2 nF:
      - undershoot (mV)
      - settling (us)
    * - typ
-     - 21.8
-     - +1.5
-     - 63.7
-     - 1.65
+     - 33.4
+     - +2.0
+     - 66.7
+     - 0.99
    * - slow_cold
-     - 18.5
-     - +0.5
-     - 92.1
-     - 1.74
+     - 15.8
+     - -0.9
+     - 88.0
+     - 1.66
    * - slow_hot
-     - 10.7
-     - -0.3
-     - 95.5
-     - 1.80
+     - 14.5
+     - -0.7
+     - 91.8
+     - 1.78
    * - fast_cold
-     - 32.9
-     - +4.0
-     - 22.2
+     - 49.4
+     - +4.7
+     - 19.7
      - 0.00
    * - fast_hot
-     - 38.5
-     - -2.5
-     - 52.3
-     - 1.16
+     - 47.8
+     - +3.9
+     - 46.2
+     - 0.60
 
 At fast_cold the undershoot stays inside the 25 mV band, so the settling time
-is zero. The closest row is wake-up at fast_cold (1.61 us against 2 us). The
-1 us stretch is met only at slow_cold and slow_hot.
+is zero.
 
 Known shortfalls
 ----------------
 
-The limit cycle exceeds the 30 mV design budget at the fast corners into 1 nF
-(38.5 mV at fast_hot and 0.2 mA, 32.9 mV at fast_cold) although it stays
-within the 50 mV loop_stability row. The dec-to-code latency and the one-LSB
-walk of acc spread the code over 5 to 8 LSB in steady state, so P alone cannot
-bring it lower.
+The model's wake-up at typ and fast_cold (2.11 and 2.23 us) is over the 2 us
+row, while the wakeup bench on transistors gives 1.62 us at typ. The model
+applies the comparator delay at 5 mV of overdrive as a pure lag, while in the
+loop VOUT ramps through the trip point and the overdrive grows within a few
+nanoseconds, so the model is slow here. The comparison with the transistors
+is the specification's model-agreement row, which is not run yet.
 
-At no load into 1 nF the output does not reach the 20 mV band in the 12 us
-run at any corner. SEARCH ends (at 1.6 to 2.1 us) with VOUT 40 to 130 mV high,
-and in TRACK the bleed is off, so only the 1 uA of the sense inverter
-discharges the output (about 1 mV/us). No bleed current from 0.5 to 8 mA
-changes this. There is no row at no load, and the quiescent testbench starts
-from a settled state.
+The limit cycle exceeds the 30 mV design budget at the fast corners into 1 nF
+(49.4 mV at fast_cold and 0.5 mA, 47.8 mV at fast_hot) and is within 1 mV of
+the 50 mV loop_stability row there. The dec-to-code latency and the one-LSB
+walk of acc spread the code over 7 to 10 LSB in steady state, so P alone
+cannot bring it lower. A smaller LSB at the fast corners or a shorter
+decision delay are the levers left.
+
+At no load the bleed pulls the overshoot back and TRACK is reached within
+2.6 to 3.6 us at every corner. At fast_cold the output then stays up to 25 mV
+high, because the bleed is off after the first "below" and only the sense
+inverter discharges VOUT.

@@ -54,3 +54,44 @@ With the measured delays the loop model's wake-up at typ is 2.11 us against
 1.62 us on transistors. The model applies the delay as a pure lag, while in the
 loop VOUT ramps through the trip point and the overdrive grows within a few
 nanoseconds.
+
+Limit cycle at light load with P = 1
+------------------------------------
+
+The first error run at typ (1.2 V, P = 1) read 54.35 mV peak to peak on the
+0.2 mA stair against the 50 mV of loop_stability, with the code spanning 0 to
+11. At 0.2 mA the settled code is only about 5, so the accumulator walks down
+into code 0 and saturates there, and the loop turns into a slow triangle
+instead of a two- or three-code cycle. The loop model gives the same
+picture (49.4 mV at the fast corners into 1 nF with P = 1).
+
+Attempt 1 raised P from 1 to 2. The model then gives 33.4 mV at typ and still
+49.4 mV at fast_cold, and on transistors at typ the error bench reads 27.4 mV
+at 1.2 V and 40.1 mV at 1.32 V, with the code spanning 7 to 9 (error runs of
+this issue at typ). The row is met at typ. The fast corners are within 1 mV of
+the limit in the model and are left to the corner work.
+
+Time step too small in long whole-regulator runs
+------------------------------------------------
+
+Several long runs stopped with "Timestep too small": the error bench at
+1.32 V at 13.97 us, the forced bench at slow_cold at 5.8 us, and the quiescent
+bench at 0.47 us ("trouble with node vref"). Every stop fell within 0.5 ns
+after the start of a rising clock edge, where the clock source puts a
+breakpoint. A shunt of 1e12 ohm on every node (``rshunt=1e12``) let the first
+two run to the end (42 us and 52 us). The error bench at 1.08 V then stopped at
+12.62 us, again at a rising edge. Changing the solver to KLU, the bridge
+edges, the tolerances or the integration method each carried that run past
+the point, and with KLU the error bench ran to the end at all three supplies
+at typ. The quiescent bench, already on KLU, still stopped at 1.52 us with
+"trouble with node vref".
+
+The cause inside the simulator was not found. With KLU the error bench at
+slow_cold and 1.2 V still stopped at 24.79 us, this time while VOUT ramped
+through the trip point, and the quiescent bench stopped at 0.52 us even with
+15 fF of estimated routing on VREF (which the macro keeps, as the clock and
+enable pins have theirs). Runs that stopped were exactly repeatable, and any
+change to the time stepping moved the stop or removed it. Limiting the maximum
+step to 1 ns carried both of those runs to the end, at about 10% more CPU
+time than the 5 ns that the ``tran`` step gave before, and every whole-regulator
+bench now runs with it, on KLU and with the shunt.

@@ -58,13 +58,16 @@ project that covers it. "Exists" says whether that test is in the project now.
      - Matched long-channel footers on both inverters, V_REF' capacitor bounded
        by a 150 ns recovery.
      - lttc_delay bench (delay at 5 mV overdrive, V_REF' recovery, current).
+       At slow_cold it gives 35.4 ns, over the plan's 15 ns, see the design
+       notes and the pending list.
      - yes
    * - R6
      - fast_hot, 65 uA LSB, 1 nF, P = 2: the discrete loop gives 27 to 31 mV
        of limit cycle, not the 4 to 7 mV of a describing-function estimate.
      - minor
      - Limit cycle budgeted from the discrete model, P and timing chosen with
-       it.
+       it. P is 2, because P = 1 saturated the code at 0 at 0.2 mA on
+       transistors.
      - error bench ripple_mv at every corner and supply; the loop model.
      - yes
    * - R7

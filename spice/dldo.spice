@@ -12,8 +12,9 @@ xpd vout pd bleed vdd vss pulldown
 xmux q ready test dout vdd vss test_mux
 
 * routing between blocks, estimated from a 150 um by 100 um floorplan
-* clock and enable cross the macro to the latch and the controller
+* clock, enable and reference cross the macro to the latch, the controller and the comparator
 xwclk clk vss cparasitic c=15f
+xwvref vref vss cparasitic c=15f
 xwenable en vss cparasitic c=15f
 xwd d vss cparasitic c=4f
 xwdb db vss cparasitic c=4f

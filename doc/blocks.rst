@@ -1,0 +1,84 @@
+Block figures
+=============
+
+These are the figures of the block benches that no row of the specification
+uses, so the sign-off run leaves them out. They were made with
+``signoff sim signoff/dldo.toml BENCH --corner CORNER`` on the schematic, and
+are rerun by hand when a block changes. Each corner runs at its own supply
+(1.2 V at typ, 1.08 V at the slow corners and 1.32 V at the fast ones).
+
+Pass array
+----------
+
+The lsb bench holds VOUT at a fixed voltage and reads the current of one unit
+and of the whole array at code 255, with every gate at 0 V. The plan asks for
+at least 17 uA per unit at slow_hot and VOUT = 0.875 V, so that code 255
+carries 4 mA with 10% of the codes to spare, and estimates about 90 uA at
+fast_cold, which sets the limit cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - unit at 0.875 V (uA)
+     - unit at 0.9 V (uA)
+     - code 255 at 0.875 V (mA)
+   * - typ
+     - 40.66
+     - 38.71
+     - 10.37
+   * - slow_cold
+     - 20.35
+     - 18.67
+     - 5.19
+   * - slow_hot
+     - 18.73
+     - 17.08
+     - 4.78
+   * - fast_cold
+     - 80.08
+     - 77.58
+     - 20.42
+   * - fast_hot
+     - 71.43
+     - 69.05
+     - 18.16
+
+The unit meets the slow_hot floor with 10% to spare, and the fast_cold unit
+is below the plan's estimate, so the spread is 4.3 rather than 5.
+
+Comparator
+----------
+
+The lttc_delay bench ramps VOUT through the reference at 5 mV of overdrive
+with the sense gate loading V_REF', and reads the delay from the crossing to
+the restored output (the worse edge), the recovery of V_REF' after enable, and
+the currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay (ns)
+     - V_REF' recovery (ns)
+     - reference pin (uA)
+     - whole block 5 mV off balance (uA)
+   * - typ
+     - 23.9
+     - 49.5
+     - 0.61
+     - 1.51
+   * - slow_cold
+     - 35.4
+     - 67.2
+     - 0.24
+     - 0.50
+   * - fast_hot
+     - 21.8
+     - 38.6
+     - 0.94
+     - 3.93
+
+The recovery is well inside the plan's 150 ns and the reference pin stays
+below 1 uA. The delay is over the plan's 15 ns budget at every corner run
+(see the design notes). slow_hot and fast_cold were not run.
