@@ -1,8 +1,8 @@
 Block figures
 =============
 
-These are the figures of the block benches that no row of the specification
-uses, so the sign-off run leaves them out. They were made with
+These are the figures of the benches that no row of the specification uses,
+so the sign-off run leaves them out. They were made with
 ``signoff sim signoff/dldo.toml BENCH --corner CORNER`` on the schematic, and
 are rerun by hand when a block changes. Each corner runs at its own supply
 (1.2 V at typ, 1.08 V at the slow corners and 1.32 V at the fast ones).
@@ -82,3 +82,31 @@ the currents.
 The recovery is well inside the plan's 150 ns and the reference pin stays
 below 1 uA. The delay is over the plan's 15 ns budget at every corner run
 (see the design notes). slow_hot and fast_cold were not run.
+
+Quiescent current
+-----------------
+
+The quiescent bench runs the whole regulator at typ with no load and the
+controller as kit standard cells, and averages the supply and reference-pin
+current while VOUT is within 20 mV of 0.9 V and READY is high. The
+quiescent_analog bench is the same deck with the controller through d_cosim,
+whose bridges draw nothing from the supply, so it gives the analog blocks'
+share over the same window (1.9 us, VOUT from 0.890 to 0.920 V in both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - current at typ (uA)
+   * - whole macro (quiescent)
+     - 25.85
+   * - analog blocks (quiescent_analog)
+     - 13.47
+   * - standard-cell controller, by difference
+     - 12.38
+
+The quiescent figure is from a run of the quiescent deck with a 1 ns maximum
+step made while the time-step stops were traced (see the design notes), which
+the deck now uses. For all but the first 0.2 us or so of the window TRACK
+has seen its first "below" (READY rises a few clocks before that), so only the
+accumulator, code and decision flip-flops and the clock gates are clocked.

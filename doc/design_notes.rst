@@ -93,5 +93,20 @@ through the trip point, and the quiescent bench stopped at 0.52 us even with
 enable pins have theirs). Runs that stopped were exactly repeatable, and any
 change to the time stepping moved the stop or removed it. Limiting the maximum
 step to 1 ns carried both of those runs to the end, at about 10% more CPU
-time than the 5 ns that the ``tran`` step gave before, and every whole-regulator
-bench now runs with it, on KLU and with the shunt.
+time than the 5 ns that the ``tran`` step gave before. A 2 ns limit carried the
+error run but stopped the quiescent run at 3.45 us ("trouble with node vref"
+again). Every whole-regulator bench now runs with the 1 ns limit, on KLU and
+with the shunt. Since the cause is unknown, a stop can come back in any run.
+
+No-load wake-up rises to the supply
+-----------------------------------
+
+A no-load wake-up at typ into 1 nF (the error deck with the load set to zero,
+controller through d_cosim, 10 us) took VOUT to 1.20 V at 0.7 us. CHARGE holds
+code 170, which is about 7 mA at typ, until the first "above", and the search
+then walks the code down while VOUT keeps rising. The 0.2 mA bleed brought VOUT
+back to the band by 3.1 us, when READY rose, and VOUT then sat 12 mV high with
+code 0, falling by about 0.6 mV/us through the sense inverter. No row of the
+specification covers the overshoot, and it is on the pending list. A CHARGE
+that ends on the first "above" within the same clock, or a code that steps
+down from CHARGE as VOUT nears the reference, would cure it.

@@ -34,8 +34,11 @@ project that covers it. "Exists" says whether that test is in the project now.
        draw 15 to 21 uA, and the total reaches 29 to 37 uA against 30 uA.
      - serious
      - At most 20 flip-flops clocked in TRACK, the rest behind kit clock gates.
-     - quiescent bench on the synthesised netlist as kit cells.
-     - bench yes, see the pending list for its figure
+     - quiescent bench on the synthesised netlist as kit cells, and
+       quiescent_analog, the same run with the controller through d_cosim,
+       which draws no supply current. The difference is the controller's
+       share.
+     - yes
    * - R3
      - Power-down at 27 C with the clock running: an ungated controller draws
        about 18 uA against the 1 uA stretch row.
