@@ -63,13 +63,13 @@ The first error run at typ (1.2 V, P = 1) read 54.35 mV peak to peak on the
 11. At 0.2 mA the settled code is only about 5, so the accumulator walks down
 into code 0 and saturates there, and the loop turns into a slow triangle
 instead of a two- or three-code cycle. The loop model gives the same
-picture (49.4 mV at the fast corners into 1 nF with P = 1).
+picture, 49.4 mV at typ and 0.2 mA into 1 nF with P = 1.
 
-Attempt 1 raised P from 1 to 2. The model then gives 33.4 mV at typ and still
-49.4 mV at fast_cold, and on transistors at typ the error bench reads 27.4 mV
-at 1.2 V and 40.1 mV at 1.32 V, with the code spanning 7 to 9 (error runs of
-this issue at typ). The row is met at typ. The fast corners are within 1 mV of
-the limit in the model and are left to the corner work.
+Attempt 1 raised P from 1 to 2. The model then gives 33.4 mV at typ and
+49.4 mV at fast_cold. On transistors the error bench reads 27.4 mV at typ and
+1.2 V, and at 1.32 V 40.1 mV at typ, 45.7 mV at fast_cold, 47.6 mV at fast_hot
+and 36.5 mV at slow_hot, with the code spanning 6 to 9. The row is met wherever
+it was run, with only 2.4 mV to spare at fast_hot.
 
 Time step too small in long whole-regulator runs
 ------------------------------------------------
@@ -95,8 +95,21 @@ change to the time stepping moved the stop or removed it. Limiting the maximum
 step to 1 ns carried both of those runs to the end, at about 10% more CPU
 time than the 5 ns that the ``tran`` step gave before. A 2 ns limit carried the
 error run but stopped the quiescent run at 3.45 us ("trouble with node vref"
-again). Every whole-regulator bench now runs with the 1 ns limit, on KLU and
-with the shunt. Since the cause is unknown, a stop can come back in any run.
+again). Every whole-regulator bench then ran with the 1 ns limit, on KLU and
+with the shunt.
+
+The first whole sign-off run with all of that still stopped 3 of its 40
+whole-regulator runs (error at fast_cold, 1.08 V at 14.22 us and 1.2 V at
+2.87 us, forced at typ at 48.82 us), each 0.3 to 0.4 ns after a rising clock
+edge began, before the clock reached mid-rail. Raising the time-point
+iteration limit to 100 stopped them at exactly the same points, so Newton
+could not converge there at any step. The one thing that every stop shared
+was the corner of the clock's pulse source, where ngspice puts a breakpoint,
+cuts the step and restarts the integration at first order. The benches'
+clock is now a smooth square wave with the same edge times and about 1 ns
+edges (a tanh of a sine), which puts no breakpoints, and all three runs went
+to the end at the same CPU time. The simulator's own cause is still not
+known.
 
 No-load wake-up rises to the supply
 -----------------------------------
