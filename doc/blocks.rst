@@ -101,12 +101,14 @@ share over the same window (1.9 us, VOUT from 0.890 to 0.920 V in both).
    * - whole macro (quiescent)
      - 25.85
    * - analog blocks (quiescent_analog)
-     - 13.47
+     - 13.46
    * - standard-cell controller, by difference
-     - 12.38
+     - 12.39
 
-The quiescent figure is from a run of the quiescent deck with a 1 ns maximum
-step made while the time-step stops were traced (see the design notes), which
-the deck now uses. For all but the first 0.2 us or so of the window TRACK
+The quiescent figure is from the sign-off run on commit 2bbc032, which still
+drove the clock from a pulse source, and the quiescent_analog figure is from a
+run with the present smooth clock (13.47 uA with the pulse clock). With the
+smooth clock the quiescent run stops before its window (see the design notes
+and the pending list). For all but the first 0.2 us or so of the window TRACK
 has seen its first "below" (READY rises a few clocks before that), so only the
 accumulator, code and decision flip-flops and the clock gates are clocked.

@@ -123,3 +123,17 @@ code 0, falling by about 0.6 mV/us through the sense inverter. No row of the
 specification covers the overshoot, and it is on the pending list. A CHARGE
 that ends on the first "above" within the same clock, or a code that steps
 down from CHARGE as VOUT nears the reference, would cure it.
+
+Quiescent run stops at no load
+------------------------------
+
+With the smooth clock every d_cosim run of the second sign-off run went to the
+end, but the quiescent bench, which runs the controller as kit cells, stopped
+at 2.90 us with "Timestep too small" and "trouble with node vref". VOUT was
+then falling through the reference at 0.2 mV/ns under the bleed, so the
+comparator sat at its trip point for tens of nanoseconds. The same deck with
+the pulse clock had run to the end in the first sign-off run and read
+25.85 uA. The sparse solver, the trapezoidal method, gmin of 1e-11, abstol of
+1e-13, maxord 2 and the deck without the 15 fF on VREF each stopped it
+between 0.6 and 2.9 us, always at node vref. The cause was not found, and the
+row stays on the pending list with the figure of the first run.
