@@ -14,8 +14,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout dout vsupply#branch vrefsrc#branch
-* 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
-tran 5n 5u 0 1n
+* 0.5 ns maximum step: with 1 ns the run stopped with 'Timestep too small' while
+* VOUT crossed the reference slowly at no load
+tran 5n 5u 0 0.5n
 let isupply = -i(vsupply)
 let iref = -i(vrefsrc)
 wrdata wave.txt vout dout isupply iref
