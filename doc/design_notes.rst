@@ -135,5 +135,7 @@ comparator sat at its trip point for tens of nanoseconds. The same deck with
 the pulse clock had run to the end in the first sign-off run and read
 25.85 uA. The sparse solver, the trapezoidal method, gmin of 1e-11, abstol of
 1e-13, maxord 2 and the deck without the 15 fF on VREF each stopped it
-between 0.6 and 2.9 us, always at node vref. The cause was not found, and the
-row stays on the pending list with the figure of the first run.
+between 0.6 and 2.9 us, always at node vref. A 0.5 ns maximum step carried it
+to the end at 25.78 uA in 31 minutes, and the quiescent bench now runs with
+that step. The cause was not found, so this stop too can come back when the
+circuit changes.
