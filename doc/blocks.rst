@@ -99,16 +99,15 @@ share over the same window (1.9 us, VOUT from 0.890 to 0.920 V in both).
    * - Part
      - current at typ (uA)
    * - whole macro (quiescent)
-     - 25.85
+     - 25.78
    * - analog blocks (quiescent_analog)
      - 13.46
    * - standard-cell controller, by difference
-     - 12.39
+     - 12.32
 
-The quiescent figure is from the sign-off run on commit 2bbc032, which still
-drove the clock from a pulse source, and the quiescent_analog figure is from a
-run with the present smooth clock (13.47 uA with the pulse clock). With the
-smooth clock the quiescent run stops before its window (see the design notes
-and the pending list). For all but the first 0.2 us or so of the window TRACK
+The quiescent figure is from a run of the quiescent deck at its present
+0.5 ns maximum step, made by hand while the time-step stops were traced, and
+the quiescent_analog figure is from a signoff sim run at typ (see the design
+notes). For all but the first 0.2 us or so of the window TRACK
 has seen its first "below" (READY rises a few clocks before that), so only the
 accumulator, code and decision flip-flops and the clock gates are clocked.

@@ -66,9 +66,9 @@ measured" are on the pending list with their reason (`signoff/pending`).
 | Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 The quiescent run stopped in this run with "Timestep too small" (see the
-design notes). The same deck with the previous clock source read 25.85 uA at
-typ in the sign-off run on commit 2bbc032, of which 13.46 uA are the analog
-blocks (quiescent_analog bench), so about 12.4 uA are the standard-cell
+design notes). The quiescent deck now runs at a 0.5 ns maximum step, and a run
+of it with the same circuit read 25.78 uA at typ, of which 13.46 uA are the
+analog blocks (quiescent_analog bench), so about 12.3 uA are the standard-cell
 controller.
 
 ![Wake-up at 2 mA into 1 nF at typ](doc/wakeup_typ.png)
