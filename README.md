@@ -37,11 +37,12 @@ CLK, EN, TEST, CODE --> ctrl (SV) -->| array_driver|
 ## Results
 
 The table is the specification table of the sign-off run made by `.ci/run`
-on a clean clone of commit c09cd8c (29 minutes on 8 cores). Every figure is
-from the schematic, with the blocks as kit transistors and estimated wire
-loads, and the controller through d_cosim, except the quiescent and
-power-down benches, which run it as kit standard cells. Rows that say "not
-measured" are on the pending list with their reason (`signoff/pending`).
+on a clean clone of commit 53a2732 (42 minutes on 8 cores), which ended
+SIGNOFF OPEN. Every figure is from the schematic, with the blocks as kit
+transistors and estimated wire loads, and the controller through d_cosim,
+except the quiescent and power-down benches, which run it as kit standard
+cells. Rows that say "not measured" are on the pending list with their reason
+(`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +55,7 @@ measured" are on the pending list with their reason (`signoff/pending`).
 | Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF | at most 150 | 84.778 | mV | slow_cold | 41.373 | 84.778 | met on the schematic |
 | Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 | 1.5989 | us | slow_cold | 0.4963 | 1.5989 | met on the schematic |
 | Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed | at most 8 | 4.445 | mV | typ, sigma of 30 samples | 4.445 | 4.445 | met on the schematic |
-| Quiescent current, no load, supply and reference pins together | at most 30 |  | uA |  |  |  | not measured |
+| Quiescent current, no load, supply and reference pins together | at most 30 | 25.783 | uA | typ | 25.783 | 25.783 | met on the schematic |
 | Power-down current at 27 C, supply and reference pins together | at most 1 | 0.89142 | uA | fast_cold temp=27 | 0.20584 | 0.89142 | met on the schematic (stretch) |
 | Smallest output step between neighbouring forced codes into 450 ohm | at least 0 | 0.1675 | mV | fast_cold | 0.1675 | 0.3212 | met on the schematic |
 | Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference | at most 0 | 0 | codes | typ | 0 | 0 | met on the schematic |
@@ -65,11 +66,8 @@ measured" are on the pending list with their reason (`signoff/pending`).
 | Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The quiescent run stopped in this run with "Timestep too small" (see the
-design notes). The quiescent deck now runs at a 0.5 ns maximum step, and a run
-of it with the same circuit read 25.78 uA at typ, of which 13.46 uA are the
-analog blocks (quiescent_analog bench), so about 12.3 uA are the standard-cell
-controller.
+Of the quiescent current, 13.46 uA are the analog blocks (quiescent_analog
+bench, signoff sim at typ), so about 12.3 uA are the standard-cell controller.
 
 ![Wake-up at 2 mA into 1 nF at typ](doc/wakeup_typ.png)
 
