@@ -2,9 +2,10 @@ Controller
 ==========
 
 The controller drives the 8-bit code of the pass array from one comparator
-decision per clock. At wake-up it charges the output with a fixed code, then
-runs a search whose step halves at each reversal, and finally tracks the load
-one LSB per clock with a proportional kick. The StrongARM latch samples the
+decision per clock. At wake-up it charges the output with a fixed code until
+the first "above" or for at most 20 clocks, then runs a search whose step
+halves at each reversal, and finally tracks the load one LSB per clock with a
+proportional kick. The StrongARM latch samples the
 comparator on the rising edge of CLK, and every controller register updates on
 the next falling edge, so a new code reaches the array half a clock (25 ns at
 20 MHz) after the sample.
@@ -29,9 +30,12 @@ sat() clamps to 0..255.
      - code 0, pd 1, latch_en 0, bleed 0, ready 0
    * - CHARGE
      - two synchroniser clocks after EN rises, or TEST falling
-     - code = CHARGE_CODE, pd 0, latch_en 1. The first dec = 0 moves to SEARCH
-       with step = STEP0, acc = sat(CHARGE_CODE - STEP0),
-       code = sat(acc - KICK) and last = 0.
+     - code = CHARGE_CODE, pd 0, latch_en 1, ready 0. The first dec = 0 moves
+       to SEARCH with step = STEP0, acc = sat(CHARGE_CODE - STEP0),
+       code = sat(acc - KICK) and last = 0. If dec is still 1 at the
+       CHARGE_CLOCKS-th falling edge, the load draws more than the charge code
+       carries, and SEARCH starts upward instead with acc =
+       sat(CHARGE_CODE + STEP0), code = sat(acc + KICK) and last = 1.
    * - SEARCH
      - first "above" decision
      - if dec differs from last, step = max(1, step >> 1). Then
@@ -41,10 +45,12 @@ sat() clamps to 0..255.
    * - TRACK
      - step reaches 1
      - acc = sat(acc +/- 1), code = sat(acc +/- P) in the direction of dec,
-       ready 1
+       ready 1 from the first TRACK edge until EN falls or the state leaves
+       TRACK
    * - FORCED
      - TEST high while EN is high (TEST synchronised by two flip-flops)
-     - code = CODE pins, latch_en 1, pd 0, bleed 0, ready 0
+     - code = CODE pins, latch_en 1, pd 0, bleed 0, ready 0. Leaving FORCED
+       restarts at CHARGE with ready still 0.
 
 The bleed output is registered. It is 1 for the clock after a falling edge at
 which the next code is 0 and dec is 0, in SEARCH or in TRACK before its first
@@ -73,8 +79,11 @@ Registers and parameters
      - 8
      - code driven to the array drivers
    * - step
-     - 8
+     - 5
      - search step
+   * - charge_count
+     - 5
+     - clocks spent in CHARGE
    * - last
      - 1
      - previous decision in SEARCH
@@ -97,6 +106,9 @@ Registers and parameters
    * - CHARGE_CODE
      - 170
      - code held in CHARGE
+   * - CHARGE_CLOCKS
+     - 20
+     - longest CHARGE (1 us)
    * - STEP0
      - 16
      - first search step
@@ -124,14 +136,15 @@ inverter draws 1 uA and the comparator sees VOUT through its decision delay at
 is typed in by hand from the block benches at typ and two corners, so the
 figures below are model estimates.
 
-``python3 -m model.choose`` evaluates 240 settings of CHARGE_CODE (170, 192,
+``python3 -m model.choose`` evaluates 270 settings of CHARGE_CODE (170, 192,
 224, 255), STEP0 (16 to 128), KICK (0 to 16) and P (1, 2) at all five corners,
 1 and 2 nF and loads of 0 to 4 mA, and then five bleed currents from 0.1 to
 2 mA for the six best. Each setting is ranked by its worst margin against the
 specification's rows (wake-up, output error, loop_stability, load-step
 undershoot and settling), with the 30 mV limit-cycle budget as the tie-break.
 ``python3 -m model.choose --only 170 16 8 2 0.2`` prints the tables for the
-chosen setting, and the tables below are its output.
+chosen setting, and the tables below are its output. Every case now wakes
+directly at its own load, since the CHARGE time-out ends CHARGE at any load.
 
 CHARGE_CODE must carry the 2 mA wake load and charge 1 nF to 0.9 V within
 1 us at slow_hot, which needs at least code 170 at 17.1 uA per unit. The
@@ -140,36 +153,45 @@ fast corners, where code 170 already gives over 13 mA. A small STEP0 with a
 large KICK walks the code down quickly after CHARGE and still reaches step 1
 in four reversals.
 
-The search ranked P = 1 first, with the smallest limit cycle at 1 nF and
+The first search ranked P = 1 first, with the smallest limit cycle at 1 nF and
 0.5 mA or more. On transistors at typ, though, P = 1 left the code saturating
 at 0 on the 0.2 mA stair and gave 54 mV of ripple there (see the design notes),
 so P is now 2. With P = 2 the code keeps a two-sided cycle around the settled
-code even at light load.
+code even at light load. With the direct wake at every load the search now
+ranks CHARGE_CODE 170, STEP0 32, KICK 4, P 2 and a 0.1 mA bleed first, with a
+worst margin of -0.69 (wake-up 3.4 us at fast_hot), which is below the -0.12 of
+the values in use. The grid holds the bleed at 2 mA until the six finalists,
+so it never meets the values in use, and they stay.
 
-Note that a load above the CHARGE_CODE current never ends CHARGE (4 mA at
-slow_hot needs code 234). The output then sits just below the reference with
-ready low until the load falls. The model therefore wakes at no more than 2 mA
-and raises heavier loads 3 us later, as the error testbench does with its
-stairs.
+A load above the CHARGE_CODE current never gives an "above" (4 mA at slow_hot
+needs code 234). CHARGE_CLOCKS ends CHARGE after 20 clocks in that case, and
+the search then walks upward from CHARGE_CODE in steps of STEP0. At the slow
+corners and 2 mA the first "above" comes after 8 clocks into 1 nF and after 13
+to 14 clocks into 2 nF, so 20 clocks leave room and the time-out only fires
+for loads that the charge code cannot carry. Time-outs from 8 to 30 clocks
+gave the same wake-up figures in the model within 0.05 us, and 40 clocks gave
+a 4 mA wake-up of 2.46 us at slow_cold.
 
 Predicted figures
 -----------------
 
-Wake-up at 2 mA into 1 nF, from EN to the start of the first 500 ns held
-within 20 mV of 0.9 V, and the no-load wake-up into 1 nF:
+Wake-up into 1 nF, from EN to the start of the first 500 ns held within 20 mV
+of 0.9 V, at 2 mA, at 4 mA and with no load:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - t_wake (us)
-     - TRACK entry (us)
+     - t_wake at 2 mA (us)
+     - t_wake at 4 mA (us)
+     - TRACK entry at 2 mA (us)
      - code at SEARCH end
      - settled code
      - no load, TRACK entry (us)
      - no load, t_wake (us)
    * - typ
      - 2.11
+     - 1.32
      - 2.09
      - 45
      - 51.9
@@ -177,13 +199,15 @@ within 20 mV of 0.9 V, and the no-load wake-up into 1 nF:
      - 5.12
    * - slow_cold
      - 1.32
+     - 1.46
      - 1.74
      - 101
      - 107.0
      - 2.69
      - 2.97
    * - slow_hot
-     - 1.31
+     - 1.30
+     - 1.33
      - 1.69
      - 111
      - 117.0
@@ -191,6 +215,7 @@ within 20 mV of 0.9 V, and the no-load wake-up into 1 nF:
      - 2.27
    * - fast_cold
      - 2.23
+     - 1.94
      - 1.89
      - 19
      - 25.8
@@ -198,6 +223,7 @@ within 20 mV of 0.9 V, and the no-load wake-up into 1 nF:
      - not within 12 us
    * - fast_hot
      - 1.97
+     - 1.78
      - 1.94
      - 21
      - 29.0
@@ -227,7 +253,7 @@ the 0.5 to 1 mA step with 10 ns edges into 2 nF:
      - 1.66
    * - slow_hot
      - 14.5
-     - -0.7
+     - -0.5
      - 91.8
      - 1.78
    * - fast_cold
@@ -237,12 +263,51 @@ the 0.5 to 1 mA step with 10 ns edges into 2 nF:
      - 0.00
    * - fast_hot
      - 47.8
-     - +3.9
+     - -3.5
      - 46.2
      - 0.60
 
 At fast_cold the undershoot stays inside the 25 mV band, so the settling time
 is zero.
+
+Faster slew in TRACK
+--------------------
+
+TRACK moves one LSB per clock, which is 0.8 mA/us at typ and 0.34 mA/us at
+slow_hot. A 0.2 to 4 mA step into 2 nF therefore takes 5 us at typ and about
+12 us at slow_hot to settle, against the project's 3 us stretch rows. Two
+run-length schemes were tried in the loop model and neither was taken into the
+RTL. Both followed the rules of the revised plan (no growth before READY, growth
+from step 1 only after two reversals at step 1, the run held while acc is
+pinned at 0 or 255).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Scheme
+     - Best result in the model
+   * - 1
+     - The step doubles after R equal decisions (R from 3 to 8, up to a step
+       of 2 to 16), or grows by one LSB, with and without a kick of P times
+       the step.
+     - R = 6, step up to 2 and a scaled kick: 0.2 to 4 mA settles in 3.7 us,
+       4 to 0.2 mA in 4.9 us. Every larger step left the 0.5 to 1 mA step into
+       2 nF unsettled after 6 us at some corner, and R of 3 or 4 raised the
+       steady ripple to 58 to 132 mV.
+   * - 2
+     - The first doubling after R equal decisions (6 to 10), each further one
+       after R2 (1 to 3), up to a step of 8 or 32.
+     - No setting settled the 0.5 to 1 mA step at every corner.
+
+The natural limit cycle into 2 nF at fast_cold already holds runs of seven
+equal decisions, so a run length cannot tell a load step from the steady
+state there. The 4 to 0.2 mA step is bounded by the light load itself, because
+once the code is 0 only the 0.2 mA load discharges the overshoot (0.1 V/us into
+2 nF). The register cost also counts: the first attempt's RTL grew the
+controller from 297 to 520 cells, which the quiescent row cannot afford. The
+lever left is the one of the comparator's source paper, further sense cores on
+V_REF' with skewed thresholds that flag the boost range directly.
 
 Known shortfalls
 ----------------

@@ -34,10 +34,6 @@ STEP_TIME = 6e-6
 DURATION = 12e-6
 WINDOW = (10e-6, 12e-6)
 
-# Heavier loads are reached by a step after waking at the wake load, as on the
-# error bench, because a CHARGE_CODE below the load's code never leaves CHARGE.
-RAISE_TIME = 3e-6
-
 # CHARGE_CODE must carry the wake load and charge 1 nF to VREF within 1 us
 # at the weakest array (slow_hot, VOUT = VREF).
 CHARGE_TIME = 1e-6
@@ -66,10 +62,7 @@ def scenarios(controller, corners):
     for corner in corners:
         for capacitance in CAPACITANCES:
             for load in LOADS:
-                start = min(load, WAKE_LOAD)
-                cases.append(
-                    loop.Case(corner, controller, capacitance, start, load, RAISE_TIME)
-                )
+                cases.append(loop.Case(corner, controller, capacitance, load))
                 labels.append(("steady", corner.name, capacitance, load))
         cases.append(
             loop.Case(
@@ -226,14 +219,15 @@ def report(result):
     print()
 
     # Wake-up at 2 mA into 1 nF, and at no load
-    print("corner     t_wake_us  search_end  settled  t_track_us  noload_track_us  noload_wake_us")
+    print("corner     t_wake_us  search_end  settled  t_track_us  noload_track_us  noload_wake_us  heavy_wake_us")
     for corner in params.CORNERS:
         wake = result.rows[("steady", corner, WAKE_CAPACITANCE, WAKE_LOAD)]
         idle = _light_load_wake(result.rows, corner)
+        heavy = result.rows[("steady", corner, WAKE_CAPACITANCE, LOADS[-1])]
         print(
             f"{corner:<10} {wake['t_wake_us']:9.3f}  {wake['search_end_code']:10d}  "
             f"{wake['settled_code']:7.1f}  {wake['t_track_us']:10.3f}  "
-            f"{idle['t_track_us']:15.3f}  {idle['t_wake_us']:14.3f}"
+            f"{idle['t_track_us']:15.3f}  {idle['t_wake_us']:14.3f}  {heavy['t_wake_us']:13.3f}"
         )
     print()
 

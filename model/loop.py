@@ -107,6 +107,7 @@ def simulate(cases, duration, timing=Timing()):
     step0 = column(lambda c: c.controller.step0, np.int64)
     kick = column(lambda c: c.controller.kick, np.int64)
     p = column(lambda c: c.controller.p, np.int64)
+    charge_clocks = column(lambda c: c.controller.charge_clocks, np.int64)
     bleed_current = column(lambda c: c.controller.bleed_current)
     forced = column(lambda c: c.forced_code is not None, bool)
     forced_code = column(lambda c: c.forced_code or 0, np.int64)
@@ -118,6 +119,7 @@ def simulate(cases, duration, timing=Timing()):
     step = np.zeros(count, dtype=np.int64)
     last = np.zeros(count, dtype=bool)
     settled = np.zeros(count, dtype=bool)
+    charge_count = np.zeros(count, dtype=np.int64)
     bleed = np.zeros(count, dtype=bool)
     latch = np.ones(count, dtype=bool)
     latch_enable = np.zeros(count, dtype=bool)
@@ -178,18 +180,27 @@ def simulate(cases, duration, timing=Timing()):
             start = (before == OFF) & (sync_count >= timing.sync_clocks)
             state = np.where(start, np.where(forced, FORCED, CHARGE), state)
             code = np.where(start & ~forced, charge_code, code)
+            charge_count = np.where(start, 0, charge_count)
             latch_enable = latch_enable | start
 
             in_forced = (before == FORCED) | (start & forced)
             code = np.where(in_forced, forced_code, code)
 
-            leave = (before == CHARGE) & ~dec
-            state = np.where(leave, SEARCH, state)
-            step = np.where(leave, step0, step)
+            # CHARGE ends at the first "above", or after charge_clocks
+            # clocks, when the walk goes on upward from the charge code
+            charge = before == CHARGE
+            leave = charge & ~dec
+            timeout = charge & dec & (charge_count >= charge_clocks - 1)
+            charge_count = np.where(charge, charge_count + 1, charge_count)
+            state = np.where(leave | timeout, SEARCH, state)
+            step = np.where(leave | timeout, step0, step)
             acc = np.where(leave, np.clip(charge_code - step0, 0, 255), acc)
+            acc = np.where(timeout, np.clip(charge_code + step0, 0, 255), acc)
             code = np.where(leave, np.clip(acc - kick, 0, 255), code)
-            last = np.where(leave, False, last)
+            code = np.where(timeout, np.clip(acc + kick, 0, 255), code)
+            last = np.where(leave | timeout, dec, last)
 
+            # SEARCH only halves its step
             search = before == SEARCH
             step = np.where(search & (dec != last), np.maximum(1, step >> 1), step)
             acc = np.where(search, np.clip(acc + np.where(dec, step, -step), 0, 255), acc)

@@ -122,14 +122,17 @@ class Controller:
     kick: int
     p: int
     bleed_current: float = 2e-3
+    charge_clocks: int = 20
 
     def __post_init__(self):
-        for field in ("charge_code", "step0", "kick", "p"):
+        for field in ("charge_code", "step0", "kick", "p", "charge_clocks"):
             value = getattr(self, field)
             if not 0 <= value <= 255 or int(value) != value:
                 raise ValueError(f"{field} = {value} is not a code from 0 to 255")
         if self.step0 < 1:
             raise ValueError("step0 must be at least 1")
+        if self.charge_clocks < 1:
+            raise ValueError("charge_clocks must be at least 1")
         if self.bleed_current < 0:
             raise ValueError("bleed current must not be negative")
 

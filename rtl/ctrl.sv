@@ -1,13 +1,14 @@
 // Controller of the misty-drop regulator. After EN rises it drives a high
-// charge code until the comparator first reads "above", then runs a search
-// whose step halves at each reversal, and finally tracks the load one LSB per
-// clock with a proportional kick of P LSB. Every register updates on the
-// falling edge of the clock gated by EN, and once TRACK has seen its first
-// "below" only the accumulator, the code and the decision flip-flop are
-// clocked. Until then a bleed on VOUT may pull a light-load overshoot down.
+// charge code until the comparator first reads "above", or for at most
+// CHARGE_CLOCKS clocks, then runs a search whose step only halves, and
+// finally tracks the load one LSB per clock with a proportional kick of P
+// LSB. Every register updates on the falling edge of the clock gated by EN,
+// and once TRACK has seen its first "below" only the accumulator, the code
+// and the decision flip-flop are clocked.
 
 module ctrl #(
     parameter int CHARGE_CODE = 170,
+    parameter int CHARGE_CLOCKS = 20,
     parameter int STEP0 = 16,
     parameter int KICK = 8,
     parameter int P = 2
@@ -32,25 +33,43 @@ module ctrl #(
         FORCED = 3'd4
     } state_t;
 
-    // clamp of a 10-bit two's complement sum to 0..255
-    function automatic logic [7:0] sat(input logic [9:0] value);
+    // one step of the walk, clamped to 0..255
+    function automatic logic [7:0] walk(input logic [7:0] from, input logic [7:0] amount, input logic up);
+        logic [9:0] value;
+        value = up ? {2'b00, from} + {2'b00, amount} : {2'b00, from} - {2'b00, amount};
         if (value[9]) return 8'd0;
         if (value[8]) return 8'd255;
         return value[7:0];
     endfunction
 
-    localparam int CHARGE_ACC = CHARGE_CODE > STEP0 ? CHARGE_CODE - STEP0 : 0;
-    localparam int CHARGE_EXIT = CHARGE_ACC > KICK ? CHARGE_ACC - KICK : 0;
+    function automatic int clamp(input int value);
+        return value < 0 ? 0 : value > 255 ? 255 : value;
+    endfunction
+
+    localparam int CHARGE_ACC = clamp(CHARGE_CODE - STEP0);
+    localparam int CHARGE_EXIT = clamp(CHARGE_ACC - KICK);
+    localparam int TIMEOUT_ACC = clamp(CHARGE_CODE + STEP0);
+    localparam int TIMEOUT_EXIT = clamp(TIMEOUT_ACC + KICK);
+    localparam int STEP_BITS = $clog2(STEP0 + 1);
+    localparam int COUNT_BITS = $clog2(CHARGE_CLOCKS + 1);
 
     // registers
-    logic [1:0] en_sync;
-    logic [1:0] test_sync;
-    state_t     state;
-    logic [7:0] step;
-    logic [7:0] acc;
-    logic [7:0] code;
-    logic       last;
-    logic       settled;
+    logic [1:0]            en_sync;
+    logic [1:0]            test_sync;
+    state_t                state;
+    logic [COUNT_BITS-1:0] charge_count;
+    logic [STEP_BITS-1:0]  step;
+    logic [7:0]            acc;
+    logic [7:0]            code;
+    logic                  last;
+    logic                  settled;
+
+    // next state
+    state_t                state_next;
+    logic [COUNT_BITS-1:0] count_next;
+    logic [STEP_BITS-1:0]  step_next;
+    logic [7:0]            acc_next, code_next, kick;
+    logic                  forced, settled_next;
 
     // clock gates
     logic gclk, core_clk, control_clk, test_clk;
@@ -71,22 +90,16 @@ module ctrl #(
     clock_gate control_gate (.clk(core_clk), .gate(control_on), .gclk(control_clk));
     clock_gate test_gate    (.clk(core_clk), .gate(test_on),    .gclk(test_clk));
 
-    // next state
     // SEARCH and TRACK share one walk: step is 1 throughout TRACK, and the
     // kick changes from KICK to P.
-    state_t     state_next;
-    logic [7:0] step_next, acc_next, code_next, acc_walk, code_walk, kick;
-    logic       forced, settled_next;
-
     assign forced = test_sync[1];
     assign kick = (state == TRACK) ? 8'(P) : 8'(KICK);
-    assign step_next = (dec != last && step > 1) ? step >> 1 : step;
-    assign acc_walk = sat(dec ? {2'b00, acc} + {2'b00, step_next} : {2'b00, acc} - {2'b00, step_next});
-    assign code_walk = sat(dec ? {2'b00, acc_walk} + {2'b00, kick} : {2'b00, acc_walk} - {2'b00, kick});
+    assign step_next = (state == SEARCH && dec != last && step > 1) ? step >> 1 : step;
     assign settled_next = (state_next == TRACK) && (settled || (state == TRACK && dec));
 
     always_comb begin
         state_next = state;
+        count_next = charge_count;
         acc_next = acc;
         code_next = code;
 
@@ -98,24 +111,34 @@ module ctrl #(
                 OFF:
                     if (en_sync[1]) begin
                         state_next = CHARGE;
+                        count_next = '0;
                         code_next = 8'(CHARGE_CODE);
                     end
 
                 FORCED: begin
                     state_next = CHARGE;
+                    count_next = '0;
                     code_next = 8'(CHARGE_CODE);
                 end
 
-                CHARGE:
+                // A load above the charge code's current never gives an
+                // "above", so the walk then starts upward after the time-out.
+                CHARGE: begin
+                    count_next = charge_count + 1'b1;
                     if (!dec) begin
                         state_next = SEARCH;
                         acc_next = 8'(CHARGE_ACC);
                         code_next = 8'(CHARGE_EXIT);
+                    end else if (charge_count == COUNT_BITS'(CHARGE_CLOCKS - 1)) begin
+                        state_next = SEARCH;
+                        acc_next = 8'(TIMEOUT_ACC);
+                        code_next = 8'(TIMEOUT_EXIT);
                     end
+                end
 
                 SEARCH, TRACK: begin
-                    acc_next = acc_walk;
-                    code_next = code_walk;
+                    acc_next = walk(acc, 8'(step_next), dec);
+                    code_next = walk(acc_next, kick, dec);
                     if (step_next == 1)
                         state_next = TRACK;
                 end
@@ -142,6 +165,7 @@ module ctrl #(
         if (!en) begin
             en_sync <= '0;
             state <= OFF;
+            charge_count <= '0;
             step <= '0;
             pd <= 1'b1;
             latch_en <= 1'b0;
@@ -151,7 +175,8 @@ module ctrl #(
         end else begin
             en_sync <= {en_sync[0], 1'b1};
             state <= state_next;
-            step <= (state == CHARGE) ? 8'(STEP0) : step_next;
+            charge_count <= count_next;
+            step <= (state == CHARGE) ? STEP_BITS'(STEP0) : step_next;
             pd <= (state_next == OFF);
             latch_en <= (state_next != OFF);
             ready <= (state_next == TRACK);

@@ -66,6 +66,25 @@ def test_bleed_only_with_array_off_and_above():
     assert np.all(run.state[0, bleed] == loop.SEARCH)
 
 
+@pytest.mark.parametrize("load, timed_out", [(0.2e-3, False), (1e-3, True)])
+def test_charge_time_out_walks_upward(load, timed_out):
+    # Code 40 of the linear corner carries 0.6 mA at 0.9 V, so 1 mA never
+    # gives an "above" and leaves CHARGE after 30 clocks, upward
+    corner = linear_corner()
+    controller = params.Controller(40, 8, 2, 1, charge_clocks=30)
+    run = loop.simulate([loop.Case(corner, controller, 1e-9, load)], 2.5e-6)
+    states = list(run.state[0])
+    first = states.index(loop.CHARGE)
+    charge = states.count(loop.CHARGE)
+    first_search = run.code[0, first + charge]
+    if timed_out:
+        assert charge == 30
+        assert first_search == 40 + 8 + 2
+    else:
+        assert charge < 30
+        assert first_search == 40 - 8 - 2
+
+
 @pytest.mark.parametrize("offset", [0.0, 0.015])
 def test_loop_regulates_to_reference_plus_offset(offset):
     corner = linear_corner(offset=offset)
