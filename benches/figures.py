@@ -118,6 +118,12 @@ def undershoot(time, vout, t_step, before=1e-6):
     return level - vout[time >= t_step].min()
 
 
+def overshoot(time, vout, t_step, before=1e-6):
+    """Rise from the mean over `before` ahead of the step to the highest VOUT after it."""
+    level = mean(time, vout, t_step - before, t_step)
+    return vout[time >= t_step].max() - level
+
+
 def gated_mean(time, values, keep):
     """Time-weighted mean of values over the samples where keep is true, and the time kept."""
     weights = np.zeros_like(time)
@@ -158,16 +164,19 @@ def wakeup(wave, vdd, t_enable=110e-9):
     print(f"code_search_end = {code[ready[0]]}")
     last = time >= time[-1] - 1e-6
     print(f"code_settled = {np.mean(code[last]):.1f}")
+    print(f"vout_peak_v = {vout.max():.4f}")
 
 
+# Each stair lasts long enough for the one-LSB walk to reach its code at
+# slow_hot and 1.08 V (17 uA per unit) and settle, then 2 us are measured.
 STAIRS_MA = (0.2, 0.5, 1.0, 2.0, 4.0)
+STAIR_ENDS = (5e-6, 9e-6, 13.5e-6, 19.5e-6, 28.5e-6)
 
 
-def error(wave, vdd, t_first=2e-6, stair=8e-6, measured=2e-6):
+def error(wave, vdd, measured=2e-6):
     time, vout = column(wave, "time"), column(wave, "vout")
     code = codes(wave, vdd)
-    for index, load in enumerate(STAIRS_MA):
-        stop = t_first + (index + 1) * stair
+    for load, stop in zip(STAIRS_MA, STAIR_ENDS):
         start = stop - measured
         level = mean(time, vout, start, stop)
         inside = (time >= start) & (time <= stop)
@@ -184,7 +193,16 @@ def loadstep(wave, vdd, t_step=6e-6):
     print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
 
 
-def quiescent(wave, vdd, t_from=1e-6):
+def bigstep(wave, vdd, t_up=4e-6, t_down=18e-6):
+    time, vout = column(wave, "time"), column(wave, "vout")
+    rising = time <= t_down
+    print(f"undershoot_mv = {undershoot(time[rising], vout[rising], t_up) * 1e3:.3f}")
+    print(f"t_settle_up_us = {settle_time(time[rising], vout[rising], t_up) * 1e6:.4f}")
+    print(f"overshoot_mv = {overshoot(time, vout, t_down) * 1e3:.3f}")
+    print(f"t_settle_down_us = {settle_time(time, vout, t_down) * 1e6:.4f}")
+
+
+def quiescent(wave, vdd, t_from=2.6e-6):
     time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
     supply = column(wave, "isupply") + column(wave, "iref")
     keep = (time >= t_from) & (np.abs(vout - VREF) <= 0.02) & (dout > vdd / 2)
@@ -212,7 +230,7 @@ def forced(wave, vdd, t_first=1e-6, hold=200e-9, count=256, margin=10e-9):
 
 
 BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
-           "loadstep": loadstep, "quiescent": quiescent, "forced": forced}
+           "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent, "forced": forced}
 
 
 def main(argv):

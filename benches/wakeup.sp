@@ -1,4 +1,4 @@
-wakeup: EN from 0 V, 2 mA into 1 nF, until VOUT holds 0.9 V +- 20 mV for 500 ns
+wakeup: EN from 0 V, 2 mA (iload) into 1 nF, until VOUT holds 0.9 V +- 20 mV for 500 ns
 .include $ROOT/spice/dldo.spice
 .include $ROOT/build/ctrl/ctrl_cosim.spice
 .include $ROOT/benches/regulator.inc
@@ -8,7 +8,8 @@ ven ens 0 pwl(0 0 110n 0 111n {vdd})
 ren ens en 50
 
 * load folds back below 0.2 V
-bload vout 0 i = 2m * min(1, max(v(vout), 0) / 0.2)
+.param iload = 2m
+bload vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 1n
 
 .control

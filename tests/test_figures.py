@@ -87,6 +87,27 @@ def test_undershoot_ignores_dips_before_the_step():
     assert figures.undershoot(time, vout, 6e-6) == pytest.approx(0.05, rel=1e-6)
 
 
+def test_overshoot_takes_the_highest_point_after_the_step():
+    time = np.array([0, 3e-6, 3.5e-6, 4e-6, 6e-6, 6.1e-6, 7e-6, 10e-6])
+    vout = np.array([0.9, 0.9, 1.1, 0.9, 0.9, 0.97, 0.9, 0.9])
+    assert figures.overshoot(time, vout, 6e-6) == pytest.approx(0.07, rel=1e-6)
+
+
+def test_bigstep_judges_each_edge_on_its_own_part(tmp_path, capsys):
+    # dips 0.3 V at 4 us and is back at 5 us, peaks 0.2 V at 18 us and is back at 20 us
+    time = np.array([0, 4e-6, 4.1e-6, 5e-6, 18e-6, 18.1e-6, 20e-6, 22e-6])
+    vout = np.array([0.9, 0.9, 0.6, 0.9, 0.9, 1.1, 0.9, 0.9])
+    wave = figures.load_wave(str(write_wave(tmp_path, {"time": time, "vout": vout})))
+    figures.bigstep(wave, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["undershoot_mv"]) == pytest.approx(300, rel=1e-4)
+    assert float(printed["overshoot_mv"]) == pytest.approx(200, rel=1e-4)
+    up = 4.1e-6 + (0.875 - 0.6) / 0.3 * 0.9e-6 - 4e-6
+    down = 18.1e-6 + (1.1 - 0.925) / 0.2 * 1.9e-6 - 18e-6
+    assert float(printed["t_settle_up_us"]) == pytest.approx(up * 1e6, rel=1e-4)
+    assert float(printed["t_settle_down_us"]) == pytest.approx(down * 1e6, rel=1e-4)
+
+
 @pytest.mark.parametrize("first, second", [(0.8, 0.86), (0.86, 0.8)])
 def test_settle_takes_the_last_excursion_in_either_order(first, second):
     time = np.array([0, 6e-6, 6.1e-6, 6.3e-6, 7e-6, 7.1e-6, 7.3e-6, 10e-6])
