@@ -13,10 +13,10 @@ cload vout 0 1n
 set num_threads=1
 save vout vsupply#branch vrefsrc#branch
 * 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
-tran 5n 2u 0 1n
-meas tran isupply avg i(vsupply) from=1u to=2u
-meas tran iref avg i(vrefsrc) from=1u to=2u
-meas tran vout_max max v(vout) from=1u to=2u
+tran 5n 1u 0 1n
+meas tran isupply avg i(vsupply) from=0.5u to=1u
+meas tran iref avg i(vrefsrc) from=0.5u to=1u
+meas tran vout_max max v(vout) from=0.5u to=1u
 let ipd_ua = -(isupply + iref) * 1e6
 print vout_max
 print ipd_ua

@@ -60,7 +60,8 @@ def main(argv):
 
     draw(wakeup, "Wake-up at 2 mA into 1 nF (band: 0.9 V +/- 20 mV)", note,
          os.path.join(HERE, "wakeup_typ.png"))
-    stairs = [(0, "0.2 mA"), (10, "0.5 mA"), (18, "1 mA"), (26, "2 mA"), (34, "4 mA")]
+    starts = (0.0,) + figures.STAIR_ENDS[:-1]
+    stairs = [(start * 1e6, f"{load:g} mA") for start, load in zip(starts, figures.STAIRS_MA)]
     draw(error, "Load stairs into 1 nF (band: 0.9 V +/- 20 mV)", note,
          os.path.join(HERE, "stairs_typ.png"), load=stairs)
     return 0
