@@ -77,14 +77,19 @@ project that covers it. "Exists" says whether that test is in the project now.
      - error bench at slow_cold, 2 to 4 mA stair: the accumulator walks 120
        codes and a per-stair peak to peak reads 540 mV.
      - minor
-     - Stairs of 8 us, each measured over its last 2 us.
+     - Stairs from 4 to 9 us, each as long as the one-LSB walk to its code at
+       slow_hot plus 1 us, measured over its last 2 us. The walk itself is
+       R11.
      - error bench, printing the code span in each window.
      - yes
    * - R8
      - quiescent bench at no load: the wake-up overshoot bleeds back through
        about 1 uA, which takes hundreds of microseconds.
      - minor
-     - Average only while VOUT is within 20 mV and READY is high.
+     - Average only while VOUT is within 20 mV and READY is high. The bench
+       wakes with 1 mA and ramps the load to zero from 1.2 to 2 us, so the
+       regulator reaches its no-load TRACK without the overshoot to the
+       supply, and averages from 2.6 us.
      - quiescent bench, printing the window length and VOUT range.
      - yes
    * - R9
@@ -102,4 +107,86 @@ project that covers it. "Exists" says whether that test is in the project now.
        "below".
      - quiescent bench (no-load wake-up at typ); the model's no-load case at
        all corners.
+     - yes
+   * - R10
+     - slow_hot, wake-up with 3 and 4 mA into 1 nF: code 170 carries less than
+       the load, the first "above" never comes and CHARGE never ends.
+     - serious
+     - CHARGE ends after CHARGE_CLOCKS (20) clocks at the latest, and SEARCH
+       then walks upward from the charge code.
+     - project row wakeup_heavy (wakeup bench at 4 mA, every corner); logic
+       bench target 250.
+     - yes
+   * - R11
+     - typ, 0.2 to 3 mA step into 1 nF: TRACK adds one LSB per clock and VOUT
+       falls to 0.07 V. A 1 to 0.5 mA step rises to 1.0 V.
+     - serious
+     - A faster slew while the output is far from the reference. Two
+       run-length schemes failed in the loop model (see the controller
+       description) and the RTL keeps the one-LSB walk.
+     - project stretch rows bigstep_settle_up and bigstep_settle_down (bigstep
+       bench, every corner), missed and on the pending list.
+     - yes
+   * - R12
+     - No-load wake-up at typ and fast_cold: CHARGE drives VOUT to the supply,
+       and at fast_cold it then rests 27 mV high with code 0.
+     - minor
+     - Not mended. The bleed is off once TRACK has seen a "below", so that it
+       adds nothing to the quiescent current.
+     - project stretch row wakeup_noload (wakeup bench with no load, printing
+       vout_peak_v), missed and on the pending list.
+     - yes
+   * - R13
+     - Wake-up at 2 mA into 1 nF: the search ends 5 to 10 codes from the
+       settled code, and fast_cold has 5% of margin to 2 us.
+     - minor
+     - Not mended. The loop model does not rank the search values finely
+       enough (its wake-up is 10 to 30% slow), and the comparator delay is the
+       lever recorded.
+     - wakeup bench at every corner, printing code_search_end and
+       code_settled.
+     - yes
+   * - R14
+     - CI took 45.6 minutes on 8 cores and 181 CPU minutes.
+     - minor
+     - Shorter error stairs, a shorter power-down run and a quiescent bench
+       that starts nearer TRACK.
+     - the run times of the CI log.
+     - yes
+   * - R15
+     - typ, no load, with step growth after a run: the "above" runs at code 0
+       grow the step, and the gated registers never stop.
+     - serious
+     - The run is held while acc is pinned. No growth is in the RTL now.
+     - quiescent bench; loop model attempts.
+     - yes
+   * - R16
+     - fast_cold, 2 nF, 0.5 to 1 mA step, growth after 7 equal decisions: the
+       loop locks into an 856 to 947 mV cycle.
+     - serious
+     - Growth from step 1 only after two reversals at step 1. The model
+       attempts still failed this case for every run length that sped up the
+       big step, so no growth is in the RTL now.
+     - loadstep rows at every corner.
+     - yes
+   * - R17
+     - fast_hot, wake-up at 2 mA with growth in SEARCH: the code reaches 0 at
+       1.14 V and wake-up grows to 2.4 us.
+     - serious
+     - SEARCH only halves its step.
+     - wakeup row at every corner.
+     - yes
+   * - R18
+     - Ripple margin: 47.6 mV at fast_hot and 1.32 V against 50 mV.
+     - minor
+     - Not mended. The comparator decision delay is the lever.
+     - loop_stability row at every corner and supply.
+     - yes
+   * - R19
+     - READY high, then TEST high with CODE 0, then TEST low: VOUT is below
+       the band for 1.6 us while DOUT shows READY high.
+     - minor
+     - READY is a registered copy of "the next state is TRACK", so it is low
+       in FORCED and CHARGE and rises at the first TRACK.
+     - logic bench FORCED case (READY low in FORCED and after TEST falls).
      - yes
