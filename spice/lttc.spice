@@ -6,12 +6,15 @@
 * M1 and M3 share an n-well on VDD, so VOUT also drives M3 through its body.
 xm1 vrefp vrefp vref vdd sg13_lv_pmos w=1u l=0.5u ng=2 $ 0.5 um2 for about 4.5 mV sigma, W/L 2 for the slow_cold current
 xm2 vrefp vrefp nref vss sg13_lv_nmos w=1u l=0.5u ng=2 $ same area as M1, sets V_REF' near 0.4 V
-xf1 nref en vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ long channel, holds the VREF pin below 1 uA at fast_hot
+* Each footer is two 5 um halves in series, so that the pair can be laid out common-centroid.
+xf1a nref en nfoot1 vss sg13_lv_nmos w=0.15u l=5u ng=1 $ 10 um in all, holds the VREF pin below 1 uA at fast_hot
+xf1b nfoot1 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ second half of the reference footer
 
 * sense inverter on VOUT, same sizes as the reference
 xm3 vx vrefp vout vdd sg13_lv_pmos w=1u l=0.5u ng=2 $ matched to M1
 xm4 vx vrefp nsense vss sg13_lv_nmos w=1u l=0.5u ng=2 $ matched to M2
-xf2 nsense en vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ matched to the reference footer
+xf2a nsense en nfoot2 vss sg13_lv_nmos w=0.15u l=5u ng=1 $ matched to F1a
+xf2b nfoot2 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ matched to F1b
 
 xcref vrefp vss cap_cmim w=7u l=7u $ about 75 fF, damps the kick from VX and recovers well inside 150 ns
 
@@ -32,11 +35,4 @@ xdn d s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives the latch input and 4
 xdbp db s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the D driver
 xdbn db s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the D driver
 
-* wire loads
-xwref vrefp vss cparasitic c=1f
-xwx vx vss cparasitic c=0.5f
-xws1 s1 vss cparasitic c=0.5f
-xws2 s2 vss cparasitic c=0.5f
-xwd d vss cparasitic c=1f
-xwdb db vss cparasitic c=1f
 .ends lttc
