@@ -11,15 +11,16 @@ xmg5 clkg clkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmg6 clkg clkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tail and input pair; D and DB are rail to rail, so small devices are enough
+* The input and cross-coupled pairs have two 0.3 um fingers each, drawn ABBA.
 xmt tail clkg vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmi1 x1 d tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmi2 x2 db tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmi1 x1 d tail vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xmi2 x2 db tail vss sg13_lv_nmos w=0.6u l=0.13u ng=2
 
 * cross-coupled pair, OUTM falls when D is high
-xmn1 outm outp x1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmn2 outp outm x2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmp1 outm outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmp2 outp outm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn1 outm outp x1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xmn2 outp outm x2 vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xmp1 outm outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+xmp2 outp outm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
 
 * reset to VDD while CLKG is low, outputs and inner nodes
 xmr1 outm clkg vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -36,11 +37,4 @@ xms5 qb outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xms6 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xms7 qb outp s2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xms8 s2 q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* wire loads
-xcc clkg vss cparasitic c=2f
-xc1 outm vss cparasitic c=1f
-xc2 outp vss cparasitic c=1f
-xcq q vss cparasitic c=2f
-xcqb qb vss cparasitic c=1f
 .ends sa_latch
