@@ -110,10 +110,10 @@ Registers and parameters
      - 20
      - longest CHARGE (1 us)
    * - STEP0
-     - 16
+     - 24
      - first search step
    * - KICK
-     - 8
+     - 24
      - proportional kick in SEARCH
    * - P
      - 2
@@ -142,16 +142,24 @@ figures below are model estimates.
 2 mA for the six best. Each setting is ranked by its worst margin against the
 specification's rows (wake-up, output error, loop_stability, load-step
 undershoot and settling), with the 30 mV limit-cycle budget as the tie-break.
-``python3 -m model.choose --only 170 16 8 2 0.2`` prints the tables for the
+``python3 -m model.choose --only 170 24 24 2 0.2`` prints the tables for the
 chosen setting, and the tables below are its output. Every case now wakes
 directly at its own load, since the CHARGE time-out ends CHARGE at any load.
 
 CHARGE_CODE must carry the 2 mA wake load and charge 1 nF to 0.9 V within
 1 us at slow_hot, which needs at least code 170 at 17.1 uA per unit. The
 lowest allowed value wins, because wake-up is limited by the overshoot at the
-fast corners, where code 170 already gives over 13 mA. A small STEP0 with a
-large KICK walks the code down quickly after CHARGE and still reaches step 1
-in four reversals.
+fast corners, where code 170 already gives over 13 mA.
+
+STEP0 and KICK were 16 and 8 in the first cut. On transistors that search was
+underdamped at the crossing of ss and -40 C with a 1.32 V supply: the code
+walked from 146 to 2 while VOUT was still above the reference from the CHARGE
+overshoot, VOUT fell to 0.73 V, and the wake-up at 2 mA took 2.00 us. A KICK as
+large as the step gives each reversal a proportional jump of twice the kick,
+which damps the search. The wakeup bench at 2 and 4 mA was run on transistors
+with STEP0 and KICK of 16 and 16, 16 and 24, 16 and 32, and 24 and 24 (see the
+design notes), and 24 and 24 gave the shortest worst case, 1.33 us at 2 mA
+over the five corners and the supply crossings.
 
 The first search ranked P = 1 first, with the smallest limit cycle at 1 nF and
 0.5 mA or more. On transistors at typ, though, P = 1 left the code saturating
@@ -159,9 +167,9 @@ at 0 on the 0.2 mA stair and gave 54 mV of ripple there (see the design notes),
 so P is now 2. With P = 2 the code keeps a two-sided cycle around the settled
 code even at light load. With the direct wake at every load the search now
 ranks CHARGE_CODE 170, STEP0 32, KICK 4, P 2 and a 0.1 mA bleed first, with a
-worst margin of -0.69 (wake-up 3.4 us at fast_hot), which is below the -0.12 of
-the values in use. The grid holds the bleed at 2 mA until the six finalists,
-so it never meets the values in use, and they stay.
+worst margin of -0.69 (wake-up 3.4 us at fast_hot), which is below the +0.01
+of the values in use. The grid holds the bleed at 2 mA until the six finalists
+and has no KICK above 16, so it never meets the values in use, and they stay.
 
 A load above the CHARGE_CODE current never gives an "above" (4 mA at slow_hot
 needs code 234). CHARGE_CLOCKS ends CHARGE after 20 clocks in that case, and
@@ -190,45 +198,45 @@ of 0.9 V, at 2 mA, at 4 mA and with no load:
      - no load, TRACK entry (us)
      - no load, t_wake (us)
    * - typ
-     - 2.11
-     - 1.32
-     - 2.09
-     - 45
+     - 1.61
+     - 1.08
+     - 1.34
+     - 34
      - 51.9
      - 2.79
-     - 5.12
+     - 5.63
    * - slow_cold
-     - 1.32
-     - 1.46
-     - 1.74
-     - 101
+     - 1.56
+     - 1.84
+     - 1.54
+     - 88
      - 107.0
-     - 2.69
-     - 2.97
+     - 2.14
+     - 2.31
    * - slow_hot
-     - 1.30
-     - 1.33
-     - 1.69
-     - 111
+     - 1.32
+     - 1.79
+     - 1.29
+     - 100
      - 117.0
-     - 2.59
-     - 2.27
+     - 2.09
+     - 2.26
    * - fast_cold
-     - 2.23
-     - 1.94
-     - 1.89
-     - 19
-     - 25.8
-     - 3.54
+     - 1.95
+     - 1.60
+     - 1.39
+     - 5
+     - 26.0
+     - 3.74
      - not within 12 us
    * - fast_hot
-     - 1.97
-     - 1.78
-     - 1.94
-     - 21
+     - 1.44
+     - 1.31
+     - 1.29
+     - 8
      - 29.0
-     - 3.49
-     - 9.23
+     - 3.64
+     - not within 12 us
 
 Steady state over 0.2 to 4 mA into 1 and 2 nF (the worst case of each), and
 the 0.5 to 1 mA step with 10 ns edges into 2 nF:
@@ -244,31 +252,28 @@ the 0.5 to 1 mA step with 10 ns edges into 2 nF:
    * - typ
      - 33.4
      - +2.0
-     - 66.7
-     - 0.99
+     - 44.8
+     - 0.78
    * - slow_cold
      - 15.8
-     - -0.9
-     - 88.0
-     - 1.66
+     - -0.7
+     - 102.7
+     - 1.80
    * - slow_hot
      - 14.5
-     - -0.5
-     - 91.8
+     - -0.7
+     - 92.1
      - 1.78
    * - fast_cold
      - 49.4
      - +4.7
-     - 19.7
-     - 0.00
+     - 42.1
+     - 0.49
    * - fast_hot
      - 47.8
-     - -3.5
-     - 46.2
-     - 0.60
-
-At fast_cold the undershoot stays inside the 25 mV band, so the settling time
-is zero.
+     - +3.8
+     - 34.5
+     - 0.43
 
 Faster slew in TRACK
 --------------------
@@ -312,8 +317,8 @@ V_REF' with skewed thresholds that flag the boost range directly.
 Known shortfalls
 ----------------
 
-The model's wake-up at typ and fast_cold (2.11 and 2.23 us) is over the 2 us
-row, while the wakeup bench on transistors gives 1.62 us at typ. The model
+The model's wake-up at typ and fast_cold (1.61 and 1.95 us) is 25 to 70%
+longer than the wakeup bench on transistors (1.32 and 1.13 us). The model
 applies the comparator delay at 5 mV of overdrive as a pure lag, while in the
 loop VOUT ramps through the trip point and the overdrive grows within a few
 nanoseconds, so the model is slow here. The comparison with the transistors

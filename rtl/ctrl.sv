@@ -9,8 +9,8 @@
 module ctrl #(
     parameter int CHARGE_CODE = 170,
     parameter int CHARGE_CLOCKS = 20,
-    parameter int STEP0 = 16,
-    parameter int KICK = 8,
+    parameter int STEP0 = 24,
+    parameter int KICK = 24,
     parameter int P = 2
 ) (
     input  logic       clk,
