@@ -3,7 +3,7 @@ Controller
 
 The controller drives the 8-bit code of the pass array from one comparator
 decision per clock. At wake-up it charges the output with a fixed code until
-the first "above" or for at most 20 clocks, then runs a search whose step
+the first "above" or for at most 14 clocks, then runs a search whose step
 halves at each reversal, and finally tracks the load one LSB per clock with a
 proportional kick. The StrongARM latch samples the
 comparator on the rising edge of CLK, and every controller register updates on
@@ -107,8 +107,8 @@ Registers and parameters
      - 170
      - code held in CHARGE
    * - CHARGE_CLOCKS
-     - 20
-     - longest CHARGE (1 us)
+     - 14
+     - longest CHARGE (0.7 us)
    * - STEP0
      - 24
      - first search step
@@ -172,13 +172,15 @@ of the values in use. The grid holds the bleed at 2 mA until the six finalists
 and has no KICK above 16, so it never meets the values in use, and they stay.
 
 A load above the CHARGE_CODE current never gives an "above" (4 mA at slow_hot
-needs code 234). CHARGE_CLOCKS ends CHARGE after 20 clocks in that case, and
+needs code 234). CHARGE_CLOCKS ends CHARGE after 14 clocks in that case, and
 the search then walks upward from CHARGE_CODE in steps of STEP0. At the slow
 corners and 2 mA the first "above" comes after 8 clocks into 1 nF and after 13
-to 14 clocks into 2 nF, so 20 clocks leave room and the time-out only fires
-for loads that the charge code cannot carry. Time-outs from 8 to 30 clocks
-gave the same wake-up figures in the model within 0.05 us, and 40 clocks gave
-a 4 mA wake-up of 2.46 us at slow_cold.
+to 14 clocks into 2 nF, so the time-out fires only for loads that the charge
+code cannot carry. With 20 clocks the wakeup bench at slow_cold and 4 mA took
+1.84 us on the extracted core, and the model gave 1.85 us, because VOUT sat at
+0.81 V for the last 0.3 us of CHARGE. In the model 14 clocks bring that case
+to 1.54 us with no change at 2 mA into 1 or 2 nF. Fewer clocks shorten it
+further but slow the 2 mA wake-up into 2 nF at slow_cold (2.05 us with 10).
 
 Predicted figures
 -----------------
@@ -207,7 +209,7 @@ of 0.9 V, at 2 mA, at 4 mA and with no load:
      - 5.63
    * - slow_cold
      - 1.56
-     - 1.84
+     - 1.54
      - 1.54
      - 88
      - 107.0
@@ -215,7 +217,7 @@ of 0.9 V, at 2 mA, at 4 mA and with no load:
      - 2.31
    * - slow_hot
      - 1.32
-     - 1.79
+     - 1.49
      - 1.29
      - 100
      - 117.0

@@ -139,3 +139,55 @@ between 0.6 and 2.9 us, always at node vref. A 0.5 ns maximum step carried it
 to the end at 25.78 uA in 31 minutes, and the quiescent bench now runs with
 that step. The cause was not found, so this stop too can come back when the
 circuit changes.
+
+CHARGE never ended above the charge code's current
+--------------------------------------------------
+
+At slow_hot a load of 3 or 4 mA draws more than code 170 carries near 0.9 V
+(4 mA needs code 234), so VOUT settled at 0.89 and 0.78 V, no "above" ever
+came, and CHARGE held the code for the whole 6 us run with READY low. CHARGE
+now ends after 20 clocks at the latest, and the search then starts upward from
+the charge code. On transistors the wakeup bench at slow_hot with 4 mA then
+woke in 1.32 us and settled at code 234.7. With the drawn core at slow_cold and
+4 mA it took 1.84 us, 8% inside the row, because VOUT had settled at 0.81 V
+0.3 us before the time-out. The time-out is now 14 clocks.
+
+Wake-up search underdamped at ss, -40 C and 1.32 V
+--------------------------------------------------
+
+With the first cut's STEP0 of 16 and KICK of 8, the wakeup bench at 2 mA at
+the crossing of ss, -40 C and a 1.32 V supply took 2.00 us, over the 2 us
+row. CHARGE drove VOUT to 1.23 V, and since every decision read "above" until
+VOUT came back down, the code walked from 146 to 2 before the first reversal.
+VOUT then fell to 0.73 V, rose to 1.01 V after the next reversal, and READY
+rose only at 2.15 us. A larger kick gives each reversal a proportional jump
+that damps the search. On transistors at that crossing (controller through
+d_cosim, schematic core and latch), STEP0 and KICK of 16 and 16 gave 1.70 us,
+16 and 24 gave 1.67 us, 16 and 32 gave 1.22 us but never held the band at
+fast_hot, where the larger jump left the output outside it, and 24 and 24 gave
+1.28 us. With 24 and 24 the wakeup bench at 2 mA read 1.13 to 1.33 us at the
+five corners and 0.90 to 1.22 us at the other supply crossings, and 24 and 24
+is now used.
+
+No growth of the TRACK step in the RTL
+--------------------------------------
+
+A TRACK step that doubled after a run of equal decisions was tried in the loop
+model in two forms (see the controller description), and none settled the
+0.5 to 1 mA step into 2 nF at every corner while it sped up the 0.2 to 4 mA
+step. The natural limit cycle into 2 nF at fast_cold already has runs of seven
+equal decisions. The first form's RTL, with the step, run and reversal
+registers behind a gate of their own, also grew the controller from 297 to
+520 cells, which would have cost CI time in the quiescent bench as well as
+current. The RTL keeps the one-LSB walk, and the project's big-step rows stay
+missed.
+
+No-load wake-up rests above the band
+------------------------------------
+
+The wakeup bench with no load at fast_cold (schematic core and latch) took
+VOUT to 1.32 V, brought it back with the bleed by about 2 us, and then left it
+at 0.929 V with code 0 from 3.2 us on. The first "below" in TRACK stops the
+bleed, and only the sense inverter then discharges VOUT, at about 1 mV/us. At
+typ the same bench woke in 2.99 us. The project's stretch row wakeup_noload is
+missed, and no row of the specification covers the case.

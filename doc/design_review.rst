@@ -112,7 +112,7 @@ project that covers it. "Exists" says whether that test is in the project now.
      - slow_hot, wake-up with 3 and 4 mA into 1 nF: code 170 carries less than
        the load, the first "above" never comes and CHARGE never ends.
      - serious
-     - CHARGE ends after CHARGE_CLOCKS (20) clocks at the latest, and SEARCH
+     - CHARGE ends after CHARGE_CLOCKS (14) clocks at the latest, and SEARCH
        then walks upward from the charge code.
      - project row wakeup_heavy (wakeup bench at 4 mA, every corner); logic
        bench target 250.

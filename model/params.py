@@ -122,7 +122,7 @@ class Controller:
     kick: int
     p: int
     bleed_current: float = 2e-3
-    charge_clocks: int = 20
+    charge_clocks: int = 14
 
     def __post_init__(self):
         for field in ("charge_code", "step0", "kick", "p", "charge_clocks"):

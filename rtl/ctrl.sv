@@ -8,7 +8,7 @@
 
 module ctrl #(
     parameter int CHARGE_CODE = 170,
-    parameter int CHARGE_CLOCKS = 20,
+    parameter int CHARGE_CLOCKS = 14,
     parameter int STEP0 = 24,
     parameter int KICK = 24,
     parameter int P = 2
