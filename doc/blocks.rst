@@ -81,7 +81,44 @@ the currents.
 
 The recovery is well inside the plan's 150 ns and the reference pin stays
 below 1 uA. The delay is over the plan's 15 ns budget at every corner run
-(see the design notes). slow_hot and fast_cold were not run.
+(see the design notes). These figures are from the first lttc schematic, and
+slow_hot and fast_cold were not run on it. The tables under Corner crossings
+give all five corners on the present schematic.
+
+Comparator offset
+-----------------
+
+The offset bench sweeps VOUT through the reference in 0.05 mV steps with the
+latch as the load, and takes the trip point minus 0.9 V. The specification's
+row holds the sigma of 30 samples at typ on the extracted core. For a firmer
+figure, ``make offset300`` runs the same bench with 300 samples at typ and at
+slow_cold (``signoff sim signoff/dldo.toml offset --corner typ,slow_cold
+--samples 300``), and signoff prints the sigma and the range of each corner.
+signoff runs sample N with ``.option seed=N``, so the draw is the same on
+every run, and the first 30 samples are those of the sign-off row. The table
+is from that run with the drawn core extracted (capacitance only) and the
+latch extracted as its load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma (mV)
+     - lowest sample (mV)
+     - highest sample (mV)
+   * - typ
+     - 4.54
+     - -11.98
+     - 11.78
+   * - slow_cold
+     - 5.04
+     - -10.88
+     - 12.88
+
+Both sigmas are well inside the 8 mV limit. The same target on the schematic,
+before the core was drawn, gave 4.47 mV at typ and 4.90 mV at slow_cold. The
+worst sample there was -12.48 mV at typ and -14.93 mV at slow_cold, both from
+seed 266.
 
 Quiescent current
 -----------------
@@ -111,3 +148,401 @@ the quiescent_analog figure is from a signoff sim run at typ (see the design
 notes). For all but the first 0.2 us or so of the window TRACK
 has seen its first "below" (READY rises a few clocks before that), so only the
 accumulator, code and decision flip-flops and the clock gates are clocked.
+
+Corner crossings
+----------------
+
+Each locked corner pairs a process with one supply and one set of passives.
+Before the corners count as closed, the specification asks for every block
+bench to be run once at the crossings that its ranges allow. We run ss at
+1.32 V and ff at 1.08 V, each at both temperatures with the corner's own
+passives, and ss with bcs passives and ff with wcs passives, each at its
+corner's own supply and temperature. ``make crossings`` runs lsb, lttc_delay
+and offset at these eight crossings and, for reference, at the five locked
+corners. The supply crossings are the locked corners run with
+``--at vdd=1.32`` or ``--at vdd=1.08``. signoff sim takes ``--at res=bcs`` as
+a deck parameter rather than a model corner, so the passive crossings are four
+more corners in a configuration that the target writes to
+build/blocks/crossings.toml. That configuration includes signoff/dldo.toml and
+is kept out of signoff/ because CI runs every configuration there. The offset
+bench runs once without mismatch (``--samples 0``) and then as 30 samples with
+seeds 1 to 30.
+
+The figures are from the schematic, with each lttc footer drawn as two 5 um
+halves in series, two fingers in the latch's input and cross-coupled pairs,
+and no wire loads in either block. The first lttc, with its wire loads, was 1
+to 5 ns slower (compare the table under Comparator).
+
+Every block works at every crossing. Each run found its trip point, V_REF' was
+back within 2 mV before the first step, and both decision edges were seen.
+
+Pass array
+~~~~~~~~~~
+
+The unit current follows the supply and ignores the passives, since the lsb
+bench solves operating points only. At ss and 1.32 V the unit carries
+53.27 uA at -40 C, well below the 80.08 uA of fast_cold, so the largest LSB
+and the limit cycle are still set at fast_cold. At ff and 1.08 V it drops to
+30.42 uA at 85 C. No crossing goes below the 18.73 uA of slow_hot, and the
+plan's 17 uA floor keeps its 10% margin. The locked corners are in the table under Pass array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+     - unit at 0.875 V (uA)
+     - unit at 0.9 V (uA)
+     - code 255 at 0.875 V (mA)
+   * - slow_cold vdd=1.32
+     - ss
+     - 1.32
+     - -40
+     - wcs
+     - 53.27
+     - 51.76
+     - 13.58
+   * - slow_hot vdd=1.32
+     - ss
+     - 1.32
+     - 85
+     - wcs
+     - 46.66
+     - 45.24
+     - 11.90
+   * - fast_cold vdd=1.08
+     - ff
+     - 1.08
+     - -40
+     - bcs
+     - 32.99
+     - 30.00
+     - 8.41
+   * - fast_hot vdd=1.08
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - 30.41
+     - 27.55
+     - 7.71
+   * - slow_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - 20.35
+     - 18.67
+     - 5.19
+   * - slow_hot_bcs
+     - ss
+     - 1.08
+     - 85
+     - bcs
+     - 18.73
+     - 17.08
+     - 4.78
+   * - fast_cold_wcs
+     - ff
+     - 1.32
+     - -40
+     - wcs
+     - 80.08
+     - 77.58
+     - 20.42
+   * - fast_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - 71.43
+     - 69.05
+     - 18.16
+
+Comparator
+~~~~~~~~~~
+
+A higher supply raises the threshold of the core PMOS, whose n-well is on
+VDD, and takes current from the core. ss at 1.32 V and -40 C is therefore the
+slowest case, at 34.3 ns against 30.8 ns at slow_cold, with 0.42 uA in the
+whole block. At ff and 1.08 V the reverse happens, and the reference pin
+reaches 0.93 uA at -40 C, still below the 0.94 uA of fast_hot and the plan's
+1 uA. The recovery follows the capacitor on V_REF'. bcs passives at ss save 10
+to 12 ns and wcs passives at ff add 5 to 6 ns. The longest recovery is 83.1 ns
+at slow_hot, inside the plan's 150 ns. The delay is over the plan's 15 ns
+budget at every corner and crossing, as on the pending list, and the
+crossings raise the worst case by 3.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+     - delay (ns)
+     - V_REF' recovery (ns)
+     - reference pin (uA)
+     - whole block 5 mV off balance (uA)
+   * - typ
+     - tt
+     - 1.20
+     - 27
+     - typ
+     - 21.7
+     - 50.2
+     - 0.61
+     - 1.51
+   * - slow_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+     - 30.8
+     - 67.4
+     - 0.23
+     - 0.50
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - 30.4
+     - 83.1
+     - 0.44
+     - 0.90
+   * - fast_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+     - 15.5
+     - 29.7
+     - 0.87
+     - 3.57
+   * - fast_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+     - 20.4
+     - 39.5
+     - 0.94
+     - 3.93
+   * - slow_cold vdd=1.32
+     - ss
+     - 1.32
+     - -40
+     - wcs
+     - 34.3
+     - 70.1
+     - 0.18
+     - 0.42
+   * - slow_hot vdd=1.32
+     - ss
+     - 1.32
+     - 85
+     - wcs
+     - 29.6
+     - 76.8
+     - 0.42
+     - 1.33
+   * - fast_cold vdd=1.08
+     - ff
+     - 1.08
+     - -40
+     - bcs
+     - 15.4
+     - 30.7
+     - 0.93
+     - 2.02
+   * - fast_hot vdd=1.08
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - 21.6
+     - 42.5
+     - 0.92
+     - 2.38
+   * - slow_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - 31.0
+     - 57.2
+     - 0.23
+     - 0.50
+   * - slow_hot_bcs
+     - ss
+     - 1.08
+     - 85
+     - bcs
+     - 30.5
+     - 71.1
+     - 0.44
+     - 0.90
+   * - fast_cold_wcs
+     - ff
+     - 1.32
+     - -40
+     - wcs
+     - 15.6
+     - 34.5
+     - 0.87
+     - 3.57
+   * - fast_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - 20.5
+     - 45.6
+     - 0.94
+     - 3.93
+
+Offset
+~~~~~~
+
+The systematic offset moves with the supply, because the first restoring
+stage trips near half of VDD and the sense gain divides the difference. At
+ss, 1.32 V and -40 C it reaches 4.12 mV, over the plan's 3 mV budget for
+systematic offset, and at ff, 1.08 V and 85 C it is -2.72 mV. The sigma of 30
+samples stays between 4.62 and 4.84 mV everywhere, well inside the 8 mV
+limit. The passives move neither figure, because the sweep is a dc one and the
+only passives in the lttc are capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+     - without mismatch (mV)
+     - sigma of 30 samples (mV)
+     - lowest sample (mV)
+     - highest sample (mV)
+   * - typ
+     - tt
+     - 1.20
+     - 27
+     - typ
+     - 0.72
+     - 4.65
+     - -10.93
+     - 9.43
+   * - slow_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+     - 1.43
+     - 4.62
+     - -10.62
+     - 9.78
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - -0.03
+     - 4.62
+     - -11.62
+     - 8.78
+   * - fast_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+     - 1.14
+     - 4.68
+     - -10.43
+     - 9.73
+   * - fast_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+     - -0.68
+     - 4.77
+     - -12.18
+     - 8.22
+   * - slow_cold vdd=1.32
+     - ss
+     - 1.32
+     - -40
+     - wcs
+     - 4.12
+     - 4.84
+     - -8.43
+     - 13.07
+   * - slow_hot vdd=1.32
+     - ss
+     - 1.32
+     - 85
+     - wcs
+     - 2.43
+     - 4.64
+     - -9.37
+     - 11.03
+   * - fast_cold vdd=1.08
+     - ff
+     - 1.08
+     - -40
+     - bcs
+     - -1.12
+     - 4.65
+     - -12.53
+     - 7.67
+   * - fast_hot vdd=1.08
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - -2.72
+     - 4.75
+     - -14.08
+     - 6.32
+   * - slow_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - 1.43
+     - 4.62
+     - -10.62
+     - 9.78
+   * - slow_hot_bcs
+     - ss
+     - 1.08
+     - 85
+     - bcs
+     - -0.03
+     - 4.62
+     - -11.62
+     - 8.78
+   * - fast_cold_wcs
+     - ff
+     - 1.32
+     - -40
+     - wcs
+     - 1.14
+     - 4.68
+     - -10.43
+     - 9.73
+   * - fast_hot_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+     - -0.68
+     - 4.77
+     - -12.18
+     - 8.22
