@@ -14,12 +14,20 @@ typ: all
 	signoff sim signoff/dldo.toml wakeup --corner typ
 	signoff sim signoff/dldo.toml regulate --corner typ
 
-# unit tests, then the whole sign-off run; OPEN passes only with its pending rows
+# unit tests, then the whole sign-off run of every configuration, the drawn
+# blocks first; OPEN passes only with its pending rows
+SIGNOFF_CONFIGS := lttc sa_latch dldo
+
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/dldo.toml | tee build/signoff-run.log
+	for config in $(SIGNOFF_CONFIGS); do \
+		signoff run signoff/$$config.toml | tee build/signoff-$$config.log; \
+	done
 	@echo "--- signoff/pending"; cat signoff/pending
-	@tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@for config in $(SIGNOFF_CONFIGS); do \
+		tail -n 1 build/signoff-$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+			|| { echo "signoff/$$config.toml did not pass"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* quiescent harness: wake-up with 1 mA, then the load ramps to zero from 1.2 to 2 us into 1 nF
+* quiescent harness: wake-up with 0.5 mA, then the load ramps to zero from 1.3 to 2.3 us into 1 nF
 
 .include $ROOT/spice/dldo.spice
 .include $ROOT/benches/regulator.inc
@@ -9,7 +9,7 @@ ren ens en 50
 
 * A wake-up with no load overshoots to the supply and takes several
 * microseconds to bleed back, so the bench wakes with a load and removes it
-* slowly enough for the walk to follow.
-vprofile profile 0 pwl(0 1 1.2u 1 2u 0)
+* slowly enough for the one-LSB walk to follow (13 codes in 20 clocks at typ).
+vprofile profile 0 pwl(0 0.5 1.3u 0.5 2.3u 0)
 bload vout 0 i = 1m * v(profile) * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 1n

@@ -191,3 +191,30 @@ at 0.929 V with code 0 from 3.2 us on. The first "below" in TRACK stops the
 bleed, and only the sense inverter then discharges VOUT, at about 1 mV/us. At
 typ the same bench woke in 2.99 us. The project's stretch row wakeup_noload is
 missed, and no row of the specification covers the case.
+
+Quiescent bench with a wake-up load
+-----------------------------------
+
+The first cut's quiescent bench woke with no load and waited for the bleed to
+bring VOUT back from the supply, which cost 31 minutes of CPU for 5 us and made
+it the longest run of CI. The bench now wakes with a load and ramps it to zero.
+The first try, 1 mA ramped off between 1.2 and 2 us, was faster than the
+one-LSB walk can follow (26 codes in 16 clocks at typ), so VOUT rose to
+1.09 V and came back into the band only at 3.4 us, leaving a 0.29 us window
+that read 101.5 uA while the code still moved. With 0.5 mA ramped off between
+1.3 and 2.3 us (13 codes in 20 clocks) VOUT was at 0.903 V from 2.3 us on with
+READY high, and the window from 2.5 to 3.3 us read 10.84 uA, with the two
+halves of the window within 0.07 uA of each other. The run now stops at
+2.9 us.
+
+The window holds no kick of the array. The sense inverter draws its 1 uA from
+VOUT, and at no load the array returns that charge only in a kick every few
+tens of microseconds, so the long-run supply current is about 1 uA above the
+figure.
+
+Two time-step stops came back on the way. With the schematic core, which had
+lost its wire loads when the core was drawn, the quiescent run stopped at
+1.55 us with "trouble with node xdut.xcmp.nref", and with the drawn core and a
+1 ns maximum step it stopped at 0.45 us at node vref. With the drawn core and
+the 0.5 ns step it ran to the end, in 28.5 minutes for 3.3 us on an otherwise
+idle machine.

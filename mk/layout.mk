@@ -2,6 +2,7 @@
 
 LAYOUT_DIR := build/layout
 LAYOUT_CELLS := $(filter lttc sa_latch,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
