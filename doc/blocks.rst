@@ -85,6 +85,45 @@ below 1 uA. The delay is over the plan's 15 ns budget at every corner run
 slow_hot and fast_cold were not run on it. The tables under Corner crossings
 give all five corners on the present schematic.
 
+The drawn core, extracted with capacitance only and loaded by the extracted
+latch, is slower, mostly through the wiring on VX and S1 (about 0.7 fF and
+6.5 fF). These figures are from ``signoff sim signoff/dldo.toml lttc_delay
+--corner typ,slow_cold,slow_hot,fast_cold,fast_hot`` with both blocks drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay (ns)
+     - V_REF' recovery (ns)
+     - reference pin (uA)
+     - whole block 5 mV off balance (uA)
+   * - typ
+     - 26.1
+     - 53.3
+     - 0.61
+     - 1.51
+   * - slow_cold
+     - 41.5
+     - 70.6
+     - 0.23
+     - 0.50
+   * - slow_hot
+     - 39.0
+     - 88.1
+     - 0.44
+     - 0.90
+   * - fast_cold
+     - 17.6
+     - 31.6
+     - 0.87
+     - 3.57
+   * - fast_hot
+     - 22.9
+     - 42.5
+     - 0.94
+     - 3.93
+
 Comparator offset
 -----------------
 
@@ -123,12 +162,16 @@ seed 266.
 Quiescent current
 -----------------
 
-The quiescent bench runs the whole regulator at typ with no load and the
-controller as kit standard cells, and averages the supply and reference-pin
-current while VOUT is within 20 mV of 0.9 V and READY is high. The
-quiescent_analog bench is the same deck with the controller through d_cosim,
-whose bridges draw nothing from the supply, so it gives the analog blocks'
-share over the same window (1.9 us, VOUT from 0.890 to 0.920 V in both).
+The quiescent bench runs the whole regulator at typ and the controller as kit
+standard cells. It wakes with 0.5 mA into 1 nF, ramps the load to zero between
+1.3 and 2.3 us, and averages the supply and reference-pin current from 2.5 us
+while VOUT is within 20 mV of 0.9 V and READY is high. The quiescent_analog
+bench is the same deck with the controller through d_cosim, whose bridges draw
+nothing from the supply, so it gives the analog blocks' share. Both runs below
+were made with ``signoff sim signoff/dldo.toml BENCH --corner typ`` on the
+drawn core and latch, with the runs stopped at 3.3 us (window 0.8 us, VOUT
+from 0.903 to 0.903 V in both). The sign-off run stops at 2.9 us and read
+10.81 uA.
 
 .. list-table::
    :header-rows: 1
@@ -136,18 +179,17 @@ share over the same window (1.9 us, VOUT from 0.890 to 0.920 V in both).
    * - Part
      - current at typ (uA)
    * - whole macro (quiescent)
-     - 25.78
+     - 10.84
    * - analog blocks (quiescent_analog)
-     - 13.46
+     - 2.39
    * - standard-cell controller, by difference
-     - 12.32
+     - 8.45
 
-The quiescent figure is from a run of the quiescent deck at its present
-0.5 ns maximum step, made by hand while the time-step stops were traced, and
-the quiescent_analog figure is from a signoff sim run at typ (see the design
-notes). For all but the first 0.2 us or so of the window TRACK
-has seen its first "below" (READY rises a few clocks before that), so only the
-accumulator, code and decision flip-flops and the clock gates are clocked.
+The first cut read 25.78 and 13.46 uA in a window that still held the bleed
+and the array kicks after a no-load wake-up. In the present window the code
+is 0 and TRACK has seen its first "below", so only the accumulator, code and
+decision flip-flops and the clock gates are clocked, and no array kick falls
+in it (see the design notes).
 
 Corner crossings
 ----------------

@@ -218,3 +218,18 @@ lost its wire loads when the core was drawn, the quiescent run stopped at
 1 ns maximum step it stopped at 0.45 us at node vref. With the drawn core and
 the 0.5 ns step it ran to the end, in 28.5 minutes for 3.3 us on an otherwise
 idle machine.
+
+CI over its 30 minute aim
+-------------------------
+
+The first CI run of the revision on a clean clone took 34.6 minutes on 8
+cores and 186 CPU minutes. By bench, in CPU minutes: error 61.8 (15 runs),
+forced 31.9, bigstep 30.0, quiescent 23.7 (one run), powerdown 13.9, wakeup
+10.4 (15 runs at 2 mA, 4 mA and no load), loadstep 7.4, regulate 4.7 and
+offset 0.7. signoff runs the rows in the order of the locked limits, so the
+quiescent run, the longest single run, started only after 9.5 minutes, when
+the error, wakeup, loadstep and offset runs had taken the cores, and it ended
+the run at 33 minutes. Its cost is about 8 minutes of CPU per simulated
+microsecond with the 318 kit cells of the controller at a 0.5 ns maximum
+step, and a 1 ns step stopped with "Timestep too small". The levers are a
+shorter wake-up before its window and fewer cells in the controller.

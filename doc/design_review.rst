@@ -149,8 +149,10 @@ project that covers it. "Exists" says whether that test is in the project now.
    * - R14
      - CI took 45.6 minutes on 8 cores and 181 CPU minutes.
      - minor
-     - Shorter error stairs, a shorter power-down run and a quiescent bench
-       that starts nearer TRACK.
+     - Shorter error stairs, forced codes and power-down run, and a quiescent
+       bench that starts nearer TRACK. The first CI run of the revision took
+       186 CPU minutes, inside the 200, and 34.6 minutes on 8 cores, over the
+       30 minute aim (see the design notes).
      - the run times of the CI log.
      - yes
    * - R15
