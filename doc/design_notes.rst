@@ -233,3 +233,11 @@ the run at 33 minutes. Its cost is about 8 minutes of CPU per simulated
 microsecond with the 318 kit cells of the controller at a 0.5 ns maximum
 step, and a 1 ns step stopped with "Timestep too small". The levers are a
 shorter wake-up before its window and fewer cells in the controller.
+
+A shorter quiescent run with an earlier ramp, stopped at vref
+-------------------------------------------------------------
+
+To end the quiescent run at 2.5 us, the 0.5 mA load was ramped off between 1.0
+and 1.8 us, during SEARCH. That run stopped at 2.0 us with "Timestep too
+small" and "trouble with node vref", after 18 minutes of CPU, so the bench
+keeps the ramp from 1.3 to 2.3 us that ran to the end twice.
