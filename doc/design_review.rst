@@ -190,5 +190,8 @@ project that covers it. "Exists" says whether that test is in the project now.
      - minor
      - READY is a registered copy of "the next state is TRACK", so it is low
        in FORCED and CHARGE and rises at the first TRACK.
-     - logic bench FORCED case (READY low in FORCED and after TEST falls).
+     - logic bench FORCED case (READY low in FORCED and after TEST falls),
+       and a whole-regulator run at typ by hand (2 mA into 1 nF, TEST high
+       from 2.5 to 3.5 us with CODE 0): READY fell at 2.7 us, stayed low
+       through the restart, and rose at 4.9 us with VOUT inside the band.
      - yes
