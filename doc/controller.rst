@@ -282,8 +282,8 @@ Faster slew in TRACK
 
 TRACK moves one LSB per clock, which is 0.8 mA/us at typ and 0.34 mA/us at
 slow_hot. A 0.2 to 4 mA step into 2 nF therefore takes 5 us at typ and about
-12 us at slow_hot to settle, against the project's 3 us stretch rows. Two
-run-length schemes were tried in the loop model and neither was taken into the
+10 us at slow_hot to settle, against the project's 3 us stretch rows. Three
+run-length schemes were tried in the loop model and none was taken into the
 RTL. Both followed the rules of the revised plan (no growth before READY, growth
 from step 1 only after two reversals at step 1, the run held while acc is
 pinned at 0 or 255).
@@ -306,6 +306,16 @@ pinned at 0 or 255).
      - The first doubling after R equal decisions (6 to 10), each further one
        after R2 (1 to 3), up to a step of 8 or 32.
      - No setting settled the 0.5 to 1 mA step at every corner.
+   * - 3
+     - As attempt 1 with the kick scaled by the step, but the step grows only
+       during runs of "below" (R from 4 to 10, up to a step of 2 to 16), with
+       STEP0 and KICK of 24.
+     - R = 6 and a step up to 4: the 0.2 to 4 mA step settles in 2.84 us at
+       every corner and the 0.5 to 1 mA step in 2.05 us (1.80 us without
+       growth), with the steady ripple unchanged. The 4 to 0.2 mA step is
+       unchanged. Not taken into the RTL, because the first attempt's RTL
+       showed the cost in cells, and CI is already over its time with the
+       quiescent run of the present 318 cells.
 
 The natural limit cycle into 2 nF at fast_cold already holds runs of seven
 equal decisions, so a run length cannot tell a load step from the steady

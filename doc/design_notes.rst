@@ -173,14 +173,16 @@ No growth of the TRACK step in the RTL
 --------------------------------------
 
 A TRACK step that doubled after a run of equal decisions was tried in the loop
-model in two forms (see the controller description), and none settled the
-0.5 to 1 mA step into 2 nF at every corner while it sped up the 0.2 to 4 mA
-step. The natural limit cycle into 2 nF at fast_cold already has runs of seven
+model in three forms (see the controller description). The first two did not
+settle the 0.5 to 1 mA step into 2 nF at every corner while they sped up the
+0.2 to 4 mA step, and the third, which grows the step only during runs of
+"below", settled both in the model (2.05 and 2.84 us). The natural limit cycle into 2 nF at fast_cold already has runs of seven
 equal decisions. The first form's RTL, with the step, run and reversal
 registers behind a gate of their own, also grew the controller from 297 to
 520 cells, which would have cost CI time in the quiescent bench as well as
 current. The RTL keeps the one-LSB walk, and the project's big-step rows stay
-missed.
+missed. The third form is the one to build next, with its cell count and
+the quiescent row checked first.
 
 No-load wake-up rests above the band
 ------------------------------------
