@@ -588,3 +588,52 @@ only passives in the lttc are capacitors.
      - 4.77
      - -12.18
      - 8.22
+
+Latch
+~~~~~
+
+The latch bench (``signoff sim signoff/sa_latch.toml latch``, drawn latch
+extracted) makes no wrong decision at the supply crossings either. Its clock to
+Q is no worse than at the locked corners, where slow_cold gives 1.99 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - decision errors
+     - decisions counted
+     - clock to Q (ns)
+   * - slow_cold vdd=1.32
+     - ss
+     - 1.32
+     - -40
+     - 0
+     - 11
+     - 0.99
+   * - slow_hot vdd=1.32
+     - ss
+     - 1.32
+     - 85
+     - 0
+     - 11
+     - 1.00
+   * - fast_cold vdd=1.08
+     - ff
+     - 1.08
+     - -40
+     - 0
+     - 11
+     - 1.03
+   * - fast_hot vdd=1.08
+     - ff
+     - 1.08
+     - 85
+     - 0
+     - 11
+     - 0.96
+
+The latch has no passive of the kit, so the passive crossings were not run on
+it.

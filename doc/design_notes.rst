@@ -236,6 +236,12 @@ microsecond with the 318 kit cells of the controller at a 0.5 ns maximum
 step, and a 1 ns step stopped with "Timestep too small". The levers are a
 shorter wake-up before its window and fewer cells in the controller.
 
+A second CI run started the sign-off of the drawn core and latch beside the
+regulator's, to save their minute and a half. Every run then shared the cores
+with the two short configurations at the start, and the whole took 38.3
+minutes and 208 CPU minutes, so the three configurations run one after the
+other again.
+
 A shorter quiescent run with an earlier ramp, stopped at vref
 -------------------------------------------------------------
 
