@@ -637,3 +637,57 @@ Q is no worse than at the locked corners, where slow_cold gives 1.99 ns.
 
 The latch has no passive of the kit, so the passive crossings were not run on
 it.
+
+Whole regulator
+~~~~~~~~~~~~~~~
+
+The wakeup bench at 2 and 4 mA and the loadstep bench were run at the supply
+crossings with ``signoff sim signoff/dldo.toml BENCH --corner CORNER --at
+vdd=1.32`` (or 1.08), with the drawn core and latch extracted and the
+controller through d_cosim. Every figure is inside its row (2 us, 150 mV and
+3 us). The error bench runs at all three supplies at every corner in the
+sign-off run, so it was not run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - wake-up at 2 mA (us)
+     - wake-up at 4 mA (us)
+     - load-step undershoot (mV)
+     - load-step settling (us)
+   * - slow_cold vdd=1.32
+     - ss
+     - 1.32
+     - -40
+     - 1.28
+     - 1.53
+     - 31.2
+     - 0.38
+   * - slow_hot vdd=1.32
+     - ss
+     - 1.32
+     - 85
+     - 1.38
+     - 1.17
+     - 78.0
+     - 1.66
+   * - fast_cold vdd=1.08
+     - ff
+     - 1.08
+     - -40
+     - 1.05
+     - 0.81
+     - 71.2
+     - 1.13
+   * - fast_hot vdd=1.08
+     - ff
+     - 1.08
+     - 85
+     - 0.99
+     - 0.90
+     - 60.6
+     - 1.10
