@@ -240,7 +240,12 @@ A second CI run started the sign-off of the drawn core and latch beside the
 regulator's, to save their minute and a half. Every run then shared the cores
 with the two short configurations at the start, and the whole took 38.3
 minutes and 208 CPU minutes, so the three configurations run one after the
-other again.
+other again. A third run, with the same benches and order as the first, gave
+the same figures in 40.7 minutes and 222 CPU minutes: every bench ran 10 to
+35% slower than in the first run (error 83 CPU minutes against 62), so the
+machine's speed moves these totals by that much. The 200 CPU minute bound
+holds only on the faster runs, and the error bench, at 15 runs of 28.5 us, is
+the next lever after the quiescent run.
 
 A shorter quiescent run with an earlier ramp, stopped at vref
 -------------------------------------------------------------

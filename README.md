@@ -89,7 +89,9 @@ quiescent window holds no kick of the array, so the long-run figure is about
 
 CI takes longer than its 30 minute aim, because signoff runs the rows in the
 order of the locked file and the 24 minute quiescent run starts 9.5 minutes
-in. Its cost is in `doc/design_notes.rst`.
+in. Two more clean runs of the same benches took 38.3 and 40.7 minutes and up
+to 222 CPU minutes, over the 200 CPU minute bound, with every bench slower by
+10 to 35%. The costs are in `doc/design_notes.rst`.
 
 ![Wake-up at 2 mA into 1 nF at typ](doc/wakeup_typ.png)
 
