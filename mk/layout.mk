@@ -1,7 +1,7 @@
 # layout: klayout.db scripts to GDS
 
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := $(filter lttc sa_latch,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+LAYOUT_CELLS := lttc sa_latch
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
