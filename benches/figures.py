@@ -202,7 +202,7 @@ def bigstep(wave, vdd, t_up=4e-6, t_down=18e-6):
     print(f"t_settle_down_us = {settle_time(time, vout, t_down) * 1e6:.4f}")
 
 
-def quiescent(wave, vdd, t_from=2.5e-6):
+def quiescent(wave, vdd, t_from=2.2e-6):
     time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
     supply = column(wave, "isupply") + column(wave, "iref")
     keep = (time >= t_from) & (np.abs(vout - VREF) <= 0.02) & (dout > vdd / 2)
@@ -213,7 +213,7 @@ def quiescent(wave, vdd, t_from=2.5e-6):
     print(f"iq_ua = {current * 1e6:.3f}")
 
 
-def forced(wave, vdd, t_first=1e-6, hold=150e-9, count=256, margin=15e-9):
+def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
     time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
     instants = t_first + (np.arange(count) + 1) * hold - margin
     level = sample(time, vout, instants)

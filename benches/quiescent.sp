@@ -9,7 +9,7 @@ set wr_vecnames
 save vout dout vsupply#branch vrefsrc#branch
 * 0.5 ns maximum step: with 1 ns the run stopped with 'Timestep too small' while
 * VOUT crossed the reference slowly at no load
-tran 5n 2.9u 0 0.5n
+tran 5n 2.6u 0 0.5n
 let isupply = -i(vsupply)
 let iref = -i(vrefsrc)
 wrdata wave.txt vout dout isupply iref

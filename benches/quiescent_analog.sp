@@ -7,7 +7,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout dout vsupply#branch vrefsrc#branch
-tran 5n 2.9u 0 1n
+tran 5n 2.6u 0 1n
 let isupply = -i(vsupply)
 let iref = -i(vrefsrc)
 wrdata wave.txt vout dout isupply iref

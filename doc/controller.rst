@@ -5,7 +5,10 @@ The controller drives the 8-bit code of the pass array from one comparator
 decision per clock. At wake-up it charges the output with a fixed code until
 the first "above" or for at most 14 clocks, then runs a search whose step
 halves at each reversal, and finally tracks the load one LSB per clock with a
-proportional kick. The StrongARM latch samples the
+proportional kick. The number of clocks that the charge took sorts the
+wake-up into one of four classes, which set where the search starts, its step
+and its kick, and in the fastest class a boosted bleed and a half-LSB walk in
+TRACK. The StrongARM latch samples the
 comparator on the rising edge of CLK, and every controller register updates on
 the next falling edge, so a new code reaches the array half a clock (25 ns at
 20 MHz) after the sample.
@@ -31,20 +34,23 @@ sat() clamps to 0..255.
    * - CHARGE
      - two synchroniser clocks after EN rises, or TEST falling
      - code = CHARGE_CODE, pd 0, latch_en 1, ready 0. The first dec = 0 moves
-       to SEARCH with step = STEP0, acc = sat(CHARGE_CODE - STEP0),
-       code = sat(acc - KICK) and last = 0. If dec is still 1 at the
-       CHARGE_CLOCKS-th falling edge, the load draws more than the charge code
-       carries, and SEARCH starts upward instead with acc =
-       sat(CHARGE_CODE + STEP0), code = sat(acc + KICK) and last = 1.
+       to SEARCH with the class of the clocks spent in CHARGE (table below):
+       acc, step and kick are the class's, code = sat(acc - kick) and
+       last = 0. If dec is still 1 at the CHARGE_CLOCKS-th falling edge, the
+       load draws more than the charge code carries, and SEARCH starts upward
+       instead in the SLOW class with acc = sat(CHARGE_CODE + SLOW_STEP),
+       code = sat(acc + SLOW_KICK) and last = 1.
    * - SEARCH
      - first "above" decision
      - if dec differs from last, step = max(1, step >> 1). Then
-       acc = sat(acc +/- step) and code = sat(acc +/- KICK) in the direction
+       acc = sat(acc +/- step) and code = sat(acc +/- kick) in the direction
        of dec, and last = dec. Once step is 1 after the update the next state
        is TRACK.
    * - TRACK
      - step reaches 1
-     - acc = sat(acc +/- 1), code = sat(acc +/- P) in the direction of dec,
+     - acc = sat(acc +/- 1), code = sat(acc +/- P) in the direction of dec;
+       in the STRONG class {acc, half} moves by one instead, half an LSB,
+       clamped to 0..511,
        ready 1 from the first TRACK edge until EN falls or the state leaves
        TRACK
    * - FORCED
@@ -56,7 +62,8 @@ The bleed output is registered. It is 1 for the clock after a falling edge at
 which the next code is 0 and dec is 0, in SEARCH or in TRACK before its first
 "below", that is when VOUT is still above the reference with the array already
 off. It switches an NMOS on VOUT that removes the wake-up overshoot at light
-load. Once TRACK has seen its first "below" only acc, code and the decision
+load. The boost output is the bleed in the STRONG class only, and switches a
+second NMOS of twice the width beside it. Once TRACK has seen its first "below" only acc, code and the decision
 flip-flop are clocked, and the rest sit behind kit clock gates to save
 quiescent current, so the bleed stays off from then on.
 
@@ -109,19 +116,62 @@ Registers and parameters
    * - CHARGE_CLOCKS
      - 14
      - longest CHARGE (0.7 us)
-   * - STEP0
-     - 24
-     - first search step
-   * - KICK
-     - 24
-     - proportional kick in SEARCH
+   * - STRONG_CLOCKS, LIGHT_CLOCKS, MID_CLOCKS
+     - 3, 4, 6
+     - class bounds: the clocks spent in CHARGE up to the first "above"
+   * - STRONG_ACC, STRONG_STEP, STRONG_KICK
+     - 0, 8, 16
+     - search start of the STRONG class
+   * - LIGHT_ACC, LIGHT_STEP, LIGHT_KICK
+     - 48, 12, 16
+     - search start of the LIGHT class
+   * - MID_ACC, MID_STEP, MID_KICK
+     - 16, 12, 24
+     - search start of the MID class
+   * - SLOW_ACC, SLOW_STEP, SLOW_KICK
+     - 146, 12, 12
+     - search start of the SLOW class; after a time-out acc starts at
+       CHARGE_CODE + SLOW_STEP
    * - P
      - 2
      - proportional kick in TRACK
 
+.. list-table:: Wake-up classes
+   :header-rows: 1
+
+   * - Class
+     - Clocks in CHARGE
+     - Seen at (1 nF)
+     - Besides the search start
+   * - STRONG
+     - 1 to 3
+     - fast corners at every load, typ at light load
+     - bleed boosted to 0.6 mA, TRACK walks half an LSB per clock
+   * - LIGHT
+     - 4
+     - typ at light and middle load
+     -
+   * - MID
+     - 5, 6
+     - typ at heavy load, slow corners at light load
+     -
+   * - SLOW
+     - 7 or more, and the time-out
+     - slow corners, heavy load
+     -
+
 The bleed NMOS is sized to sink 0.2 mA at VOUT = 0.9 V, which moves 1 nF by
-10 mV in one clock (its current is taken as proportional to VOUT in the
-model).
+10 mV in one clock, and the boost NMOS 0.4 mA (both currents are taken as
+proportional to VOUT in the model).
+
+A short charge means a strong array, a light load or a small capacitor, and
+each of these makes a large code overshoot: the array keeps charging through
+the 1.5 clocks that the first "above" takes to reach the code. The class reads
+that from the one figure the controller already has. In the STRONG class the
+half-LSB walk halves the integral gain of TRACK exactly where the LSB current
+is largest (78 uA at fast_cold against 17 uA at slow_hot), which narrows the
+limit cycle, and the boost takes the charge overshoot back three times as fast
+as the bleed alone.
 
 Choosing the values
 -------------------
@@ -131,10 +181,31 @@ grid with a fourth-order Runge-Kutta step between clock events, with the array
 as k identical units whose current against VOUT is interpolated from the .dc of
 one unit at each corner. The load folds back linearly below 0.2 V, the sense
 inverter draws 1 uA and the comparator sees VOUT through its decision delay at
-5 mV of overdrive (24 ns at typ and fast_cold, 35 ns at the slow corners,
-22 ns at fast_hot, from the lttc_delay bench), with no offset. Every parameter
-is typed in by hand from the block benches at typ and two corners, so the
-figures below are model estimates.
+5 mV of overdrive (26.1 ns at typ, 41.5 at slow_cold, 39.0 at slow_hot,
+17.6 at fast_cold and 22.9 at fast_hot, from the lttc_delay bench on the
+drawn core), with no offset. Every parameter is typed in by hand from the
+block benches, so the figures below are model estimates.
+
+Wake-up classes (third revision)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The values of the second revision (STEP0 and KICK of 24 from acc 146) met
+wakeup_time at 2 mA, but on transistors at 0.2 to 0.5 mA they took 2.06 to
+3.25 us at typ and fast_hot (design notes). The classes were chosen with grids
+of the loop model over 20 loads from 0 to 4 mA at the five corners into 1 nF,
+scored by the worst wake-up over the loads above zero: first the class bounds,
+the search start of the fast class, the half-LSB walk and the boost
+(each alone left a worst case of 2.3 to 3.9 us), then the middle and slow
+classes (8640 settings), and last the light class apart from the strong one
+(``python3 -m model.classes --grid`` repeats that last grid of 144 settings).
+A larger bleed in every class (0.4 to 0.8 mA) lengthened the worst case to
+2.8 to 3.4 us, because the registered bleed then pulls VOUT below the band
+before the first "below" reaches it, so only the STRONG class has the boost.
+``python3 -m model.classes`` prints the wake-up of the design at every load,
+and ``python3 -m model.choose --design`` the tables below.
+
+Second revision
+~~~~~~~~~~~~~~~
 
 ``python3 -m model.choose`` evaluates 270 settings of CHARGE_CODE (170, 192,
 224, 255), STEP0 (16 to 128), KICK (0 to 16) and P (1, 2) at all five corners,
@@ -186,7 +257,8 @@ Predicted figures
 -----------------
 
 Wake-up into 1 nF, from EN to the start of the first 500 ns held within 20 mV
-of 0.9 V, at 2 mA, at 4 mA and with no load:
+of 0.9 V, at 2 mA, at 4 mA and with no load (``python3 -m model.choose
+--design``):
 
 .. list-table::
    :header-rows: 1
@@ -200,45 +272,50 @@ of 0.9 V, at 2 mA, at 4 mA and with no load:
      - no load, TRACK entry (us)
      - no load, t_wake (us)
    * - typ
-     - 1.61
-     - 1.08
-     - 1.34
-     - 34
+     - 1.28
+     - 1.57
+     - 1.24
+     - 68
      - 51.9
-     - 2.79
-     - 5.63
+     - 1.04
+     - not held
    * - slow_cold
-     - 1.56
+     - 1.34
+     - 1.18
      - 1.54
-     - 1.54
-     - 88
+     - 120
      - 107.0
-     - 2.14
-     - 2.31
+     - 1.69
+     - 1.52
    * - slow_hot
-     - 1.32
-     - 1.49
-     - 1.29
-     - 100
-     - 117.0
-     - 2.09
-     - 2.26
-   * - fast_cold
-     - 1.95
-     - 1.60
+     - 1.20
+     - 1.06
      - 1.39
-     - 5
-     - 26.0
-     - 3.74
-     - not within 12 us
-   * - fast_hot
+     - 129
+     - 117.0
      - 1.44
-     - 1.31
-     - 1.29
-     - 8
-     - 29.0
-     - 3.64
-     - not within 12 us
+     - 1.45
+   * - fast_cold
+     - 0.97
+     - 1.59
+     - 0.94
+     - 41
+     - 25.8
+     - 1.14
+     - not held
+   * - fast_hot
+     - 1.22
+     - 1.53
+     - 1.14
+     - 45
+     - 29.1
+     - 1.24
+     - not held
+
+The model's worst wake-up over the 19 loads from 0.05 to 4 mA of
+``python3 -m model.classes`` is 1.82 us (typ, 0.15 mA); at no load VOUT does
+not hold the band at typ and at the fast corners, where the steady state is
+above it (Known shortfalls).
 
 Steady state over 0.2 to 4 mA into 1 and 2 nF (the worst case of each), and
 the 0.5 to 1 mA step with 10 ns edges into 2 nF:
@@ -254,28 +331,104 @@ the 0.5 to 1 mA step with 10 ns edges into 2 nF:
    * - typ
      - 33.4
      - +2.0
-     - 44.8
-     - 0.78
+     - 63.6
+     - 0.98
    * - slow_cold
-     - 15.8
-     - -0.7
-     - 102.7
-     - 1.80
+     - 22.5
+     - +0.8
+     - 78.0
+     - 1.53
    * - slow_hot
-     - 14.5
-     - -0.7
-     - 92.1
-     - 1.78
+     - 15.3
+     - -0.5
+     - 70.3
+     - 1.52
    * - fast_cold
-     - 49.4
-     - +4.7
-     - 42.1
-     - 0.49
+     - 37.8
+     - +1.5
+     - 55.1
+     - 1.09
    * - fast_hot
-     - 47.8
-     - +3.8
-     - 34.5
-     - 0.43
+     - 39.7
+     - -3.0
+     - 38.2
+     - 0.90
+
+On transistors
+~~~~~~~~~~~~~~
+
+Wake-up into 1 nF on the wakeup bench with the drawn core and latch extracted
+and the controller through d_cosim (``signoff sim signoff/dldo.toml wakeup
+--corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at
+iload=0.1m,0.2m,0.3m,0.5m,1m,2m,2.5m,3m,4m``), in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 mA
+     - 0.2 mA
+     - 0.3 mA
+     - 0.5 mA
+     - 1 mA
+     - 2 mA
+     - 2.5 mA
+     - 3 mA
+     - 4 mA
+   * - typ
+     - 0.86
+     - 0.84
+     - 1.65
+     - 1.04
+     - 0.90
+     - 1.12
+     - 1.07
+     - 1.26
+     - 1.57
+   * - slow_cold
+     - 1.24
+     - 1.10
+     - 1.08
+     - 1.32
+     - 1.26
+     - 1.04
+     - 0.89
+     - 1.14
+     - 1.19
+   * - slow_hot
+     - 1.16
+     - 1.02
+     - 1.40
+     - 0.97
+     - 1.31
+     - 0.83
+     - 0.87
+     - 0.95
+     - 1.05
+   * - fast_cold
+     - 1.00
+     - 1.12
+     - 0.92
+     - 1.06
+     - 1.44
+     - 0.87
+     - 0.97
+     - 1.00
+     - 1.50
+   * - fast_hot
+     - 0.94
+     - 1.01
+     - 0.77
+     - 0.96
+     - 1.21
+     - 0.92
+     - 1.14
+     - 1.53
+     - 1.50
+
+The worst is 1.65 us at typ and 0.3 mA (18% inside the 2 us row). With the
+second revision the same bench gave 2.27 us at typ and 0.2 mA and 3.25 us at
+fast_hot and 0.5 mA.
 
 Faster slew in TRACK
 --------------------
@@ -329,21 +482,35 @@ V_REF' with skewed thresholds that flag the boost range directly.
 Known shortfalls
 ----------------
 
-The model's wake-up at typ and fast_cold (1.61 and 1.95 us) is 25 to 70%
-longer than the wakeup bench on transistors (1.32 and 1.13 us). The model
-applies the comparator delay at 5 mV of overdrive as a pure lag, while in the
-loop VOUT ramps through the trip point and the overdrive grows within a few
-nanoseconds, so the model is slow here. The comparison with the transistors
-is the specification's model-agreement row, which is not run yet.
+The model's wake-up at 2 mA (1.28 us at typ and 0.97 us at fast_cold) is 11
+to 14% longer than the wakeup bench on transistors (1.12 and 0.87 us). The
+model applies the comparator delay at 5 mV of overdrive as a pure lag, while
+in the loop VOUT ramps through the trip point and the overdrive grows within a
+few nanoseconds, so the model is slow here. The comparison with the
+transistors is the specification's model-agreement row, which is not run yet.
 
-The limit cycle exceeds the 30 mV design budget at the fast corners into 1 nF
-(49.4 mV at fast_cold and 0.5 mA, 47.8 mV at fast_hot) and is within 1 mV of
-the 50 mV loop_stability row there. The dec-to-code latency and the one-LSB
-walk of acc spread the code over 7 to 10 LSB in steady state, so P alone
-cannot bring it lower. A smaller LSB at the fast corners or a shorter
-decision delay are the levers left.
+The limit cycle at the fast corners into 1 nF is 37.8 mV (fast_cold) and
+39.7 mV (fast_hot) in the model with the half-LSB walk, against 49.4 and
+47.8 mV before, just inside the 40 mV design budget and above the 30 mV aim.
+The half-LSB walk belongs to the STRONG class, which a wake-up into 1 nF at a
+fast corner always reaches; into 2 nF the fast corners fall into the LIGHT or
+MID class and walk whole LSBs, where the larger capacitor halves the cycle
+anyway. A smaller LSB at the fast corners or a shorter decision delay are the
+levers left.
 
-At no load the bleed pulls the overshoot back and TRACK is reached within
-2.6 to 3.6 us at every corner. At fast_cold the output then stays up to 25 mV
-high, because the bleed is off after the first "below" and only the sense
-inverter discharges VOUT.
+The half-LSB walk also halves the slew of TRACK in the STRONG class: in the
+model the 0.2 to 4 mA step into 1 nF woken at a fast corner settles in 5.4 us
+at fast_cold against 3.6 us before (the project's stretch rows, which are
+measured into 2 nF).
+
+At no load the search ends with code 0 and READY high, and VOUT rests where
+the charge overshoot left it once the bleed stops at the first "below": 22 mV
+above the reference at typ on transistors, falling by about 0.5 mV/us through
+the sense inverter. The wake-up with no load therefore does not hold the
+20 mV band within the 4 us run at typ, fast_cold and fast_hot (the
+project's stretch row wakeup_noload); at slow_cold and slow_hot it takes
+2.02 and 2.00 us.
+
+With 2 nF the model's wake-up reaches 3 to 4 us at light load at the slow and
+fast corners (``python3 -m model.classes --cap 2``). No row of the
+specification wakes into 2 nF, and the classes were chosen for 1 nF.

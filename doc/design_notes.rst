@@ -254,3 +254,41 @@ To end the quiescent run at 2.5 us, the 0.5 mA load was ramped off between 1.0
 and 1.8 us, during SEARCH. That run stopped at 2.0 us with "Timestep too
 small" and "trouble with node vref", after 18 minutes of CPU, so the bench
 keeps the ramp from 1.3 to 2.3 us that ran to the end twice.
+
+Wake-up missed 2 us at light and middle loads
+---------------------------------------------
+
+The wakeup rows were run at 2 and 4 mA and with no load only. Run at 0.2,
+0.5 and 1 mA (``signoff sim signoff/dldo.toml wakeup --corner
+typ,slow_cold,fast_hot --at iload=0.2m,0.5m,1m``, extracted core and latch),
+the controller of the second revision took 2.27 us at typ and 0.2 mA, 2.06 us
+at fast_hot and 0.2 mA and 3.25 us at fast_hot and 0.5 mA. So wakeup_time was
+met at its own load only, and not over the load range.
+
+Two causes, both seen the same way in the loop model. CHARGE_CODE 170 is sized
+for the weakest array, and at the fast corners it carries 13 to 15 mA, so by
+the time the first "above" has gone through the comparator, the latch and the
+half clock, VOUT is at 1.24 to 1.30 V. The search then started at acc 146 and
+walked down 24 codes a clock, which kept charging for six more clocks, and
+at light load only the load and the 0.2 mA bleed take that back. Then at the
+fast corners the steady TRACK cycle itself was 45 to 53 mV peak to peak in the
+model, wider than the 40 mV that the 20 mV band allows, and it rang for
+microseconds after a search that ended far from the load's code.
+
+Fix: the clocks that CHARGE takes to its first "above" sort the wake-up into
+four classes, because a short charge means a strong array, a light load or a
+small capacitor, and each class starts the search at its own accumulator,
+step and kick. In the fastest class (three clocks or fewer) the bleed gets a
+0.4 mA boost, and TRACK walks half an LSB per clock, which halves the
+integral gain where the LSB current is largest. The values come from grids of
+the loop model over 20 loads from 0 to 4 mA at the five corners, with the
+comparator delays of the drawn core (controller description). The model's worst wake-up over
+0.05 to 4 mA is now 1.82 us (typ, 0.15 mA), and its worst steady ripple
+into 1 nF 40.3 mV against 49.5 mV before. On transistors (extracted core and
+latch, d_cosim controller), ``signoff sim signoff/dldo.toml wakeup --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot --at
+iload=0.1m,0.2m,0.3m,0.5m,1m,2m,2.5m,3m,4m`` gave the figures in the
+controller description.
+
+The controller grew from 318 to 414 kit cells, and one more flip-flop (the
+half LSB) is clocked in TRACK.

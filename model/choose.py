@@ -212,6 +212,12 @@ def report(result):
         f"CHARGE_CODE = {c.charge_code}  STEP0 = {c.step0}  KICK = {c.kick}  "
         f"P = {c.p}  I_bleed = {c.bleed_current * 1e3:g} mA at 0.9 V"
     )
+    if c.light is not None:
+        print(
+            f"classes: STRONG to {c.strong_clocks} clocks {c.strong or c.light}, LIGHT to "
+            f"{c.light_clocks} {c.light}, MID to {c.mid_clocks} {c.mid}, SLOW {c.slow_start}, "
+            f"boost {c.boost_current * 1e3:g} mA"
+        )
     print(
         f"worst margin to the rows {result.margin:.3f}, "
         f"to the {RIPPLE_BUDGET_MV:g} mV limit-cycle budget {result.budget_margin:.3f}"
@@ -269,10 +275,16 @@ def main():
         metavar=("CHARGE_CODE", "STEP0", "KICK", "P", "BLEED_MA"),
         help="evaluate one setting instead of searching",
     )
+    parser.add_argument(
+        "--design", action="store_true",
+        help="evaluate the controller as rtl/ctrl.sv sets it (params.DESIGN)",
+    )
     arguments = parser.parse_args()
 
     print(f"lowest CHARGE_CODE for the wake load at slow_hot: {minimum_charge_code()}")
-    if arguments.only:
+    if arguments.design:
+        best = evaluate([params.DESIGN], 1)[0]
+    elif arguments.only:
         charge, step0, kick, p = (int(value) for value in arguments.only[:4])
         controller = params.Controller(charge, step0, kick, p, float(arguments.only[4]) * 1e-3)
         best = evaluate([controller], 1)[0]

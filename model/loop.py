@@ -10,6 +10,9 @@ from .params import Timing
 OFF, CHARGE, SEARCH, TRACK, FORCED = range(5)
 STATE_NAMES = ("OFF", "CHARGE", "SEARCH", "TRACK", "FORCED")
 
+# wake-up classes, by the clocks CHARGE took to the first "above"
+SLOW, MID, LIGHT, STRONG = range(4)
+
 # Grid of the unit tables; every table point must lie on it
 GRID_STEP = 0.005
 GRID_TOP = 1.40
@@ -104,11 +107,26 @@ def simulate(cases, duration, timing=Timing()):
     delay_whole = np.floor(delay).astype(np.int64)
     delay_fraction = delay - delay_whole
     charge_code = column(lambda c: c.controller.charge_code, np.int64)
-    step0 = column(lambda c: c.controller.step0, np.int64)
-    kick = column(lambda c: c.controller.kick, np.int64)
     p = column(lambda c: c.controller.p, np.int64)
     charge_clocks = column(lambda c: c.controller.charge_clocks, np.int64)
     bleed_current = column(lambda c: c.controller.bleed_current)
+    boost_current = column(lambda c: c.controller.boost_current)
+    strong_clocks = column(lambda c: c.controller.strong_clocks, np.int64)
+    light_clocks = column(lambda c: c.controller.light_clocks, np.int64)
+    mid_clocks = column(lambda c: c.controller.mid_clocks, np.int64)
+
+    def start_column(name, part):
+        def get(case):
+            start = getattr(case.controller, name)
+            if start is None and name == "strong":
+                start = case.controller.light
+            return getattr(start if start is not None else case.controller.slow_start, part)
+        return column(get, np.int64)
+
+    starts = {
+        name: {part: start_column(name, part) for part in ("acc", "step", "kick")}
+        for name in ("strong", "light", "mid", "slow_start")
+    }
     forced = column(lambda c: c.forced_code is not None, bool)
     forced_code = column(lambda c: c.forced_code or 0, np.int64)
 
@@ -118,14 +136,19 @@ def simulate(cases, duration, timing=Timing()):
     code = np.zeros(count, dtype=np.int64)
     step = np.zeros(count, dtype=np.int64)
     last = np.zeros(count, dtype=bool)
+    half_lsb = np.zeros(count, dtype=np.int64)
+    search_kick = np.zeros(count, dtype=np.int64)
+    wake_class = np.full(count, SLOW, dtype=np.int64)
     settled = np.zeros(count, dtype=bool)
     charge_count = np.zeros(count, dtype=np.int64)
     bleed = np.zeros(count, dtype=bool)
+    boost = np.zeros(count, dtype=bool)
     latch = np.ones(count, dtype=bool)
     latch_enable = np.zeros(count, dtype=bool)
     sync_count = 0
     array_code = np.zeros(count, dtype=np.float64)
     array_bleed = np.zeros(count, dtype=np.float64)
+    array_boost = np.zeros(count, dtype=np.float64)
     track_time = np.full(count, np.nan)
     search_end_code = np.full(count, -1, dtype=np.int64)
 
@@ -154,7 +177,8 @@ def simulate(cases, duration, timing=Timing()):
         current = (
             array_code * unit
             - (load + params.SENSE_CURRENT) * foldback
-            - array_bleed * bleed_current * volts / params.BLEED_REFERENCE_VOLTAGE
+            - (array_bleed * bleed_current + array_boost * boost_current)
+            * volts / params.BLEED_REFERENCE_VOLTAGE
         )
         return current / capacitance
 
@@ -187,29 +211,50 @@ def simulate(cases, duration, timing=Timing()):
             code = np.where(in_forced, forced_code, code)
 
             # CHARGE ends at the first "above", or after charge_clocks
-            # clocks, when the walk goes on upward from the charge code
+            # clocks, when the walk goes on upward from the charge code. The
+            # clocks it took sort the wake-up into a class, which sets where
+            # the search starts, its step and its kick.
             charge = before == CHARGE
             leave = charge & ~dec
             timeout = charge & dec & (charge_count >= charge_clocks - 1)
+            leave_class = np.where(
+                charge_count < strong_clocks, STRONG,
+                np.where(charge_count < light_clocks, LIGHT,
+                         np.where(charge_count < mid_clocks, MID, SLOW)))
+            start_of = {
+                part: np.where(leave_class == STRONG, starts["strong"][part],
+                               np.where(leave_class == LIGHT, starts["light"][part],
+                                        np.where(leave_class == MID, starts["mid"][part],
+                                                 starts["slow_start"][part])))
+                for part in ("acc", "step", "kick")
+            }
+            slow = starts["slow_start"]
             charge_count = np.where(charge, charge_count + 1, charge_count)
             state = np.where(leave | timeout, SEARCH, state)
-            step = np.where(leave | timeout, step0, step)
-            acc = np.where(leave, np.clip(charge_code - step0, 0, 255), acc)
-            acc = np.where(timeout, np.clip(charge_code + step0, 0, 255), acc)
-            code = np.where(leave, np.clip(acc - kick, 0, 255), code)
-            code = np.where(timeout, np.clip(acc + kick, 0, 255), code)
+            wake_class = np.where(charge, leave_class, wake_class)
+            step = np.where(charge, start_of["step"], step)
+            search_kick = np.where(charge, start_of["kick"], search_kick)
+            acc = np.where(leave, start_of["acc"], acc)
+            acc = np.where(timeout, np.clip(charge_code + slow["step"], 0, 255), acc)
+            code = np.where(leave, np.clip(acc - search_kick, 0, 255), code)
+            code = np.where(timeout, np.clip(acc + slow["kick"], 0, 255), code)
             last = np.where(leave | timeout, dec, last)
+            half_lsb = np.where(charge, 0, half_lsb)
 
             # SEARCH only halves its step
             search = before == SEARCH
             step = np.where(search & (dec != last), np.maximum(1, step >> 1), step)
             acc = np.where(search, np.clip(acc + np.where(dec, step, -step), 0, 255), acc)
-            code = np.where(search, np.clip(acc + np.where(dec, kick, -kick), 0, 255), code)
+            code = np.where(search, np.clip(acc + np.where(dec, search_kick, -search_kick), 0, 255), code)
             last = np.where(search, dec, last)
             state = np.where(search & (step == 1), TRACK, state)
 
             track = before == TRACK
-            acc = np.where(track, np.clip(acc + np.where(dec, 1, -1), 0, 255), acc)
+            # The STRONG class walks {acc, half} by half an LSB, clamped to 0..511.
+            fine = track & (wake_class == STRONG)
+            walked = np.clip(2 * acc + half_lsb + np.where(dec, 1, -1), 0, 511)
+            acc = np.where(fine, walked >> 1, np.where(track, np.clip(acc + np.where(dec, 1, -1), 0, 255), acc))
+            half_lsb = np.where(fine, walked & 1, 0)
             code = np.where(track, np.clip(acc + np.where(dec, p, -p), 0, 255), code)
             settled = np.where(track, settled | dec, False)
 
@@ -217,6 +262,7 @@ def simulate(cases, duration, timing=Timing()):
             # output left high by SEARCH at light load still comes down.
             unsettled = (state == SEARCH) | ((state == TRACK) & ~settled)
             bleed = unsettled & (code == 0) & ~dec
+            boost = bleed & (wake_class == STRONG)
 
             entered = (state == TRACK) & (before != TRACK)
             track_time = np.where(entered, t, track_time)
@@ -232,6 +278,7 @@ def simulate(cases, duration, timing=Timing()):
         if n == apply_at:
             array_code = code.astype(np.float64)
             array_bleed = bleed.astype(np.float64)
+            array_boost = boost.astype(np.float64)
 
         # Fourth-order Runge-Kutta step
         k1 = derivative(v, t)

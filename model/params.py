@@ -47,14 +47,14 @@ CORNER_SUPPLY = {
 }
 
 # Comparator decision delay (s) at 5 mV overdrive, the worse edge, typed in
-# from the lttc_delay bench on the schematic at typ, slow_cold and fast_hot.
-# slow_hot and fast_cold were not run and take the slower neighbour.
+# from the lttc_delay bench on the drawn core (extracted, capacitance only)
+# at every corner (block descriptions, the drawn comparator core).
 COMPARATOR_DELAY = {
-    "typ": 24e-9,
-    "slow_cold": 35e-9,
-    "slow_hot": 35e-9,
-    "fast_cold": 24e-9,
-    "fast_hot": 22e-9,
+    "typ": 26.1e-9,
+    "slow_cold": 41.5e-9,
+    "slow_hot": 39.0e-9,
+    "fast_cold": 17.6e-9,
+    "fast_hot": 22.9e-9,
 }
 
 CORNERS = tuple(UNIT_CURRENT_TABLES)
@@ -116,13 +116,37 @@ def corner(name, offset=0.0, supply=None):
 
 
 @dataclass(frozen=True)
+class SearchStart:
+    """Where a wake-up class starts the search: accumulator, step and kick."""
+
+    acc: int
+    step: int
+    kick: int
+
+
+@dataclass(frozen=True)
 class Controller:
+    """Controller settings, named as the parameters of rtl/ctrl.sv.
+
+    step0 and kick are the SLOW class's step and kick, which the time-out also
+    uses. Without light and mid every wake-up is SLOW, and the SLOW search
+    starts from charge_code - step0 unless slow_acc is given.
+    """
+
     charge_code: int
     step0: int
     kick: int
     p: int
     bleed_current: float = 2e-3
     charge_clocks: int = 14
+    slow_acc: int | None = None
+    light: SearchStart | None = None
+    mid: SearchStart | None = None
+    strong: SearchStart | None = None
+    strong_clocks: int = 0
+    light_clocks: int = 0
+    mid_clocks: int = 0
+    boost_current: float = 0.0
 
     def __post_init__(self):
         for field in ("charge_code", "step0", "kick", "p", "charge_clocks"):
@@ -133,8 +157,40 @@ class Controller:
             raise ValueError("step0 must be at least 1")
         if self.charge_clocks < 1:
             raise ValueError("charge_clocks must be at least 1")
-        if self.bleed_current < 0:
-            raise ValueError("bleed current must not be negative")
+        if self.bleed_current < 0 or self.boost_current < 0:
+            raise ValueError("bleed and boost currents must not be negative")
+        if not self.strong_clocks <= self.light_clocks <= self.mid_clocks:
+            raise ValueError("class bounds must not decrease: strong, light, mid")
+        if (self.light is None) != (self.mid is None):
+            raise ValueError("light and mid classes come together")
+        if self.strong is not None and self.light is None:
+            raise ValueError("a strong class start needs the light and mid starts")
+        if self.light is None and self.mid_clocks:
+            raise ValueError("class bounds need the light and mid search starts")
+
+    @property
+    def slow_start(self):
+        acc = self.charge_code - self.step0 if self.slow_acc is None else self.slow_acc
+        return SearchStart(min(max(acc, 0), 255), self.step0, self.kick)
+
+
+# The controller as rtl/ctrl.sv sets it (its parameter defaults)
+DESIGN = Controller(
+    charge_code=170,
+    step0=12,
+    kick=12,
+    p=2,
+    bleed_current=0.2e-3,
+    charge_clocks=14,
+    slow_acc=146,
+    strong=SearchStart(acc=0, step=8, kick=16),
+    light=SearchStart(acc=48, step=12, kick=16),
+    mid=SearchStart(acc=16, step=12, kick=24),
+    strong_clocks=3,
+    light_clocks=4,
+    mid_clocks=6,
+    boost_current=0.4e-3,
+)
 
 
 # Loop timing and the output (SI units)

@@ -2,16 +2,35 @@
 // charge code until the comparator first reads "above", or for at most
 // CHARGE_CLOCKS clocks, then runs a search whose step only halves, and
 // finally tracks the load one LSB per clock with a proportional kick of P
-// LSB. Every register updates on the falling edge of the clock gated by EN,
-// and once TRACK has seen its first "below" only the accumulator, the code
-// and the decision flip-flop are clocked.
+// LSB. The number of clocks that CHARGE took to the first "above" sorts the
+// wake-up into a class, which sets where the search starts, its step and its
+// kick: a fast charge means a strong array or a light load, where a large
+// code overshoots. In the fastest class the bleed is boosted and TRACK walks
+// half an LSB per clock. Every register updates on the falling edge of the
+// clock gated by EN, and once TRACK has seen its first "below" only the
+// accumulator, the code and the decision flip-flops are clocked.
 
 module ctrl #(
     parameter int CHARGE_CODE = 170,
     parameter int CHARGE_CLOCKS = 14,
-    parameter int STEP0 = 24,
-    parameter int KICK = 24,
-    parameter int P = 2
+    parameter int P = 2,
+    // classes by the clocks CHARGE took to the first "above"
+    parameter int STRONG_CLOCKS = 3,
+    parameter int LIGHT_CLOCKS = 4,
+    parameter int MID_CLOCKS = 6,
+    // search start of each class: accumulator, step and kick
+    parameter int STRONG_ACC = 0,
+    parameter int STRONG_STEP = 8,
+    parameter int STRONG_KICK = 16,
+    parameter int LIGHT_ACC = 48,
+    parameter int LIGHT_STEP = 12,
+    parameter int LIGHT_KICK = 16,
+    parameter int MID_ACC = 16,
+    parameter int MID_STEP = 12,
+    parameter int MID_KICK = 24,
+    parameter int SLOW_ACC = 146,
+    parameter int SLOW_STEP = 12,
+    parameter int SLOW_KICK = 12
 ) (
     input  logic       clk,
     input  logic       en,
@@ -21,6 +40,7 @@ module ctrl #(
     output logic [7:0] sw,
     output logic       pd,
     output logic       bleed,
+    output logic       boost,
     output logic       ready,
     output logic       latch_en
 );
@@ -42,16 +62,37 @@ module ctrl #(
         return value[7:0];
     endfunction
 
+    // one half-LSB step of the fine walk on {acc, half}, clamped to 0..511
+    function automatic logic [8:0] walk_half(input logic [8:0] from, input logic up);
+        if (up) return (from == 9'd511) ? from : from + 9'd1;
+        return (from == 9'd0) ? from : from - 9'd1;
+    endfunction
+
+    function automatic int max(input int a, input int b);
+        return a > b ? a : b;
+    endfunction
+
     function automatic int clamp(input int value);
         return value < 0 ? 0 : value > 255 ? 255 : value;
     endfunction
 
-    localparam int CHARGE_ACC = clamp(CHARGE_CODE - STEP0);
-    localparam int CHARGE_EXIT = clamp(CHARGE_ACC - KICK);
-    localparam int TIMEOUT_ACC = clamp(CHARGE_CODE + STEP0);
-    localparam int TIMEOUT_EXIT = clamp(TIMEOUT_ACC + KICK);
-    localparam int STEP_BITS = $clog2(STEP0 + 1);
+    localparam int STRONG_EXIT = clamp(STRONG_ACC - STRONG_KICK);
+    localparam int LIGHT_EXIT = clamp(LIGHT_ACC - LIGHT_KICK);
+    localparam int MID_EXIT = clamp(MID_ACC - MID_KICK);
+    localparam int SLOW_EXIT = clamp(SLOW_ACC - SLOW_KICK);
+    localparam int TIMEOUT_ACC = clamp(CHARGE_CODE + SLOW_STEP);
+    localparam int TIMEOUT_EXIT = clamp(TIMEOUT_ACC + SLOW_KICK);
+    localparam int STEP_MAX = max(max(STRONG_STEP, LIGHT_STEP), max(MID_STEP, SLOW_STEP));
+    localparam int STEP_BITS = $clog2(STEP_MAX + 1);
     localparam int COUNT_BITS = $clog2(CHARGE_CLOCKS + 1);
+
+    // wake-up classes
+    typedef enum logic [1:0] {
+        SLOW   = 2'd0,
+        MID    = 2'd1,
+        LIGHT  = 2'd2,
+        STRONG = 2'd3
+    } class_t;
 
     // registers
     logic [1:0]            en_sync;
@@ -61,15 +102,20 @@ module ctrl #(
     logic [STEP_BITS-1:0]  step;
     logic [7:0]            acc;
     logic [7:0]            code;
+    logic                  half;
     logic                  last;
     logic                  settled;
+    class_t                charge_class;
 
     // next state
     state_t                state_next;
     logic [COUNT_BITS-1:0] count_next;
     logic [STEP_BITS-1:0]  step_next;
     logic [7:0]            acc_next, code_next, kick;
-    logic                  forced, settled_next;
+    logic                  half_next;
+    logic                  forced, settled_next, bleed_next;
+    class_t                leave_class, class_next;
+    logic [STEP_BITS-1:0]  class_step;
 
     // clock gates
     logic gclk, core_clk, control_clk, test_clk;
@@ -90,10 +136,35 @@ module ctrl #(
     clock_gate control_gate (.clk(core_clk), .gate(control_on), .gclk(control_clk));
     clock_gate test_gate    (.clk(core_clk), .gate(test_on),    .gclk(test_clk));
 
+    // The class that CHARGE would give if it ended at this clock, and the
+    // search step that goes with it. A time-out is always SLOW.
+    always_comb
+        if (charge_count < COUNT_BITS'(STRONG_CLOCKS))     leave_class = STRONG;
+        else if (charge_count < COUNT_BITS'(LIGHT_CLOCKS)) leave_class = LIGHT;
+        else if (charge_count < COUNT_BITS'(MID_CLOCKS))   leave_class = MID;
+        else                                                leave_class = SLOW;
+    always_comb
+        if (state == CHARGE) class_next = leave_class;
+        else                 class_next = charge_class;
+    always_comb
+        case (leave_class)
+            STRONG:  class_step = STEP_BITS'(STRONG_STEP);
+            LIGHT:   class_step = STEP_BITS'(LIGHT_STEP);
+            MID:     class_step = STEP_BITS'(MID_STEP);
+            default: class_step = STEP_BITS'(SLOW_STEP);
+        endcase
+
     // SEARCH and TRACK share one walk: step is 1 throughout TRACK, and the
-    // kick changes from KICK to P.
+    // kick changes from the class kick to P.
     assign forced = test_sync[1];
-    assign kick = (state == TRACK) ? 8'(P) : 8'(KICK);
+    always_comb
+        if (state == TRACK) kick = 8'(P);
+        else case (charge_class)
+            STRONG:  kick = 8'(STRONG_KICK);
+            LIGHT:   kick = 8'(LIGHT_KICK);
+            MID:     kick = 8'(MID_KICK);
+            default: kick = 8'(SLOW_KICK);
+        endcase
     assign step_next = (state == SEARCH && dec != last && step > 1) ? step >> 1 : step;
     assign settled_next = (state_next == TRACK) && (settled || (state == TRACK && dec));
 
@@ -102,6 +173,7 @@ module ctrl #(
         count_next = charge_count;
         acc_next = acc;
         code_next = code;
+        half_next = 1'b0;
 
         if (forced && en_sync[1]) begin
             state_next = FORCED;
@@ -127,8 +199,24 @@ module ctrl #(
                     count_next = charge_count + 1'b1;
                     if (!dec) begin
                         state_next = SEARCH;
-                        acc_next = 8'(CHARGE_ACC);
-                        code_next = 8'(CHARGE_EXIT);
+                        case (leave_class)
+                            STRONG: begin
+                                acc_next = 8'(STRONG_ACC);
+                                code_next = 8'(STRONG_EXIT);
+                            end
+                            LIGHT: begin
+                                acc_next = 8'(LIGHT_ACC);
+                                code_next = 8'(LIGHT_EXIT);
+                            end
+                            MID: begin
+                                acc_next = 8'(MID_ACC);
+                                code_next = 8'(MID_EXIT);
+                            end
+                            default: begin
+                                acc_next = 8'(SLOW_ACC);
+                                code_next = 8'(SLOW_EXIT);
+                            end
+                        endcase
                     end else if (charge_count == COUNT_BITS'(CHARGE_CLOCKS - 1)) begin
                         state_next = SEARCH;
                         acc_next = 8'(TIMEOUT_ACC);
@@ -136,8 +224,12 @@ module ctrl #(
                     end
                 end
 
+                // In the STRONG class TRACK walks {acc, half} by half an LSB.
                 SEARCH, TRACK: begin
-                    acc_next = walk(acc, 8'(step_next), dec);
+                    if (state == TRACK && charge_class == STRONG)
+                        {acc_next, half_next} = walk_half({acc, half}, dec);
+                    else
+                        acc_next = walk(acc, 8'(step_next), dec);
                     code_next = walk(acc_next, kick, dec);
                     if (step_next == 1)
                         state_next = TRACK;
@@ -148,15 +240,20 @@ module ctrl #(
         end
     end
 
+    assign bleed_next = (state_next == SEARCH || (state_next == TRACK && !settled_next))
+                        && (code_next == 0) && !dec;
+
     // accumulator, code and decision
     always_ff @(posedge core_clk or negedge en)
         if (!en) begin
             acc <= '0;
             code <= '0;
+            half <= 1'b0;
             last <= 1'b0;
         end else begin
             acc <= acc_next;
             code <= code_next;
+            half <= half_next;
             last <= (state_next == SEARCH || state_next == TRACK) ? dec : 1'b0;
         end
 
@@ -171,20 +268,23 @@ module ctrl #(
             latch_en <= 1'b0;
             ready <= 1'b0;
             bleed <= 1'b0;
+            boost <= 1'b0;
             settled <= 1'b0;
+            charge_class <= SLOW;
         end else begin
             en_sync <= {en_sync[0], 1'b1};
             state <= state_next;
             charge_count <= count_next;
-            step <= (state == CHARGE) ? STEP_BITS'(STEP0) : step_next;
+            step <= (state == CHARGE) ? class_step : step_next;
+            charge_class <= class_next;
             pd <= (state_next == OFF);
             latch_en <= (state_next != OFF);
             ready <= (state_next == TRACK);
             settled <= settled_next;
-            // The control clock stops once settled is set, so bleed is
-            // cleared on that same edge (dec is high there).
-            bleed <= (state_next == SEARCH || (state_next == TRACK && !settled_next))
-                     && (code_next == 0) && !dec;
+            // The control clock stops once settled is set, so bleed and boost
+            // are cleared on that same edge (dec is high there).
+            bleed <= bleed_next;
+            boost <= bleed_next && (class_next == STRONG);
         end
 
     // test synchroniser

@@ -2,11 +2,11 @@
 
 module ctrl_cosim (
     input  wire [11:0] in_vec,
-    output wire [11:0] out_vec
+    output wire [12:0] out_vec
 );
 
     wire [7:0] sw;
-    wire       pd, bleed, ready, latch_en;
+    wire       pd, bleed, boost, ready, latch_en;
 
     ctrl core (
         .clk(in_vec[11]),
@@ -17,10 +17,11 @@ module ctrl_cosim (
         .sw(sw),
         .pd(pd),
         .bleed(bleed),
+        .boost(boost),
         .ready(ready),
         .latch_en(latch_en)
     );
 
-    assign out_vec = {sw, pd, bleed, ready, latch_en};
+    assign out_vec = {sw, pd, bleed, boost, ready, latch_en};
 
 endmodule

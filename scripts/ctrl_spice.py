@@ -11,7 +11,7 @@ SUBCKT_PORTS = (
     + [f"code{k}" for k in range(8)]
     + ["dec"]
     + [f"sw{k}" for k in range(8)]
-    + ["pd", "bleed", "ready", "latch_en", "vdd", "vss"]
+    + ["pd", "bleed", "boost", "ready", "latch_en", "vdd", "vss"]
 )
 
 # module port bits as Yosys names them, against the subcircuit nodes
@@ -22,6 +22,7 @@ PORT_BITS = {
     "dec": "dec",
     "pd": "pd",
     "bleed": "bleed",
+    "boost": "boost",
     "ready": "ready",
     "latch_en": "latch_en",
 }

@@ -5,10 +5,10 @@
 xcmp vref vout en d db vdd vss lttc
 xlatch clk latch_en d db q vdd vss sa_latch
 xctrl clk en test code0 code1 code2 code3 code4 code5 code6 code7 q
-+ sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pd bleed ready latch_en vdd vss ctrl
++ sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pd bleed boost ready latch_en vdd vss ctrl
 xdrv sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 g0 g1 g2 g3 g4 g5 g6 g7 vdd vss array_driver
 xpass vdd vss vout g0 g1 g2 g3 g4 g5 g6 g7 pass_array
-xpd vout pd bleed vdd vss pulldown
+xpd vout pd bleed boost vdd vss pulldown
 xmux q ready test dout vdd vss test_mux
 
 * routing between blocks, estimated from a 150 um by 100 um floorplan
@@ -23,6 +23,7 @@ xwen latch_en vss cparasitic c=4f
 xwrd ready vss cparasitic c=4f
 xwpd pd vss cparasitic c=4f
 xwbl bleed vss cparasitic c=4f
+xwbs boost vss cparasitic c=4f
 xws0 sw0 vss cparasitic c=5f
 xws1 sw1 vss cparasitic c=5f
 xws2 sw2 vss cparasitic c=5f

@@ -10,11 +10,11 @@ module ctrl_reset_tb;
     logic [7:0] code_in = '0;
     logic       dec = 1'b1;
     logic [7:0] sw;
-    logic       pd, bleed, ready, latch_en;
+    logic       pd, bleed, boost, ready, latch_en;
 
     ctrl dut (
         .clk(clk), .en(en), .test(test), .code_in(code_in), .dec(dec),
-        .sw(sw), .pd(pd), .bleed(bleed), .ready(ready), .latch_en(latch_en)
+        .sw(sw), .pd(pd), .bleed(bleed), .boost(boost), .ready(ready), .latch_en(latch_en)
     );
 
     always #25 clk = ~clk;
@@ -22,8 +22,8 @@ module ctrl_reset_tb;
     int unknowns = 0;
 
     task automatic count(input string where);
-        logic [11:0] outputs;
-        outputs = {sw, pd, bleed, ready, latch_en};
+        logic [12:0] outputs;
+        outputs = {sw, pd, bleed, boost, ready, latch_en};
         foreach (outputs[k])
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) begin
                 unknowns++;

@@ -18,11 +18,11 @@ module ctrl_tb;
     logic [7:0] code_in = '0;
     logic       dec = 1'b1;
     logic [7:0] sw;
-    logic       pd, bleed, ready, latch_en;
+    logic       pd, bleed, boost, ready, latch_en;
 
     ctrl #(.CHARGE_CODE(CHARGE_CODE)) dut (
         .clk(clk), .en(en), .test(test), .code_in(code_in), .dec(dec),
-        .sw(sw), .pd(pd), .bleed(bleed), .ready(ready), .latch_en(latch_en)
+        .sw(sw), .pd(pd), .bleed(bleed), .boost(boost), .ready(ready), .latch_en(latch_en)
     );
 
     // 20 MHz clock

@@ -148,7 +148,7 @@ def test_gated_mean_with_nothing_kept_fails():
 
 # forced codes
 
-def forced_wave(levels, pins, hold=150e-9, t_first=1e-6):
+def forced_wave(levels, pins, hold=100e-9, t_first=1e-6):
     time, vout, dout = [0.0], [levels[0]], [pins[0]]
     for index, (level, pin) in enumerate(zip(levels, pins)):
         start = t_first + index * hold

@@ -85,6 +85,52 @@ def test_charge_time_out_walks_upward(load, timed_out):
         assert first_search == 40 - 8 - 2
 
 
+def _classed(charge_code=40):
+    # classes as in the design, on a small charge code so the linear corner
+    # gives every class: STRONG up to 3 clocks, LIGHT 4, MID 5 and 6, SLOW later
+    return params.Controller(
+        charge_code, 6, 5, 1, bleed_current=0.2e-3, charge_clocks=30, slow_acc=30,
+        light=params.SearchStart(acc=0, step=4, kick=3),
+        mid=params.SearchStart(acc=10, step=5, kick=4),
+        strong_clocks=3, light_clocks=4, mid_clocks=6, boost_current=0.4e-3,
+    )
+
+
+@pytest.mark.parametrize("capacitance, clocks, first_code", [
+    (0.05e-9, 2, 0),        # STRONG: acc 0 minus kick, clamped
+    (0.2e-9, 4, 0),         # LIGHT
+    (0.3e-9, 5, 10 - 4),    # MID: acc 10 minus kick 4
+    (0.5e-9, 8, 30 - 5),    # SLOW: slow_acc 30 minus kick 5
+])
+def test_charge_clocks_choose_the_search_start(capacitance, clocks, first_code):
+    # Code 40 of the linear corner charges the capacitor as an RC of 500 ohm
+    # towards 1.2 V, so 0.9 V takes 1.39 RC plus the comparator and latch
+    run = loop.simulate([loop.Case(linear_corner(), _classed(), capacitance, 0.0)], 2e-6)
+    states = list(run.state[0])
+    first = states.index(loop.CHARGE)
+    assert states.count(loop.CHARGE) == clocks
+    assert run.code[0, first + clocks] == first_code
+
+
+def test_boost_only_in_the_strong_class():
+    strong = loop.Case(linear_corner(), _classed(), 0.05e-9, 0.0)
+    slow = loop.Case(linear_corner(), _classed(), 0.5e-9, 0.0)
+    run = loop.simulate([strong, slow], 3e-6)
+    # the boost adds 0.4 mA to the 0.2 mA bleed, so the strong case falls
+    # back from its overshoot three times as fast per unit capacitance
+    assert run.bleed[0].any() and run.bleed[1].any()
+    drop = []
+    for lane, capacitance in ((0, 0.05e-9), (1, 0.5e-9)):
+        edges = np.nonzero(run.bleed[lane])[0]
+        k = edges[len(edges) // 2]
+        i0 = np.searchsorted(run.time, run.edge_time[k] + 5e-9)
+        i1 = np.searchsorted(run.time, run.edge_time[k] + 45e-9)
+        v0, v1 = run.vout[lane, i0], run.vout[lane, i1]
+        drop.append((v0 - v1) * capacitance / 40e-9 / (0.5 * (v0 + v1) / params.BLEED_REFERENCE_VOLTAGE))
+    assert drop[0] == pytest.approx(0.6e-3, rel=0.1)
+    assert drop[1] == pytest.approx(0.2e-3, rel=0.1)
+
+
 @pytest.mark.parametrize("offset", [0.0, 0.015])
 def test_loop_regulates_to_reference_plus_offset(offset):
     corner = linear_corner(offset=offset)

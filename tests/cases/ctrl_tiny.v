@@ -1,6 +1,6 @@
 /* small gate netlist with every ctrl port */
 
-module ctrl(clk, test, en, code_in, dec, sw, pd, bleed, ready, latch_en);
+module ctrl(clk, test, en, code_in, dec, sw, pd, bleed, boost, ready, latch_en);
   input clk;
   input test;
   input en;
@@ -9,6 +9,7 @@ module ctrl(clk, test, en, code_in, dec, sw, pd, bleed, ready, latch_en);
   output [7:0] sw;
   output pd;
   output bleed;
+  output boost;
   output ready;
   output latch_en;
   wire gclk;
@@ -33,6 +34,7 @@ module ctrl(clk, test, en, code_in, dec, sw, pd, bleed, ready, latch_en);
   sg13g2_inv_1 _12_ (.Y(latch_en), .A(test));
   sg13g2_tiehi _13_ (.L_HI(pd));
   sg13g2_tielo _14_ (.L_LO(bleed));
+  sg13g2_tielo _15_ (.L_LO(boost));
   sg13g2_buf_1 _20_ (.X(sw[0]), .A(code_in[0]));
   sg13g2_buf_1 _21_ (.X(sw[1]), .A(code_in[1]));
   sg13g2_buf_1 _22_ (.X(sw[2]), .A(code_in[2]));
