@@ -1,15 +1,20 @@
-bigstep: 0.2 to 4 mA with 10 ns edges at 4 us into 2 nF, and back to 0.2 mA at 18 us
+bigstep: one load step with 10 ns edges at 4 us into 2 nF, from iload_from to iload_to (0.2 to 4 mA, or back)
 .include $ROOT/spice/dldo.spice
 .include $ROOT/build/ctrl/ctrl_cosim.spice
 .include $ROOT/benches/regulator.inc
 .include $ROOT/benches/pins_idle.inc
 
+* The rows set both loads through signoff's at: 0.2 to 4 mA and 4 to 0.2 mA.
+.param iload_from=0.2m iload_to=4m
+
 ven ens 0 pwl(0 0 110n 0 111n {vdd})
 ren ens en 50
 
-* The one-LSB walk needs about 11 us for 0.2 to 4 mA at slow_hot, so each
-* level is held long enough for the settling time to be measured.
-vprofile profile 0 pwl(0 0.2 4u 0.2 4.01u 4 18u 4 18.01u 0.2)
+* The one-LSB walk needs about 11 us for 0.2 to 4 mA at slow_hot, so the new
+* level is held 14 us for the settling time to be measured. The wake-up at
+* either load is over well before the step (at most 1.6 us into 2 nF in the
+* loop model).
+vprofile profile 0 pwl(0 {iload_from * 1e3} 4u {iload_from * 1e3} 4.01u {iload_to * 1e3})
 bload vout 0 i = 1m * v(profile) * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 2n
 
@@ -18,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout
-tran 5n 32u 0 1n
+tran 5n 18u 0 1n
 wrdata wave.txt vout
 .endc
 .end

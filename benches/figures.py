@@ -193,13 +193,12 @@ def loadstep(wave, vdd, t_step=6e-6):
     print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
 
 
-def bigstep(wave, vdd, t_up=4e-6, t_down=18e-6):
+def bigstep(wave, vdd, t_step=4e-6):
+    """One large load step: the dip, the peak and the settling time after it."""
     time, vout = column(wave, "time"), column(wave, "vout")
-    rising = time <= t_down
-    print(f"undershoot_mv = {undershoot(time[rising], vout[rising], t_up) * 1e3:.3f}")
-    print(f"t_settle_up_us = {settle_time(time[rising], vout[rising], t_up) * 1e6:.4f}")
-    print(f"overshoot_mv = {overshoot(time, vout, t_down) * 1e3:.3f}")
-    print(f"t_settle_down_us = {settle_time(time, vout, t_down) * 1e6:.4f}")
+    print(f"undershoot_mv = {undershoot(time, vout, t_step) * 1e3:.3f}")
+    print(f"overshoot_mv = {overshoot(time, vout, t_step) * 1e3:.3f}")
+    print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
 
 
 def quiescent(wave, vdd, t_from=2.2e-6):
@@ -211,6 +210,11 @@ def quiescent(wave, vdd, t_from=2.2e-6):
     print(f"iq_vout_min_v = {vout[keep].min():.4f}")
     print(f"iq_vout_max_v = {vout[keep].max():.4f}")
     print(f"iq_ua = {current * 1e6:.3f}")
+
+
+def quiescent_steady(wave, vdd):
+    """The quiescent bench started in the regulating state: the same average from 0.1 us."""
+    quiescent(wave, vdd, t_from=0.1e-6)
 
 
 def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
@@ -230,7 +234,8 @@ def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
 
 
 BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
-           "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent, "forced": forced}
+           "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent,
+           "quiescent_steady": quiescent_steady, "forced": forced}
 
 
 def main(argv):

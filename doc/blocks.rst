@@ -163,33 +163,46 @@ Quiescent current
 -----------------
 
 The quiescent bench runs the whole regulator at typ and the controller as kit
-standard cells. It wakes with 0.5 mA into 1 nF, ramps the load to zero between
-1.3 and 2.3 us, and averages the supply and reference-pin current from 2.5 us
-while VOUT is within 20 mV of 0.9 V and READY is high. The quiescent_analog
-bench is the same deck with the controller through d_cosim, whose bridges draw
-nothing from the supply, so it gives the analog blocks' share. Both runs below
-were made with ``signoff sim signoff/dldo.toml BENCH --corner typ`` on the
-drawn core and latch, with the runs stopped at 3.3 us (window 0.8 us, VOUT
-from 0.903 to 0.903 V in both). The sign-off run stops at 2.9 us and read
-10.81 uA.
+standard cells, started in the regulating state with no load: VOUT and every
+node inside the controller's flip-flops and clock gates and inside the latch
+are set by .ic from benches/quiescent_state.inc, and the clock is shifted to
+the phase of that state. It averages the supply and reference-pin current from
+0.1 to 0.5 us while VOUT is within 20 mV of 0.9 V and READY is high. The state
+is that of the woken harness (benches/quiescent.inc: wake-up with 0.2 mA into
+1 nF, the load ramped to zero from 1.0 to 2.0 us) at 2.5125 us, and
+``make quiescent-state`` writes it again. quiescent_wake is the woken harness
+on kit cells, averaged from 2.2 to 2.6 us, and quiescent_analog the same with
+the controller through d_cosim, whose bridges draw nothing from the supply, so
+it gives the analog blocks' share. All three were run with ``signoff sim
+signoff/dldo.toml BENCH --corner typ`` on the drawn core and latch.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - current at typ (uA)
-   * - whole macro (quiescent)
-     - 10.84
-   * - analog blocks (quiescent_analog)
-     - 2.39
+     - VOUT in the window (V)
+   * - whole macro, started in the regulating state (quiescent)
+     - 10.616
+     - 0.9093 to 0.9095
+   * - whole macro, woken (quiescent_wake)
+     - 10.613
+     - 0.9095 to 0.9098
+   * - analog blocks, woken (quiescent_analog)
+     - 1.741
+     - 0.9096 to 0.9099
    * - standard-cell controller, by difference
-     - 8.45
+     - 8.87
 
-The first cut read 25.78 and 13.46 uA in a window that still held the bleed
-and the array kicks after a no-load wake-up. In the present window the code
-is 0 and TRACK has seen its first "below", so only the accumulator, code and
-decision flip-flops and the clock gates are clocked, and no array kick falls
-in it (see the design notes).
+The second revision (318 cells, woken with 0.5 mA) read 10.84, 2.39 and
+8.45 uA. The controller's share grew by the half-LSB flip-flop, which is
+clocked in TRACK, and the leakage of 96 more cells. The analog share is
+0.65 uA lower; VOUT sits 6 mV higher in this window, and the cause was not
+looked into further. The first cut read 25.78 and 13.46 uA in a window that
+still held the bleed and the array kicks after a no-load wake-up. In the
+present window the code is 0 and TRACK has seen its first "below", so only
+the accumulator, code, half-LSB and decision flip-flops and the clock gates
+are clocked, and no array kick falls in it (see the design notes).
 
 Corner crossings
 ----------------

@@ -292,3 +292,38 @@ controller description.
 
 The controller grew from 318 to 414 kit cells, and one more flip-flop (the
 half LSB) is clocked in TRACK.
+
+Quiescent run still the longest, with the larger controller
+------------------------------------------------------------
+
+The wake-up classes grew the controller to 414 kit cells, and the woken
+quiescent run then cost about 11 minutes of CPU per simulated microsecond.
+With the half-LSB walk the old harness (0.5 mA ramped off in 1 us) also
+failed: the walk could not follow the ramp, VOUT was left at 1.024 V with the
+code at 0, and no window was in the band (d_cosim controller, typ). The
+harness now wakes with 0.2 mA, ramped off from 1.0 to 2.0 us, and averages
+from 2.2 to 2.6 us. On kit cells that run read 10.613 uA (``signoff sim
+signoff/dldo.toml quiescent_wake --corner typ``, 2.6 us, about half an hour
+of one core). The first clean CI run of the classes started it only after 19
+minutes and took 46 minutes in all, with other runs sharing the machine.
+
+Fix: the quiescent bench now starts in the regulating state. A run of the
+woken harness on kit cells (``make quiescent-state``) saves every node at
+2.5125 us, in the middle of a low phase of CLK, and scripts/quiescent_state.py
+writes VOUT and every node inside the 47 flip-flops and clock gates of the
+controller and inside the latch as .ic lines to benches/quiescent_state.inc,
+which is committed. The quiescent bench starts from that state with EN high,
+no load and the clock shifted to the same phase, runs 0.5 us and averages from
+0.1 us. It read 10.616 uA, against 10.613 uA from the woken run, with VOUT
+within 0.3 mV of it, in about 6 minutes of CPU. ``make`` checks that the
+committed state lists the same sequential cells as the controller netlist,
+and fails otherwise, so a state written for another netlist is never used.
+
+Two more runs were shortened on the way. The power-down bench starts with EN
+low, so its operating point is already the power-down state; it now runs
+0.5 us and averages from 0.2 us (0.9987 uA at fast_cold against 0.9973 uA
+over 0.5 to 1 us). The bigstep bench ran both steps in one 32 us run, the
+longest whole-regulator run left and the last to start; it is now one step of
+18 us whose two loads the rows set through ``at``, so its ten runs pack into
+the end of the sign-off (11.93 us for the down step at slow_hot, against
+11.98 us before).

@@ -1,26 +1,14 @@
 """lttc comparator core, placed from the kit's PCells and wired by hand (units um)."""
 
-import os
 import sys
 
 import klayout.db as db
 
-kit = os.environ["KLAYOUT_PATH"]
-sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout = kit.new_layout()
 top = layout.create_cell("lttc")
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0), "m1pin": (8, 2), "m2pin": (10, 2),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+layer = {name: layout.layer(*number) for name, number in kit.LAYERS.items()}
 CUT = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
 
 

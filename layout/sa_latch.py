@@ -1,29 +1,25 @@
 """StrongARM latch sa_latch, drawn from the kit's PCells and wired by hand."""
 
-import os
 import sys
 
 import klayout.db as db
 
-KIT = os.environ["KLAYOUT_PATH"]
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
 
 # layers
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
+ACTIV = kit.LAYERS["activ"]
+POLY = kit.LAYERS["poly"]
+CONT = kit.LAYERS["cont"]
+PSD = kit.LAYERS["psd"]
+NWELL = kit.LAYERS["nwell"]
+METAL1 = kit.LAYERS["m1"]
+METAL1_TEXT = kit.LAYERS["m1text"]
+VIA1 = kit.LAYERS["via1"]
+METAL2 = kit.LAYERS["m2"]
+VIA2 = kit.LAYERS["via2"]
+METAL3 = kit.LAYERS["m3"]
+METAL3_PIN = kit.LAYERS["m3pin"]
+METAL3_TEXT = kit.LAYERS["m3text"]
 
 # grid (um)
 PITCH = 0.51  # source to drain of a one-finger PCell
@@ -106,9 +102,7 @@ Y_PMOS = Y_NTAP + NTAP_W + 0.5
 Y_NTAP_TOP = Y_PMOS + PMOS_W + 0.41 + 0.45
 Y_TRACK0 = NMOS_TOP + 0.35
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout = kit.new_layout()
 
 
 def box(cell, layer, x1, y1, x2, y2):

@@ -10,6 +10,6 @@ all: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/%.gds: layout/%.py
+$(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(LAYOUT_KLAYOUT_PATH) $(PYTHON_EXE) $< $@

@@ -93,19 +93,18 @@ def test_overshoot_takes_the_highest_point_after_the_step():
     assert figures.overshoot(time, vout, 6e-6) == pytest.approx(0.07, rel=1e-6)
 
 
-def test_bigstep_judges_each_edge_on_its_own_part(tmp_path, capsys):
-    # dips 0.3 V at 4 us and is back at 5 us, peaks 0.2 V at 18 us and is back at 20 us
-    time = np.array([0, 4e-6, 4.1e-6, 5e-6, 18e-6, 18.1e-6, 20e-6, 22e-6])
-    vout = np.array([0.9, 0.9, 0.6, 0.9, 0.9, 1.1, 0.9, 0.9])
+def test_bigstep_measures_the_dip_peak_and_settling_after_its_step(tmp_path, capsys):
+    # dips 0.3 V at 4 us, overshoots by 0.05 V at 5 us and is back at 6 us
+    time = np.array([0, 4e-6, 4.1e-6, 5e-6, 6e-6, 8e-6])
+    vout = np.array([0.9, 0.9, 0.6, 0.95, 0.9, 0.9])
     wave = figures.load_wave(str(write_wave(tmp_path, {"time": time, "vout": vout})))
     figures.bigstep(wave, 1.2)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["undershoot_mv"]) == pytest.approx(300, rel=1e-4)
-    assert float(printed["overshoot_mv"]) == pytest.approx(200, rel=1e-4)
-    up = 4.1e-6 + (0.875 - 0.6) / 0.3 * 0.9e-6 - 4e-6
-    down = 18.1e-6 + (1.1 - 0.925) / 0.2 * 1.9e-6 - 18e-6
-    assert float(printed["t_settle_up_us"]) == pytest.approx(up * 1e6, rel=1e-4)
-    assert float(printed["t_settle_down_us"]) == pytest.approx(down * 1e6, rel=1e-4)
+    assert float(printed["overshoot_mv"]) == pytest.approx(50, rel=1e-4)
+    # last outside the 25 mV band on the way down from 0.95 V, back at 0.925 V
+    back = 5e-6 + (0.95 - 0.925) / 0.05 * 1e-6 - 4e-6
+    assert float(printed["t_settle_us"]) == pytest.approx(back * 1e6, rel=1e-4)
 
 
 @pytest.mark.parametrize("first, second", [(0.8, 0.86), (0.86, 0.8)])

@@ -19,7 +19,7 @@ VOUT -->| lttc        |--D/DB-->     | pass_array  |--> VOUT (1-2 nF off chip)
                           v          +------+------+
 CLK, EN, TEST, CODE --> ctrl (SV) -->| array_driver|
                           | SW[7:0]  +-------------+
-                          +--> PD, BLEED --> pulldown (VOUT to VSS)
+                          +--> PD, BLEED, BOOST --> pulldown (VOUT to VSS)
                           +--> READY, Q, TEST --> test_mux --> DOUT
 ```
 
@@ -131,10 +131,10 @@ scripts/install && make test
 | Folder | Contents |
 |---|---|
 | `spice/` | the analog blocks as hand-written subcircuits and the top level `dldo` |
-| `layout/` | klayout.db scripts that draw the comparator core and the latch from the kit's PCells |
+| `layout/` | klayout.db scripts that draw the comparator core and the latch from the kit's PCells, and their shared kit set-up |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the script that reads their waveforms |
-| `model/` | the discrete-time loop model and the search for the controller values |
-| `scripts/` | installation and the kit-cell netlist writer for the synthesised controller |
+| `model/` | the discrete-time loop model, the search for the controller values and the wake-up table of the design |
+| `scripts/` | installation, the kit-cell netlist writer for the synthesised controller, and the writer of the quiescent bench's start state |
 | `signoff/` | the locked limits, the three sign-off configurations and the pending list |
 | `doc/` | controller description, block figures, design review, design notes and the plot and layout-picture scripts |
