@@ -9,6 +9,12 @@ ren ens en 50
 
 * load folds back below 0.2 V
 .param iload = 2m
+
+* The run lasts t_stop. With no load VOUT comes into the band only as the
+* sense inverter drains it, which a longer run by hand measures (controller
+* description); the sign-off runs keep 4 us.
+.param t_stop = 4u
+.csparam wakeup_stop = {t_stop}
 bload vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 1n
 
@@ -18,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 save vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
 * 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
-tran 5n 4u 0 1n
+tran 5n $&wakeup_stop 0 1n
 wrdata wave.txt vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
 .endc
 .end

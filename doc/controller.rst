@@ -85,21 +85,27 @@ Registers and parameters
    * - code
      - 8
      - code driven to the array drivers
+   * - half
+     - 1
+     - half-LSB bit below acc, used in TRACK in the STRONG class
    * - step
-     - 5
+     - 4
      - search step
    * - charge_count
-     - 5
+     - 4
      - clocks spent in CHARGE
+   * - charge_class
+     - 2
+     - wake-up class (SLOW, MID, LIGHT, STRONG), set when CHARGE ends
    * - last
      - 1
      - previous decision in SEARCH
    * - dec
      - 1
      - decision read from the latch
-   * - bleed
-     - 1
-     - bleed NMOS enable
+   * - bleed, boost
+     - 1 + 1
+     - bleed NMOS enable, and the boost NMOS beside it in the STRONG class
    * - sync
      - 2 + 2
      - EN and TEST synchronisers
@@ -467,8 +473,9 @@ pinned at 0 or 255).
        every corner and the 0.5 to 1 mA step in 2.05 us (1.80 us without
        growth), with the steady ripple unchanged. The 4 to 0.2 mA step is
        unchanged. Not taken into the RTL, because the first attempt's RTL
-       showed the cost in cells, and CI is already over its time with the
-       quiescent run of the present 318 cells.
+       showed the cost in cells, and CI was then over its time with the
+       quiescent run of the second revision's 318 cells. The scheme
+       predates the wake-up classes and was not tried with them.
 
 The natural limit cycle into 2 nF at fast_cold already holds runs of seven
 equal decisions, so a run length cannot tell a load step from the steady
@@ -501,15 +508,26 @@ levers left.
 The half-LSB walk also halves the slew of TRACK in the STRONG class: in the
 model the 0.2 to 4 mA step into 1 nF woken at a fast corner settles in 5.4 us
 at fast_cold against 3.6 us before (the project's stretch rows, which are
-measured into 2 nF).
+measured into 2 nF). The class cannot tell a strong array from a light load:
+on transistors a wake-up at typ with up to about 0.5 mA into 1 nF also ends
+CHARGE within three clocks (the model, whose comparator lag is a pure delay,
+gives four), so it walks half an LSB too. On the error bench at typ and
+1.2 V, woken at 0.2 mA, the 2 to 4 mA stair then dips to 0.23 V and stays
+below 0.88 V for 4.7 us, against 0.42 V and about 2 us before (CI sign-off
+run of 889bf71). The class is kept until EN falls.
 
 At no load the search ends with code 0 and READY high, and VOUT rests where
-the charge overshoot left it once the bleed stops at the first "below": 22 mV
-above the reference at typ on transistors, falling by about 0.5 mV/us through
-the sense inverter. The wake-up with no load therefore does not hold the
-20 mV band within the 4 us run at typ, fast_cold and fast_hot (the
-project's stretch row wakeup_noload); at slow_cold and slow_hot it takes
-2.02 and 2.00 us.
+the charge overshoot left it once the bleed stops at the first "below": at
+4 us 21 mV above the reference at typ and 44 to 47 mV at the fast corners on
+transistors, falling by 0.65 to 0.94 mV/us through the sense inverter. The
+wake-up with no load therefore does not hold the 20 mV band within the 4 us
+of the sign-off run at typ, fast_cold and fast_hot (the project's stretch row
+wakeup_noload). Runs of 40 us (``signoff sim signoff/dldo.toml wakeup
+--corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at iload=0 --at
+t_stop=40u``) gave 5.36 us at typ, 2.02 and 2.00 us at slow_cold and
+slow_hot, and 29.7 and 37.3 us at fast_cold and fast_hot. A bleed left on in
+TRACK would bring VOUT down, but at no load it would then be drawn in every
+cycle against the array's kicks, which the quiescent row cannot afford.
 
 With 2 nF the model's wake-up reaches 3 to 4 us at light load at the slow and
 fast corners (``python3 -m model.classes --cap 2``). No row of the

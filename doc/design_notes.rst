@@ -327,3 +327,14 @@ longest whole-regulator run left and the last to start; it is now one step of
 18 us whose two loads the rows set through ``at``, so its ten runs pack into
 the end of the sign-off (11.93 us for the down step at slow_hot, against
 11.98 us before).
+
+The next clean CI run (commit 889bf71, nothing else on the machine) took 24.6
+minutes on 8 cores and 183 CPU minutes. By bench, in CPU minutes: error 88.1
+(15 runs), bigstep 29.6 (10 runs), forced 19.9, wakeup 10.3, loadstep 9.5,
+power-down 9.3, regulate 6.6, quiescent 5.1 and offset 0.6. The quiescent run
+started at 13 minutes and ended at 18, and the last runs, the no-load
+wake-ups, ended at 22.7 minutes of the regulator's sign-off. The error bench
+took 62 CPU minutes in the first clean run of the second revision and 83 in
+its third, with the same decks, so the 200 CPU minute bound holds with about
+8% to spare on this run and may not on a slow one; the error bench (15 runs
+of 28.5 us, sized to the one-LSB walk at slow_hot) remains the lever.

@@ -86,11 +86,13 @@ project that covers it. "Exists" says whether that test is in the project now.
      - quiescent bench at no load: the wake-up overshoot bleeds back through
        about 1 uA, which takes hundreds of microseconds.
      - minor
-     - Average only while VOUT is within 20 mV and READY is high. The bench
-       wakes with 1 mA and ramps the load to zero from 1.2 to 2 us, so the
-       regulator reaches its no-load TRACK without the overshoot to the
-       supply, and averages from 2.6 us.
-     - quiescent bench, printing the window length and VOUT range.
+     - Average only while VOUT is within 20 mV and READY is high. The
+       harness wakes with 0.2 mA and ramps the load to zero from 1.0 to
+       2.0 us, so the regulator reaches its no-load TRACK without the
+       overshoot to the supply; the quiescent bench starts in the state that
+       this harness reaches and averages from 0.1 us (blocks description).
+     - quiescent bench, printing the window length and VOUT range, and
+       quiescent_wake, the woken harness (make quiescent-wake).
      - yes
    * - R9
      - Load step: the worst undershoot is at typ and slow_hot, not slow_cold.
@@ -140,19 +142,19 @@ project that covers it. "Exists" says whether that test is in the project now.
      - Wake-up at 2 mA into 1 nF: the search ends 5 to 10 codes from the
        settled code, and fast_cold has 5% of margin to 2 us.
      - minor
-     - Not mended. The loop model does not rank the search values finely
-       enough (its wake-up is 10 to 30% slow), and the comparator delay is the
-       lever recorded.
+     - Mended by the wake-up classes of the third revision (controller
+       description): the wakeup bench at 2 mA takes 0.83 to 1.12 us over the
+       corners, and at most 1.65 us over loads of 0.1 to 4 mA.
      - wakeup bench at every corner, printing code_search_end and
-       code_settled.
+       code_settled, and by hand at nine loads.
      - yes
    * - R14
      - CI took 45.6 minutes on 8 cores and 181 CPU minutes.
      - minor
-     - Shorter error stairs, forced codes and power-down run, and a quiescent
-       bench that starts nearer TRACK. The first CI run of the revision took
-       186 CPU minutes, inside the 200, and 34.6 minutes on 8 cores, over the
-       30 minute aim (see the design notes).
+     - Shorter error stairs, forced codes and power-down run, the big step
+       split into two runs, and a quiescent bench that starts in the
+       regulating state. The clean CI run of 889bf71 took 24.6 minutes on 8
+       cores and 183 CPU minutes (see the design notes).
      - the run times of the CI log.
      - yes
    * - R15
