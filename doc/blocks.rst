@@ -654,12 +654,15 @@ it.
 Whole regulator
 ~~~~~~~~~~~~~~~
 
-The wakeup bench at 2 and 4 mA and the loadstep bench were run at the supply
-crossings with ``signoff sim signoff/dldo.toml BENCH --corner CORNER --at
-vdd=1.32`` (or 1.08), with the drawn core and latch extracted and the
-controller through d_cosim. Every figure is inside its row (2 us, 150 mV and
-3 us). The error bench runs at all three supplies at every corner in the
-sign-off run, so it was not run here.
+The wakeup bench at 0.3, 2 and 4 mA and the loadstep bench were run at the
+supply crossings with ``signoff sim signoff/dldo.toml BENCH --corner CORNER
+--at vdd=1.32`` (or 1.08) and ``--at iload=0.3m,2m,4m``, with the controller
+of the third revision (wake-up classes) through d_cosim and the drawn core and
+latch extracted. Every figure is inside its row (2 us, 150 mV and 3 us); the
+least margin is the wake-up at 2 mA at ss, 85 C and 1.32 V (1.79 us, 10%).
+The error bench runs at all three supplies at every corner in the sign-off
+run, so it was not run here. The second revision's figures at the same
+crossings were 1.28 to 1.38 us at 2 mA and 0.81 to 1.53 us at 4 mA.
 
 .. list-table::
    :header-rows: 1
@@ -668,6 +671,7 @@ sign-off run, so it was not run here.
      - Process
      - VDD (V)
      - Temperature (C)
+     - wake-up at 0.3 mA (us)
      - wake-up at 2 mA (us)
      - wake-up at 4 mA (us)
      - load-step undershoot (mV)
@@ -676,31 +680,35 @@ sign-off run, so it was not run here.
      - ss
      - 1.32
      - -40
-     - 1.28
-     - 1.53
-     - 31.2
-     - 0.38
+     - 1.44
+     - 1.51
+     - 1.49
+     - 43.6
+     - 1.12
    * - slow_hot vdd=1.32
      - ss
      - 1.32
      - 85
-     - 1.38
-     - 1.17
-     - 78.0
-     - 1.66
+     - 1.25
+     - 1.79
+     - 1.21
+     - 78.6
+     - 1.87
    * - fast_cold vdd=1.08
      - ff
      - 1.08
      - -40
-     - 1.05
-     - 0.81
-     - 71.2
-     - 1.13
+     - 0.98
+     - 0.91
+     - 1.41
+     - 62.9
+     - 1.06
    * - fast_hot vdd=1.08
      - ff
      - 1.08
      - 85
-     - 0.99
-     - 0.90
-     - 60.6
-     - 1.10
+     - 0.87
+     - 0.95
+     - 1.63
+     - 53.9
+     - 1.02

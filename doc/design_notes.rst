@@ -338,3 +338,5 @@ took 62 CPU minutes in the first clean run of the second revision and 83 in
 its third, with the same decks, so the 200 CPU minute bound holds with about
 8% to spare on this run and may not on a slow one; the error bench (15 runs
 of 28.5 us, sized to the one-LSB walk at slow_hot) remains the lever.
+A clean run of the next commit (b4e9d66) gave the same specification table in
+17.9 minutes and 133 CPU minutes.

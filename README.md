@@ -96,10 +96,12 @@ The quiescent window holds no kick of the array, so the long-run figure is
 about 1 uA higher (`doc/design_notes.rst`).
 
 CI took 24.6 minutes on 8 cores and 183 CPU minutes in that run, inside its
-30 minute and 200 CPU minute bounds. The same benches have run 10 to 40%
-slower on this machine at other times (the error bench took 62 to 88 CPU
-minutes over four clean runs), so the CPU bound has little margin on a slow
-day. The costs are in `doc/design_notes.rst`.
+30 minute and 200 CPU minute bounds, and a clean run of the next commit
+(b4e9d66, documents and the wakeup bench's run-length parameter) gave the same
+table in 17.9 minutes and 133 CPU minutes. The machine's speed moves these
+totals by that much (the error bench has taken 62 to 88 CPU minutes with the
+same decks), so the CPU bound has little margin on a slow day. The costs are
+in `doc/design_notes.rst`.
 
 ![Wake-up at 2 mA into 1 nF at typ](doc/wakeup_typ.png)
 
