@@ -93,15 +93,10 @@ def write(arguments):
     if "vout" not in nodes:
         raise StateError(f"{arguments.raw}: no vout")
     lines.append(f".ic v(vout)={nodes['vout']:.6f}")
-    for block in arguments.block:
-        prefix = f"xdut.{block.lower()}."
-        inside = sorted(name for name in nodes if name.startswith(prefix))
-        if not inside:
-            raise StateError(f"{arguments.raw}: no node inside xdut.{block}")
-        lines += [f".ic v({name})={nodes[name]:.6f}" for name in inside]
-    for instance, _, _ in cells:
-        prefix = f"xdut.xctrl.{instance}."
-        inside = sorted(name for name in nodes if name.startswith(prefix))
+    instances = [f"xdut.{block.lower()}" for block in arguments.block]
+    instances += [f"xdut.xctrl.{instance}" for instance, _, _ in cells]
+    for instance in instances:
+        inside = sorted(name for name in nodes if name.startswith(instance + "."))
         if not inside:
             raise StateError(f"{arguments.raw}: no node inside {instance}")
         lines += [f".ic v({name})={nodes[name]:.6f}" for name in inside]
