@@ -7,7 +7,7 @@ CTRL_KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_st
 
 all: $(CTRL_DIR)/ctrl_cosim.so $(CTRL_DIR)/ctrl_cosim.spice $(CTRL_DIR)/ctrl_cells.spice
 
-.PHONY: ctrl logic
+.PHONY: ctrl
 ctrl: $(CTRL_DIR)/ctrl_cosim.so $(CTRL_DIR)/ctrl_cosim.spice $(CTRL_DIR)/ctrl_cells.spice
 
 # d_cosim view
@@ -48,23 +48,3 @@ $(CTRL_DIR)/ctrl_synth.v: $(CTRL_RTL)
 $(CTRL_DIR)/ctrl_cells.spice: $(CTRL_DIR)/ctrl_synth.v scripts/ctrl_spice.py
 	python3 scripts/ctrl_spice.py --netlist $< --kit-spice $(CTRL_KIT_SPICE) \
 		--liberty $(CTRL_LIB) --output $@
-
-# logic bench (Verilator) and reset test (Icarus)
-# Both print their figure, and a run that prints none fails.
-logic: $(CTRL_DIR)/logic/ctrl_tb $(CTRL_DIR)/logic/ctrl_reset
-	$(CTRL_DIR)/logic/ctrl_tb | tee $(CTRL_DIR)/logic/ctrl_tb.log
-	grep -q '^failures = [0-9]*$$' $(CTRL_DIR)/logic/ctrl_tb.log
-	vvp -n $(CTRL_DIR)/logic/ctrl_reset | tee $(CTRL_DIR)/logic/ctrl_reset.log
-	grep -q '^reset_unknowns = [0-9]*$$' $(CTRL_DIR)/logic/ctrl_reset.log
-
-$(CTRL_DIR)/logic/ctrl_tb: tb/ctrl_tb.sv $(CTRL_RTL)
-	@mkdir -p $(CTRL_DIR)/logic
-	verilator --binary --timing --x-initial-edge --top-module ctrl_tb \
-		-Mdir $(CTRL_DIR)/logic/obj_dir -o ../ctrl_tb tb/ctrl_tb.sv $(CTRL_RTL) \
-		> $(CTRL_DIR)/logic/verilator.log 2>&1 || { tail -30 $(CTRL_DIR)/logic/verilator.log; exit 1; }
-
-# Icarus warns that constant selects in always_comb widen the sensitivity list,
-# which changes nothing here.
-$(CTRL_DIR)/logic/ctrl_reset: tb/ctrl_reset_tb.sv $(CTRL_RTL)
-	@mkdir -p $(CTRL_DIR)/logic
-	iverilog -g2012 -o $@ tb/ctrl_reset_tb.sv $(CTRL_RTL)

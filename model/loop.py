@@ -51,19 +51,28 @@ def _steps(value, time_step, what):
     return int(round(count))
 
 
-def _unit_grid(corners):
+def _unit_grid(corners, table="amps"):
     grid = np.arange(0.0, GRID_TOP + GRID_STEP / 2, GRID_STEP)
     tables = []
     for corner in corners:
         on_grid = corner.volts / GRID_STEP
         if np.any(np.abs(on_grid - np.round(on_grid)) > 1e-6) or corner.volts[-1] > GRID_TOP:
             raise ValueError(f"corner {corner.name} table is off the {GRID_STEP} V grid")
-        tables.append(np.interp(grid, corner.volts, corner.amps))
+        amps = getattr(corner, table)
+        if amps is None:
+            tables.append(np.zeros_like(grid))
+        else:
+            # held at the last point above the supply
+            tables.append(np.interp(grid, corner.volts, amps))
     return np.array(tables)
 
 
-def simulate(cases, duration, timing=Timing()):
-    """Run every case from EN rising at t = 0 for `duration` seconds."""
+def simulate(cases, duration, timing=Timing(), seed=None):
+    """Run every case from EN rising at t = 0 for `duration` seconds.
+
+    A corner's trip noise enters only with a seed, and a run of a noisy
+    corner without one is refused, so that no estimate is silently noiseless.
+    """
     if not cases:
         raise ValueError("no cases to simulate")
     dt = timing.time_step
@@ -87,12 +96,15 @@ def simulate(cases, duration, timing=Timing()):
     corners = {index: case.corner for case, index in zip(cases, corner_index)}
     corners = [corners[index] for index in range(len(corners))]
     grid = _unit_grid(corners).ravel()
+    bleed_grid = _unit_grid(corners, "bleed_amps").ravel()
+    boost_grid = _unit_grid(corners, "boost_amps").ravel()
     grid_base = corner_index * int(round(GRID_TOP / GRID_STEP + 1))
     grid_last = int(round(GRID_TOP / GRID_STEP)) - 1
 
     def column(getter, dtype=float):
         return np.array([getter(case) for case in cases], dtype=dtype)
 
+    pulldown_table = column(lambda c: c.corner.bleed_amps is not None, bool)
     capacitance = column(lambda c: c.capacitance)
     if np.any(capacitance <= 0):
         raise ValueError("capacitance must be positive")
@@ -103,9 +115,14 @@ def simulate(cases, duration, timing=Timing()):
     if np.any(step_edge <= 0):
         raise ValueError("load step edge must be positive")
     offset = column(lambda c: c.corner.comparator_offset)
-    delay = column(lambda c: c.corner.comparator_delay) / dt
-    delay_whole = np.floor(delay).astype(np.int64)
-    delay_fraction = delay - delay_whole
+    longest_delay = max(
+        float(np.max(corner.delay_table)) if corner.delay_table is not None else corner.comparator_delay
+        for corner in corners
+    )
+    noise = column(lambda c: c.corner.trip_noise)
+    if np.any(noise > 0) and seed is None:
+        raise ValueError("a corner has trip noise, so the run needs a seed")
+    rng = np.random.default_rng(seed)
     charge_code = column(lambda c: c.controller.charge_code, np.int64)
     p = column(lambda c: c.controller.p, np.int64)
     charge_clocks = column(lambda c: c.controller.charge_clocks, np.int64)
@@ -153,7 +170,7 @@ def simulate(cases, duration, timing=Timing()):
     search_end_code = np.full(count, -1, dtype=np.int64)
 
     # History for the comparator delay
-    ring_size = int(delay_whole.max()) + 4
+    ring_size = int(longest_delay / dt) + 4
     v = column(lambda c: c.initial_vout)
     ring = np.tile(v, (ring_size, 1))
 
@@ -166,19 +183,42 @@ def simulate(cases, duration, timing=Timing()):
     edge_bleed = np.zeros((count, len(edge_steps)), dtype=bool)
     edge_count = 0
 
+    def sensed_at(n, delay):
+        steps = delay / dt
+        whole = np.floor(steps).astype(np.int64)
+        fraction = steps - whole
+        newer = ring[(n - whole) % ring_size, lanes]
+        older = ring[(n - whole - 1) % ring_size, lanes]
+        return newer * (1 - fraction) + older * fraction
+
+    def decision_delay(n, trip):
+        # The table gives the delay against the overdrive at the moment the
+        # comparator switches, so it is looked up at the sample's own VOUT.
+        overdrive = trip - ring[n % ring_size, lanes]
+        delay = np.empty(count)
+        for index, corner in enumerate(corners):
+            lane = corner_index == index
+            delay[lane] = corner.decision_delay(overdrive[lane])
+        return delay
+
     def derivative(volts, t):
         position = volts / GRID_STEP
         index = np.clip(np.floor(position).astype(np.int64), 0, grid_last)
         fraction = np.clip(position - index, 0.0, 1.0)
-        unit = grid[grid_base + index] * (1 - fraction) + grid[grid_base + index + 1] * fraction
+        def on_grid(table):
+            return table[grid_base + index] * (1 - fraction) + table[grid_base + index + 1] * fraction
+
+        unit = on_grid(grid)
+        linear = volts / params.BLEED_REFERENCE_VOLTAGE
+        bleed_now = np.where(pulldown_table, on_grid(bleed_grid), bleed_current * linear)
+        boost_now = np.where(pulldown_table, on_grid(boost_grid), boost_current * linear)
         ramp = np.clip((t - step_time) / step_edge, 0.0, 1.0)
         load = load_start + (load_end - load_start) * ramp
         foldback = np.clip(volts / params.FOLDBACK_VOLTAGE, 0.0, 1.0)
         current = (
             array_code * unit
             - (load + params.SENSE_CURRENT) * foldback
-            - (array_bleed * bleed_current + array_boost * boost_current)
-            * volts / params.BLEED_REFERENCE_VOLTAGE
+            - (array_bleed * bleed_now + array_boost * boost_now)
         )
         return current / capacitance
 
@@ -190,10 +230,11 @@ def simulate(cases, duration, timing=Timing()):
         # Latch sample on the rising edge
         if since_rise >= 0 and since_rise % period == 0:
             sync_count += 1
-            older = ring[(n - delay_whole) % ring_size, lanes]
-            oldest = ring[(n - delay_whole - 1) % ring_size, lanes]
-            sensed = older * (1 - delay_fraction) + oldest * delay_fraction
-            sample = params.VREF + offset - sensed > 0
+            trip = params.VREF + offset
+            if np.any(noise > 0):
+                trip = trip + noise * rng.standard_normal(count)
+            sensed = sensed_at(n, decision_delay(n, trip))
+            sample = trip - sensed > 0
             latch = np.where(latch_enable, sample, latch)
 
         # Controller update on the falling edge

@@ -88,16 +88,67 @@ def parse_iv(text):
 
 @dataclass(frozen=True, eq=False)
 class Corner:
+    """One corner of the loop.
+
+    comparator_delay is a fixed decision delay. Where delay_overdrive and
+    delay_table are given, the delay follows the overdrive that VOUT has when
+    the comparator switches, linear between the points and held beyond them.
+    trip_noise is the comparator's input-referred noise (V rms), added to the
+    trip point at each latch sample when the run is given a seed.
+    bleed_amps and boost_amps are the pull-down's bleed and boost currents on
+    the unit table's voltages. Without them the controller's bleed_current and
+    boost_current are taken at 0.9 V and scaled with VOUT.
+    """
+
     name: str
     supply: float
     volts: np.ndarray
     amps: np.ndarray
     comparator_delay: float
     comparator_offset: float = 0.0
+    delay_overdrive: np.ndarray | None = None
+    delay_table: np.ndarray | None = None
+    trip_noise: float = 0.0
+    bleed_amps: np.ndarray | None = None
+    boost_amps: np.ndarray | None = None
+
+    def __post_init__(self):
+        for name in ("bleed_amps", "boost_amps"):
+            table = getattr(self, name)
+            if table is None:
+                continue
+            table = np.asarray(table, dtype=float)
+            if table.shape != np.shape(self.volts):
+                raise ValueError(f"corner {self.name}: {name} is not on the unit table's voltages")
+            if not np.all(np.isfinite(table)) or np.any(table < 0):
+                raise ValueError(f"corner {self.name}: {name} holds a negative or missing current")
+        if (self.bleed_amps is None) != (self.boost_amps is None):
+            raise ValueError(f"corner {self.name}: bleed and boost tables come together")
+        if self.comparator_delay < 0 or not np.isfinite(self.comparator_delay):
+            raise ValueError(f"corner {self.name}: comparator delay must be a time")
+        if (self.delay_overdrive is None) != (self.delay_table is None):
+            raise ValueError(f"corner {self.name}: delay table needs overdrives and delays")
+        if self.delay_overdrive is not None:
+            overdrive = np.asarray(self.delay_overdrive, dtype=float)
+            table = np.asarray(self.delay_table, dtype=float)
+            if overdrive.shape != table.shape or overdrive.size < 2:
+                raise ValueError(f"corner {self.name}: delay table shapes differ or are short")
+            if not np.all(np.isfinite(table)) or np.any(table < 0):
+                raise ValueError(f"corner {self.name}: delay table holds a value that is not a time")
+            if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
+                raise ValueError(f"corner {self.name}: overdrives must be positive and rise")
+        if self.trip_noise < 0 or not np.isfinite(self.trip_noise):
+            raise ValueError(f"corner {self.name}: trip noise must not be negative")
 
     def unit_current(self, vout):
         """Current of one unit (A) at VOUT, linear between table points."""
         return np.interp(vout, self.volts, self.amps)
+
+    def decision_delay(self, overdrive):
+        """Decision delay (s) at an overdrive (V)."""
+        if self.delay_overdrive is None:
+            return np.full(np.shape(overdrive), self.comparator_delay)
+        return np.interp(np.abs(overdrive), self.delay_overdrive, self.delay_table)
 
 
 def corner(name, offset=0.0, supply=None):

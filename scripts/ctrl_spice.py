@@ -1,5 +1,14 @@
 #!/usr/bin/env python3
-"""Write the ctrl subcircuit from the Yosys gate netlist and the kit's SPICE cells."""
+"""Write the ctrl subcircuit from the Yosys gate netlist and the kit's SPICE cells.
+
+Yosys's write_spice can't replace this script. Given the kit cells as blackbox
+modules in their SPICE port order (Yosys's Verilog reader stops on the specify
+blocks of the kit's Verilog, and read_liberty gives the Liberty pin order, A Y
+for sg13g2_inv_1), it numbers the instances X0 to X413 instead of keeping their
+names, writes bus bits as state.3 and puts the VDD and VSS of every cell on a
+_NC node of its own. benches/quiescent_state.inc is checked against the instance
+names and flip-flop nets, so we parse the netlist here.
+"""
 
 import argparse
 import os
@@ -316,7 +325,7 @@ def convert(netlist_path, kit_spice_path, liberty_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--kit-spice", required=True)
     parser.add_argument("--liberty", required=True)

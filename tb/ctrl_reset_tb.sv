@@ -1,4 +1,4 @@
-// Reset test of ctrl: no output may be unknown once EN has been low
+// Reset test of ctrl: no output bit may be X or Z once EN has been low
 
 `timescale 1ns / 1ps
 
@@ -6,9 +6,9 @@ module ctrl_reset_tb;
 
     logic       clk = 1'b0;
     logic       en;
-    logic       test = 1'b0;
-    logic [7:0] code_in = '0;
-    logic       dec = 1'b1;
+    logic       test;
+    logic [7:0] code_in;
+    logic       dec;
     logic [7:0] sw;
     logic       pd, bleed, boost, ready, latch_en;
 
@@ -20,28 +20,60 @@ module ctrl_reset_tb;
     always #25 clk = ~clk;
 
     int unknowns = 0;
+    int samples = 0;
 
     task automatic count(input string where);
         logic [12:0] outputs;
         outputs = {sw, pd, bleed, boost, ready, latch_en};
+        samples++;
         foreach (outputs[k])
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) begin
                 unknowns++;
-                $display("unknown output bit %0d %s", k, where);
+                $display("unknown output bit %0d (%b) %s", k, outputs[k], where);
             end
     endtask
 
-    // EN is undriven at power-up, then held low for four clocks with the clock running
+    task automatic count_clocks(input int clocks, input string where);
+        repeat (clocks) begin
+            @(negedge clk);
+            #1 count(where);
+        end
+    endtask
+
+    // a decision pattern that takes the controller through CHARGE, SEARCH and TRACK
+    int edge_count = 0;
+    always @(posedge clk)
+        if (en === 1'b1) begin
+            edge_count++;
+            dec <= edge_count < 6 ? 1'b1 : edge_count[1];
+        end
+
     initial begin
+        // power-up with every input unknown, then EN low with the clock running
         en = 1'bx;
+        test = 1'bx;
+        code_in = 8'bx;
+        dec = 1'bx;
         #10 en = 1'b0;
-        repeat (4) @(negedge clk);
-        #1 count("with EN low");
+        count_clocks(4, "with EN low after power-up");
 
-        en = 1'b1;
-        repeat (6) @(negedge clk);
-        #1 count("after EN high");
+        // EN high, CODE still unknown outside TEST
+        test = 1'b0;
+        dec = 1'b1;
+        @(posedge clk);
+        #1 en = 1'b1;
+        count_clocks(60, "after EN rose");
 
+        // EN low from TRACK, and a second wake-up
+        #10 en = 1'b0;
+        #1 count("1 ns after EN fell");
+        count_clocks(4, "with EN low after TRACK");
+        edge_count = 0;
+        @(posedge clk);
+        #1 en = 1'b1;
+        count_clocks(60, "after EN rose again");
+
+        $display("reset test: %0d samples of 13 output bits", samples);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

@@ -256,3 +256,58 @@ def test_bad_waveform_fails():
         figures.ripple(time, np.full(time.size, 0.9), 200e-9, 300e-9)
     with pytest.raises(ValueError):
         figures.wake_time(time, np.full(time.size - 1, 0.9))
+
+
+# Block results
+
+
+def test_edge_delays_on_a_known_wave():
+    from model import blocks
+
+    # D falls 12 ns after a rising crossing at 100 ns, and rises 7 ns after a falling one at 400 ns
+    time = np.arange(0, 600e-9, 1e-9)
+    d = np.where((time >= 112e-9) & (time < 407e-9), 0.0, 1.2)
+    crossings = [(1.0, True, 100e-9), (1.0, False, 400e-9)]
+    delays = blocks.edge_delays(time, d, crossings, 0.6, 100e-9)
+    assert delays[0][1] == pytest.approx(11.5e-9, abs=0.1e-9)
+    assert delays[1][1] == pytest.approx(6.5e-9, abs=0.1e-9)
+
+
+def test_edge_delays_without_an_edge_fails():
+    from model import blocks
+
+    time = np.arange(0, 600e-9, 1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays(time, np.full(time.size, 1.2), [(1.0, True, 100e-9)], 0.6, 100e-9)
+
+
+def test_unit_table_is_on_the_grid_and_ends_at_zero():
+    from model import blocks
+
+    volts = np.linspace(0, 1.2, 241)
+    table_volts, amps = blocks.unit_table(volts, 60e-6 * (1 - volts / 1.2) + 2e-9, 1.2)
+    assert table_volts[-1] == 1.2 and amps[-1] == 0.0
+    assert amps[0] == pytest.approx(60e-6, rel=1e-3)
+    params.parse_iv(" ".join(f"{v:.3f}:{a * 1e6:.6f}" for v, a in zip(table_volts, amps)))
+
+
+def test_garbled_block_result_fails(tmp_path):
+    from model import blocks
+
+    path = tmp_path / "unit.txt"
+    path.write_text("v-sweep unit\n0 1e-5\n0.005 nan\n0.01\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(path, ["v-sweep", "unit"])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(tmp_path / "missing.txt", ["v-sweep"])
+    with pytest.raises(blocks.BlockError):
+        blocks.printed("vtrip_dc = nan\n", "vtrip_dc")
+
+
+def test_trip_noise_needs_a_seed():
+    import dataclasses
+
+    corner = dataclasses.replace(linear_corner(), trip_noise=1e-3)
+    case = loop.Case(corner, params.Controller(255, 64, 0, 1), 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        loop.simulate([case], 1e-7)

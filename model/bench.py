@@ -1,0 +1,190 @@
+"""The model bench: block runs, the loop model from them, and the transistors' wake-up.
+
+signoff runs it once for each corner and supply (`python3 -m model.bench`
+from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_CORNER and SIGNOFF_VDD set). It prints:
+
+    wakeup_error_pct     model against transistors, wake-up at 2 mA into 1 nF
+                         (at the corner's own supply only)
+    ripple_estimate_mv   worst steady-state ripple of the model, 0.2 to 4 mA
+                         into 1 nF, with the trip noise as a seeded random term
+    error_estimate_mv    worst mean error of the same runs
+
+and the block figures behind them. The parameters go to model_parameters.json
+in the run folder, for the long records (python3 -m model.records).
+"""
+
+import dataclasses
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, figures, loop, params
+
+WAKE_LOAD = 2e-3
+WAKE_CAPACITANCE = 1e-9
+WAKE_STOP = 3e-6
+WAKE_ENABLE = 110e-9
+
+RIPPLE_LOADS = tuple(np.round(np.arange(0.2, 4.0 + 1e-9, 0.2), 1) * 1e-3)
+RIPPLE_CAPACITANCE = 1e-9
+RIPPLE_STOP = 10e-6
+RIPPLE_WINDOW = (8e-6, 10e-6)
+NOISE_SEED = 1
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise blocks.BlockError(f"not run by signoff: {', '.join(missing)} unset")
+    setup = blocks.Setup(
+        folder=Path(os.environ["SIGNOFF_DIR"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        supply=float(os.environ["SIGNOFF_VDD"]),
+    )
+    for path in (setup.header, setup.netlist):
+        if not path.is_file():
+            raise blocks.BlockError(f"{path} is missing")
+    return setup, os.environ["SIGNOFF_CORNER"]
+
+
+def measure_corner(setup, name):
+    """The model's corner from the block runs."""
+    volts, amps = blocks.unit_table(*blocks.unit_current(setup), setup.supply)
+    bleed, boost = blocks.pulldown_currents(setup, volts)
+    trip = blocks.trip_point(setup)
+    overdrive, delay = blocks.ramp_delays(setup, trip)
+    noise, gain = blocks.trip_noise(setup, trip)
+    corner = params.Corner(
+        name=f"{name} {setup.supply:g} V",
+        supply=setup.supply,
+        volts=volts,
+        amps=amps,
+        comparator_delay=float(np.interp(5e-3, overdrive, delay)),
+        comparator_offset=trip - params.VREF,
+        delay_overdrive=overdrive,
+        delay_table=delay,
+        trip_noise=noise,
+        bleed_amps=bleed,
+        boost_amps=boost,
+    )
+    return corner, gain
+
+
+def transistor_wakeup(setup):
+    """Wake-up time (s) of the whole regulator, EN at 110 ns, from the wakeup bench's harness."""
+    deck = f"""model bench: wake-up of the whole regulator, 2 mA into 1 nF
+.include {setup.header}
+.include {setup.netlist}
+.include {ROOT}/spice/dldo.spice
+.include {ROOT}/build/ctrl/ctrl_cosim.spice
+.include {ROOT}/benches/regulator.inc
+.include {ROOT}/benches/pins_idle.inc
+
+ven ens 0 pwl(0 0 {WAKE_ENABLE * 1e9:g}n 0 {WAKE_ENABLE * 1e9 + 1:g}n {{vdd}})
+ren ens en 50
+bload vout 0 i = {WAKE_LOAD:g} * min(1, max(v(vout), 0) / 0.2)
+cload vout 0 {WAKE_CAPACITANCE:g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n {WAKE_STOP:g} 0 1n
+wrdata wake.txt v(vout) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.sw4) v(xdut.sw5) v(xdut.sw6) v(xdut.sw7)
+.endc
+.end
+"""
+    blocks.run_deck(setup, "wake", deck, timeout=1800)
+    wave = blocks.read_columns(setup.folder / "wake.txt", ["time", "v(vout)"])
+    return float(figures.wake_time(wave["time"], wave["v(vout)"])) - WAKE_ENABLE
+
+
+def model_wakeup(corner):
+    quiet = dataclasses.replace(corner, trip_noise=0.0)
+    case = loop.Case(quiet, params.DESIGN, WAKE_CAPACITANCE, WAKE_LOAD)
+    run = loop.simulate([case], WAKE_STOP)
+    return float(figures.wake_time(run.time, run.vout[0]))
+
+
+def ripple_estimate(corner):
+    """Worst ripple and mean error (V) over the loads, and the load of each."""
+    cases = [loop.Case(corner, params.DESIGN, RIPPLE_CAPACITANCE, load) for load in RIPPLE_LOADS]
+    run = loop.simulate(cases, RIPPLE_STOP, seed=NOISE_SEED)
+    ripple = figures.ripple(run.time, run.vout, *RIPPLE_WINDOW)
+    error = figures.mean_error(run.time, run.vout, *RIPPLE_WINDOW)
+    worst_ripple = figures.worst(ripple)
+    worst_error = figures.worst(error, magnitude=True)
+    return worst_ripple, worst_error
+
+
+def record(setup, corner, gain, extra):
+    data = {
+        "corner": corner.name,
+        "supply": corner.supply,
+        "unit_volts": corner.volts.tolist(),
+        "unit_amps": corner.amps.tolist(),
+        "comparator_offset": corner.comparator_offset,
+        "delay_overdrive": corner.delay_overdrive.tolist(),
+        "delay_table": corner.delay_table.tolist(),
+        "bleed_amps": corner.bleed_amps.tolist(),
+        "boost_amps": corner.boost_amps.tolist(),
+        "trip_noise": corner.trip_noise,
+        "gain_vx": gain,
+        "noise_seed": NOISE_SEED,
+        **extra,
+    }
+    (setup.folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def main():
+    setup, name = environment()
+    corner, gain = measure_corner(setup, name)
+    own_supply = abs(setup.supply - params.CORNER_SUPPLY.get(name, float("nan"))) < 1e-9
+
+    print(f"i_unit_0v875_ua = {corner.unit_current(0.875) * 1e6:.3f}")
+    print(f"i_unit_0v9_ua = {corner.unit_current(0.9) * 1e6:.3f}")
+    print(f"i_bleed_0v9_ma = {np.interp(0.9, corner.volts, corner.bleed_amps) * 1e3:.4f}")
+    print(f"i_boost_0v9_ma = {np.interp(0.9, corner.volts, corner.boost_amps) * 1e3:.4f}")
+    print(f"offset_mv = {corner.comparator_offset * 1e3:.3f}")
+    print(f"ramp_delay_5mv_ns = {corner.comparator_delay * 1e9:.2f}")
+    for overdrive, delay in zip(corner.delay_overdrive, corner.delay_table):
+        print(f"model: ramp decision at {overdrive * 1e3:.2f} mV after {delay * 1e9:.2f} ns")
+    print(f"trip_noise_uv = {corner.trip_noise * 1e6:.1f}")
+
+    # ripple, an estimate with the trip noise drawn from a fixed seed
+    (ripple_load, ripple), (error_load, error) = ripple_estimate(corner)
+    print(f"model: trip noise drawn with seed {NOISE_SEED}; ripple and error are model estimates")
+    print(f"ripple_estimate_mv = {ripple * 1e3:.2f}")
+    print(f"ripple_estimate_load_ma = {RIPPLE_LOADS[ripple_load] * 1e3:.1f}")
+    print(f"error_estimate_mv = {error * 1e3:.2f}")
+    extra = {"ripple_estimate": ripple, "error_estimate": error}
+
+    # wake-up against the transistors, at the corner's own supply
+    if own_supply:
+        model = model_wakeup(corner)
+        transistors = transistor_wakeup(setup)
+        extra.update(model_wakeup=model, transistor_wakeup=transistors)
+        print(f"t_wake_model_us = {model * 1e6:.4f}")
+        print(f"t_wake_transistor_us = {transistors * 1e6:.4f}")
+        if np.isnan(model) or np.isnan(transistors):
+            print("model: a wake-up never held the band, so no wakeup_error_pct", file=sys.stderr)
+        else:
+            print(f"wakeup_error_pct = {abs(model - transistors) / transistors * 100:.2f}")
+    else:
+        print(f"model: no wake-up comparison at {setup.supply:g} V, off the corner's own supply")
+    record(setup, corner, gain, extra)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BlockError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
