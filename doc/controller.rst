@@ -532,3 +532,32 @@ cycle against the array's kicks, which the quiescent row cannot afford.
 With 2 nF the model's wake-up reaches 3 to 4 us at light load at the slow and
 fast corners (``python3 -m model.classes --cap 2``). No row of the
 specification wakes into 2 nF, and the classes were chosen for 1 nF.
+
+Logic bench and flow
+--------------------
+
+``tb/ctrl_tb.sv`` runs the RTL in Verilator around discrete RC plants: the
+unit tables of slow_hot, typ and fast_cold at 0.2 to 4 mA, and a flat plant of
+17 uA per LSB loaded to given codes. A reference model written from this
+description runs beside the RTL and is compared at every falling edge. The
+bench covers wake-up from 0 V in every class, the CHARGE time-out, the walk's
+runs, reversals and saturation at both ends, EN falling in each state, and
+TEST entry and exit. ``scripts/logic_bench.py`` builds and runs it and the
+Icarus reset test (``tb/ctrl_reset_tb.sv``, every output bit counted while X
+or Z), and prints ``failures``, ``reset_unknowns`` and ``listed_misses``.
+
+Two groups of checks miss and are listed in
+``tests/cases/logic_listed_misses.txt``. The first cut's check that TRACK
+starts within 4 codes of the target misses in 25 wake-ups by 8 to 25 codes,
+because the classes leave that much to TRACK. Three light-load wake-ups on
+the flat plant are taken for heavy loads (see the design notes), and miss 7
+regulation checks. A listed case that stops missing fails the bench.
+
+``scripts/flow.py`` runs the controller through the stock OpenROAD flow
+(``flow/ctrl``) with the kit's slow and fast Liberty and a 5% derate, and then
+times the routed design with OpenSTA at one corner at a time. Inputs are
+budgeted from the CLK pin: ``dec`` arrives within 5 ns of the rising edge,
+TEST and CODE within 15 ns, EN within 15 ns of the falling edge, and every
+output must settle 5 ns before the next rising edge. The flow's netlist
+(478 cells) is its own synthesis, not the 414-cell netlist of the current
+benches.

@@ -340,3 +340,34 @@ its third, with the same decks, so the 200 CPU minute bound holds with about
 of 28.5 us, sized to the one-LSB walk at slow_hot) remains the lever.
 A clean run of the next commit (b4e9d66) gave the same specification table in
 17.9 minutes and 133 CPU minutes.
+
+Model wake-up 36% off the transistors at fast_cold
+--------------------------------------------------
+
+The first model bench fed the loop model with the delay of the lttc for steps
+from 50 mV beyond the trip point. The model's wake-up at 2 mA into 1 nF was
+then 1.28 us at typ against 1.12 us on transistors, and 1.18 us against
+0.87 us at fast_cold. There were two causes. On a ramp the sense node follows
+VOUT before the crossing, so the decision comes 8 to 23 ns after the crossing
+at typ rather than the 26 ns of a 5 mV step from saturation, and the model
+decided one clock late after the first overshoot. The model also took the
+bleed and boost currents as 0.2 and 0.4 mA at every corner, while the pull-down
+draws 0.33 and 0.68 mA at fast_cold, so its VOUT came down more slowly. The
+bench now measures the delay on ramps of 0.05 to 5 mV/ns, looked up at the
+overdrive at the moment of the decision, and takes the pull-down currents from
+a dc run. The two runs then agree within 0.2% at all five corners
+(runs of the model bench by hand with ``signoff sim signoff/dldo.toml model``
+at typ and fast_cold, and the sign-off run at every corner).
+
+Wake-up class taken from the charge time alone
+----------------------------------------------
+
+The logic bench's flat plant gives 17 uA per LSB at every VOUT. There CHARGE
+takes 7 to 9 clocks at light load (codes 3, 31 and 56 into 1 nF), which the
+controller reads as a heavy load, so the SLOW search starts from code 146 and
+walks down. t_wake was 2.29 and 3.48 us, over the 2 us limit, and the code was
+still walking at clock 80. On the kit's own unit tables the charge at light
+load is fast enough for the STRONG and LIGHT classes and every wake-up into
+1 nF passed. The seven checks stay in the bench as listed misses, and the item
+is on the pending list. A class that also looks at the first decisions of the
+search, or a skewed sense core, would separate the two cases.

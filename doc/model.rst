@@ -1,0 +1,93 @@
+Loop model
+==========
+
+The loop model (``model/loop.py``) is a discrete-time simulation of the
+regulator with many cases side by side. VOUT is integrated with a 0.5 ns
+Runge-Kutta step:
+
+.. code-block:: text
+
+   C dVOUT/dt = code * I_unit(VOUT) - (I_load + 1 uA) * fold(VOUT)
+                - bleed * I_bleed(VOUT) - boost * I_boost(VOUT)
+
+The latch samples on each rising edge of CLK. It reads "below" when
+VREF + offset + noise > VOUT(t - d), where d is the decision delay looked up
+at the overdrive that VOUT has at the sample. The controller updates on the
+falling edge as ``rtl/ctrl.sv`` does, with the same classes, steps, kicks and
+half-LSB walk, and the new code reaches the array 2 ns later.
+
+Parameters from block runs
+--------------------------
+
+The model bench (``python3 -m model.bench``, the sign-off bench ``model``)
+measures every parameter at the corner that signoff gives, on the extracted
+comparator core and latch and the schematic pass array and pull-down:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - I_unit(VOUT)
+     - dc sweep of the LSB unit from 0 V to the supply, less the array's leakage
+   * - I_bleed, I_boost
+     - dc sweep of the pull-down with each input high, less its leakage
+   * - offset
+     - dc sweep of the lttc, trip point minus 0.9 V
+   * - delay against overdrive
+     - VOUT ramped through the trip point at 0.05, 0.2, 1 and 5 mV/ns, the
+       worse edge at each slope
+   * - trip noise
+     - .noise of the lttc at its trip point, output noise at the sense node
+       from 100 kHz to 10 GHz divided by the gain there
+
+The trip noise below 100 kHz moves slower than the loop, which follows it as
+it follows an offset. The same bench runs the whole regulator on transistors
+(wake-up at 2 mA into 1 nF, controller through d_cosim) and prints
+``wakeup_error_pct``, the model's wake-up against it. It also prints
+``ripple_estimate_mv``, the worst peak-to-peak VOUT of the model from 8 to
+10 us at loads of 0.2 to 4 mA in 0.2 mA steps into 1 nF, with the trip noise
+drawn from a fixed seed (1). Transient runs are noiseless, so this is an
+estimate, and its row is the project's own. Each run writes its parameters to
+``model_parameters.json`` in its run folder.
+
+The design tools (``model/choose.py`` and ``model/classes.py``) still use the
+unit tables and delays typed into ``model/params.py`` from the first block
+benches, because the wake-up classes were chosen with them.
+
+Results
+-------
+
+Runs of the model bench at the five corners by hand during this change
+(``signoff sim signoff/dldo.toml model``), the last one with the pull-down
+tables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit at 0.875 V (uA)
+     - Ramp delay at 5 mV (ns)
+     - Trip noise (uV rms)
+     - Wake-up, model / transistors (us)
+     - Ripple estimate (mV)
+   * - typ
+     - 40.7
+     - 20.1
+     - 198
+     - 1.1225 / 1.1217
+     - 21.0
+   * - fast_cold
+     - 80.1
+     - 12.5
+     - 358
+     - 0.8715 / 0.8705
+     - 38.2
+
+The other three corners were last run before the pull-down tables were added
+(slow_cold 20.3 uA, slow_hot 18.7 uA, fast_hot 71.2 uA at 0.875 V). The sign-off
+run's figures are in the README table.
+
+The long records of output error and ripple against load from 0 to 4 mA in
+0.1 mA steps and of wake-up against load and capacitance at all five corners
+are not made yet, and stand on the pending list.

@@ -120,10 +120,11 @@ and about 2 us with the one-LSB walk of the second revision).
 
 ## Setting up and running
 
-The machine needs ngspice 45 with d_cosim and vlnggen, Verilator, Yosys with
-read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout
-module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the
-project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
+The machine needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus
+Verilog, Yosys with read_slang, OpenROAD and OpenSTA with the OpenROAD flow
+scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with
+the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and
+`signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up. The first runs the
@@ -140,7 +141,9 @@ scripts/install && make test
 
 Longer runs that CI leaves out are make targets: `make crossings` (block
 benches at the corner crossings), `make offset300` (300 offset samples),
-`make logic` (the controller's own benches), `make quiescent-wake` (the
+`make logic` (the controller's logic bench and reset test, also the sign-off
+bench `logic`), `make flow` (the controller through the OpenROAD flow, also the
+sign-off bench `flow`), `make quiescent-wake` (the
 quiescent harness woken from EN on kit cells) and `make quiescent-state`,
 which rewrites `benches/quiescent_state.inc`, the regulating state that the
 quiescent bench starts from. Run it after any change to the controller, the
@@ -155,7 +158,9 @@ while the state belongs to another controller netlist.
 | `layout/` | klayout.db scripts that draw the comparator core and the latch from the kit's PCells, and their shared kit set-up |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the script that reads their waveforms |
-| `model/` | the discrete-time loop model, the search for the controller values and the wake-up table of the design |
+| `model/` | the discrete-time loop model, its block runs and the model bench, the search for the controller values and the wake-up table of the design |
+| `tb/` | the controller's self-checking logic bench and its reset test |
+| `flow/` | the controller's configuration and constraints for the OpenROAD flow |
 | `scripts/` | installation, the kit-cell netlist writer for the synthesised controller, and the writer of the quiescent bench's start state |
 | `signoff/` | the locked limits, the three sign-off configurations and the pending list |
 | `doc/` | controller description, block figures, design review, design notes and the plot and layout-picture scripts |
