@@ -209,20 +209,25 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             return table[grid_base + index] * (1 - fraction) + table[grid_base + index + 1] * fraction
 
         unit = on_grid(grid)
-        linear = volts / params.BLEED_REFERENCE_VOLTAGE
-        bleed_now = np.where(pulldown_table, on_grid(bleed_grid), bleed_current * linear)
-        boost_now = np.where(pulldown_table, on_grid(boost_grid), boost_current * linear)
+        # The pull-down is off for most of a run, so its tables are read only while it is on.
+        pulldown = 0.0
+        if pulldown_on:
+            linear = volts / params.BLEED_REFERENCE_VOLTAGE
+            bleed_now = np.where(pulldown_table, on_grid(bleed_grid), bleed_current * linear)
+            boost_now = np.where(pulldown_table, on_grid(boost_grid), boost_current * linear)
+            pulldown = array_bleed * bleed_now + array_boost * boost_now
         ramp = np.clip((t - step_time) / step_edge, 0.0, 1.0)
         load = load_start + (load_end - load_start) * ramp
         foldback = np.clip(volts / params.FOLDBACK_VOLTAGE, 0.0, 1.0)
         current = (
             array_code * unit
             - (load + params.SENSE_CURRENT) * foldback
-            - (array_bleed * bleed_now + array_boost * boost_now)
+            - pulldown
         )
         return current / capacitance
 
     apply_at = -1
+    pulldown_on = False
     for n in range(n_steps):
         t = n * dt
         since_rise = n - first_rise
@@ -320,6 +325,7 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             array_code = code.astype(np.float64)
             array_bleed = bleed.astype(np.float64)
             array_boost = boost.astype(np.float64)
+            pulldown_on = bool(bleed.any() or boost.any())
 
         # Fourth-order Runge-Kutta step
         k1 = derivative(v, t)
