@@ -371,3 +371,25 @@ load is fast enough for the STRONG and LIGHT classes and every wake-up into
 1 nF passed. The seven checks stay in the bench as listed misses, and the item
 is on the pending list. A class that also looks at the first decisions of the
 search, or a skewed sense core, would separate the two cases.
+
+Model wake-up 39% off the transistors at fast_hot
+-------------------------------------------------
+
+The sign-off run of 47a61a2 gave ``wakeup_error_pct`` of 38.8% at fast_hot
+(1.278 us in the model against 0.921 us on transistors), where the entry above
+had seen agreement at the other corners. At fast_hot CHARGE drives VOUT through
+the trip point at about 10 mV/ns. The transistors read "above" at the first
+sample after the crossing, and the model read it one clock later, which moved
+the wake-up into another class. The delay table held ramps of 0.05 to 5 mV/ns
+only, each running 25 mV past the trip point. At 5 mV/ns the decision came
+after the ramp had stopped, so the table's top point read 7.2 ns at a nominal
+36 mV where VOUT had been held at 25 mV. The model then took that delay for
+every steeper ramp and looked back to a VOUT just under the trip point.
+
+The ramps now run at 0.05 to 20 mV/ns, each for 30 ns past the crossing
+(25 mV at least, 250 mV at most), and a decision after a ramp's end fails the
+block run. At fast_hot the steepest ramp decides in 4.7 ns at 94 mV, and the
+model gives 0.922 us against 0.921 us. Runs of the model bench by hand at each
+corner (``signoff sim signoff/dldo.toml model --corner NAME``) agree within
+0.21% at all five, and the project row ``model_agreement_corners`` now holds
+every corner to the 15% of the typical row.

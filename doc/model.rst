@@ -35,8 +35,8 @@ comparator core and latch and the schematic pass array and pull-down:
    * - offset
      - dc sweep of the lttc, trip point minus 0.9 V
    * - delay against overdrive
-     - VOUT ramped through the trip point at 0.05, 0.2, 1 and 5 mV/ns, the
-       worse edge at each slope
+     - VOUT ramped through the trip point at 0.05 to 20 mV/ns, the worse
+       edge at each slope
    * - trip noise
      - .noise of the lttc at its trip point, output noise at the sense node
        from 100 kHz to 10 GHz divided by the gain there
@@ -58,9 +58,9 @@ benches, because the wake-up classes were chosen with them.
 Results
 -------
 
-Runs of the model bench at the five corners by hand during this change
-(``signoff sim signoff/dldo.toml model``), the last one with the pull-down
-tables:
+Runs of the model bench at the five corners by hand
+(``signoff sim signoff/dldo.toml model --corner NAME``), with the ramps of up
+to 20 mV/ns:
 
 .. list-table::
    :header-rows: 1
@@ -77,16 +77,34 @@ tables:
      - 198
      - 1.1225 / 1.1217
      - 21.0
+   * - slow_cold
+     - 20.3
+     - 40.3
+     - 221
+     - 1.0460 / 1.0438
+     - 22.1
+   * - slow_hot
+     - 18.7
+     - 31.6
+     - 313
+     - 0.8310 / 0.8294
+     - 14.9
    * - fast_cold
      - 80.1
      - 12.5
      - 358
      - 0.8715 / 0.8705
      - 38.2
+   * - fast_hot
+     - 71.2
+     - 15.2
+     - 300
+     - 0.9220 / 0.9210
+     - 33.9
 
-The other three corners were last run before the pull-down tables were added
-(slow_cold 20.3 uA, slow_hot 18.7 uA, fast_hot 71.2 uA at 0.875 V). The sign-off
-run's figures are in the README table.
+Before the steeper ramps the model missed fast_hot by 39% (design notes). The
+wake-up agreement is a project row at every corner, so the records below,
+which use the model at all five corners, rest on a checked model.
 
 The long records of output error and ripple against load from 0 to 4 mA in
 0.1 mA steps and of wake-up against load and capacitance at all five corners

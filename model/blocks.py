@@ -15,8 +15,11 @@ from . import params
 
 VREF = params.VREF
 SETTLE = 300e-9
-RAMP_SLOPES = (0.05e6, 0.2e6, 1e6, 5e6)
+# CHARGE drives VOUT through the trip point at up to about 15 mV/ns.
+RAMP_SLOPES = (0.05e6, 0.2e6, 1e6, 5e6, 10e6, 20e6)
 RAMP_SPAN = 25e-3
+RAMP_REACH = 30e-9
+RAMP_SPAN_MOST = 0.25
 RAMP_HOLD = 200e-9
 NOISE_BAND = (100e3, 10e9)
 GAIN_FREQUENCY = 100e3
@@ -221,14 +224,20 @@ print vtrip_dc
     return trip
 
 
+def ramp_span(slope):
+    """How far each ramp runs either side of the trip point (V)."""
+    return min(RAMP_SPAN_MOST, max(RAMP_SPAN, slope * RAMP_REACH))
+
+
 def ramp_pattern(trip, slopes=RAMP_SLOPES):
     """PWL points of VOUT ramping through the trip point, up then down at each slope."""
-    points = [(0.0, trip - RAMP_SPAN)]
+    points = [(0.0, trip - ramp_span(slopes[0]))]
     crossings = []
     time = SETTLE
     for slope in slopes:
-        for start, rising in ((-RAMP_SPAN, True), (RAMP_SPAN, False)):
-            ramp = 2 * RAMP_SPAN / slope
+        span = ramp_span(slope)
+        for start, rising in ((-span, True), (span, False)):
+            ramp = 2 * span / slope
             points.append((time, trip + start))
             points.append((time + ramp, trip - start))
             crossings.append((slope, rising, time + ramp / 2))
@@ -264,8 +273,9 @@ def ramp_delays(setup, trip):
     """Decision delay (s) against the overdrive that VOUT has when D switches.
 
     VOUT ramps through the trip point, as it does in the loop. At a slope s
-    and a delay d the overdrive at the decision is s * d. Each slope gives the
-    worse of its two edges.
+    and a delay d the overdrive at the decision is s * d, which holds only
+    while the ramp still runs, so a decision after its end fails the run.
+    Each slope gives the worse of its two edges.
     """
     points, crossings, stop = ramp_pattern(trip)
     pwl = " ".join(f"{time:.5e} {volts:.6f}" for time, volts in points)
@@ -281,9 +291,20 @@ wrdata ramp.txt v(vout) v(d)
 """
     run_deck(setup, "ramp", deck)
     wave = read_columns(setup.folder / "ramp.txt", ["time", "v(vout)", "v(d)"])
-    window = RAMP_SPAN / min(RAMP_SLOPES)
+    window = max(ramp_span(slope) / slope for slope in RAMP_SLOPES)
+    delays = edge_delays(wave["time"], wave["v(d)"], crossings, setup.supply / 2, window)
+    return delay_table(delays)
+
+
+def delay_table(delays):
+    """Overdrive (V) and delay (s) of each slope from its edges' (slope, delay) pairs."""
     worst = {}
-    for slope, delay in edge_delays(wave["time"], wave["v(d)"], crossings, setup.supply / 2, window):
+    for slope, delay in delays:
+        if delay >= ramp_span(slope) / slope:
+            raise BlockError(
+                f"D switched {delay * 1e9:.1f} ns after the crossing at {slope * 1e-6:g} mV/ns, "
+                "when the ramp had already stopped"
+            )
         worst[slope] = max(worst.get(slope, 0.0), delay)
     slopes = np.array(sorted(worst))
     delay = np.array([worst[slope] for slope in slopes])

@@ -281,6 +281,25 @@ def test_edge_delays_without_an_edge_fails():
         blocks.edge_delays(time, np.full(time.size, 1.2), [(1.0, True, 100e-9)], 0.6, 100e-9)
 
 
+def test_delay_table_takes_the_worse_edge_of_each_slope():
+    from model import blocks
+
+    # 5 mV/ns: edges at 8 and 6 ns; 1 mV/ns: edges at 10 and 13 ns
+    delays = [(5e6, 8e-9), (5e6, 6e-9), (1e6, 10e-9), (1e6, 13e-9)]
+    overdrive, delay = blocks.delay_table(delays)
+    assert delay.tolist() == pytest.approx([13e-9, 8e-9])
+    assert overdrive.tolist() == pytest.approx([13e-3, 40e-3])
+
+
+def test_delay_table_refuses_a_decision_after_the_ramp():
+    from model import blocks
+
+    # 5 mV/ns runs 150 mV past the trip point, so a decision after 30 ns came on a held VOUT
+    assert blocks.ramp_span(5e6) == pytest.approx(0.15)
+    with pytest.raises(blocks.BlockError):
+        blocks.delay_table([(5e6, 31e-9)])
+
+
 def test_unit_table_is_on_the_grid_and_ends_at_zero():
     from model import blocks
 
