@@ -232,6 +232,14 @@ def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
     print(f"decision_judged = {int(judged.sum())}")
     print(f"decision_errors = {int(wrong.sum())}")
 
+    # trip code, the first code whose DOUT reads "above" (for the test procedure)
+    above = np.flatnonzero(~pin)
+    if above.size:
+        print(f"trip_code = {int(above[0])}")
+        print(f"vout_trip_v = {level[above[0]]:.4f}")
+    else:
+        print("forced: DOUT never read above, so no trip code")
+
 
 BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
            "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent,

@@ -181,6 +181,23 @@ def test_forced_smallest_step_anywhere(capsys, bad):
     assert float(printed["min_step_mv"]) == pytest.approx(0.1, abs=1e-4)
 
 
+def test_forced_trip_code_is_the_first_code_read_above(capsys):
+    levels = np.linspace(0.0, 1.1, 256)
+    pins = np.where(levels < 0.9, 1.2, 0.0)
+    first = int(np.argmax(levels >= 0.9))
+    figures.forced(forced_wave(levels, pins), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["trip_code"]) == first
+    assert float(printed["vout_trip_v"]) == pytest.approx(levels[first], abs=1e-4)
+
+
+def test_forced_without_a_trip_prints_no_code(capsys):
+    levels = np.linspace(0.0, 0.8, 256)
+    figures.forced(forced_wave(levels, np.full(256, 1.2)), 1.2)
+    out = capsys.readouterr().out
+    assert "trip_code" not in out and "never read above" in out
+
+
 # command line
 
 def test_main_without_vdd_fails(tmp_path, monkeypatch):
