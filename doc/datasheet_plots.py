@@ -23,6 +23,7 @@ DPI = 100
 
 HEADER = re.compile(r"^\* run at (\S+), (\S+) V, (\S+) C$")
 PARAM = re.compile(r"^\.param (\w+)=(\S+)$")
+DECK_PARAM = re.compile(r"^\.param (\w+) = (\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PRINTED = {"undershoot_mv": "undershoot {:.1f} mV", "overshoot_mv": "overshoot {:.1f} mV",
            "t_settle_us": "settled in {:.2f} us"}
@@ -64,11 +65,18 @@ class Run:
         if not match:
             raise RunError(f"{deck}: first line is not signoff's run header")
         self.process, self.vdd, self.temp = match.groups()
+        # signoff writes its own values as name=value around the deck, which
+        # override the deck's defaults (written name = value)
         self.params = {}
+        defaults = {}
         for line in lines:
             match = PARAM.match(line)
             if match:
                 self.params[match.group(1)] = match.group(2)
+            match = DECK_PARAM.match(line)
+            if match:
+                defaults.setdefault(match.group(1), match.group(2))
+        self.params = {**defaults, **self.params}
 
     @property
     def conditions(self):
@@ -107,11 +115,15 @@ class Run:
         return found
 
 
-def bench_runs(out, bench, count=None):
-    """The run folders that one signoff sim --out folder holds for a bench, all at one corner."""
-    folders = sorted(path for path in glob.glob(os.path.join(out, "spec", bench, "*")) if os.path.isdir(path))
+def bench_runs(out, bench, corner, count=None):
+    """The run folders of a bench at one corner under a signoff sim --out or signoff run folder."""
+    folders = sorted(
+        path for path in glob.glob(os.path.join(out, "spec", bench, "*"))
+        if os.path.isdir(path)
+        and (os.path.basename(path) == corner or os.path.basename(path).startswith(corner + "_"))
+    )
     if not folders:
-        raise RunError(f"no runs of {bench} under {out}/spec/{bench}")
+        raise RunError(f"no runs of {bench} at {corner} under {out}/spec/{bench}")
     if count is not None and len(folders) != count:
         raise RunError(f"{out}/spec/{bench} holds {len(folders)} runs, expected {count}")
     runs = [Run(folder) for folder in folders]
@@ -137,8 +149,8 @@ def save(fig, folder, name, title):
     print(f"datasheet_plots: {path}")
 
 
-def wakeup(out, run_name):
-    runs = sorted(bench_runs(out, "wakeup"), key=lambda run: spice_number(run.param("iload")))
+def wakeup(out, run_name, corner):
+    runs = sorted(bench_runs(out, "wakeup", corner), key=lambda run: spice_number(run.param("iload")))
     enable_us = default(figures.wakeup, "t_enable") * 1e6
 
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [3, 2]})
@@ -159,23 +171,23 @@ def wakeup(out, run_name):
     return fig, "wakeup_loads.png", caption(fig, run_name, "wakeup", runs[0])
 
 
-def step(out, run_name, bench, png, title, t_step, names):
-    """One load step: VOUT from 1 us ahead of the step, with the figures that the run printed."""
-    (run,) = bench_runs(out, bench, count=1)
-    wave = run.wave()
-    printed = run.printed("post.log", names)
-    time = figures.column(wave, "time")
-    shown = time >= t_step - 1e-6
-
-    fig, axis = plt.subplots(figsize=SIZE)
-    axis.axhspan(figures.VREF - 0.025, figures.VREF + 0.025, color="0.88", lw=0)
-    axis.plot(time[shown] * 1e6, figures.column(wave, "vout")[shown], lw=0.8)
-    axis.axvline(t_step * 1e6, color="0.5", lw=0.6, ls=":")
-    summary = ", ".join(PRINTED[name].format(printed[name]) for name in names)
-    axis.set_title(f"{title(run)} (band: 0.9 V +/- 25 mV)\n{summary}", fontsize=9)
-    axis.set_ylabel("VOUT (V)")
-    axis.set_xlabel("time (us)")
-    return fig, png, caption(fig, run_name, bench, run)
+def step(out, run_name, corner, bench, png, title, t_step, names):
+    """Each load step of a bench, VOUT from 1 us ahead of the step, with the figures that the run printed."""
+    runs = bench_runs(out, bench, corner)
+    fig, axes = plt.subplots(len(runs), 1, figsize=(SIZE[0], SIZE[1] * (1 + 0.6 * (len(runs) - 1))), squeeze=False)
+    for axis, run in zip(axes[:, 0], runs):
+        wave = run.wave()
+        printed = run.printed("post.log", names)
+        time = figures.column(wave, "time")
+        shown = time >= t_step - 1e-6
+        axis.axhspan(figures.VREF - 0.025, figures.VREF + 0.025, color="0.88", lw=0)
+        axis.plot(time[shown] * 1e6, figures.column(wave, "vout")[shown], lw=0.8)
+        axis.axvline(t_step * 1e6, color="0.5", lw=0.6, ls=":")
+        summary = ", ".join(PRINTED[name].format(printed[name]) for name in names)
+        axis.set_title(f"{title(run)} (band: 0.9 V +/- 25 mV)\n{summary}", fontsize=9)
+        axis.set_ylabel("VOUT (V)")
+    axes[-1, 0].set_xlabel("time (us)")
+    return fig, png, caption(fig, run_name, bench, runs[0])
 
 
 def loadstep_title(run):
@@ -186,8 +198,8 @@ def bigstep_title(run):
     return f"Load step {milliamps(run.param('iload_from'))} to {milliamps(run.param('iload_to'))} into 2 nF"
 
 
-def offset(out, run_name):
-    runs = bench_runs(out, "offset")
+def offset(out, run_name, corner):
+    runs = bench_runs(out, "offset", corner)
     values = np.array([run.printed("run.log", ["offset_mv"])["offset_mv"] for run in runs])
     if len(values) < 2:
         raise RunError(f"{out}: one offset sample gives no spread")
@@ -212,6 +224,7 @@ def main(argv):
     parser.add_argument("--loadstep", metavar="OUT", help="--out folder of the loadstep run")
     parser.add_argument("--bigstep", metavar="OUT", help="--out folder of the bigstep run")
     parser.add_argument("--offset", metavar="OUT", help="--out folder of the offset samples")
+    parser.add_argument("--corner", default="typ", help="the corner drawn (default: typ)")
     parser.add_argument("--output-dir", default=HERE, help="where the PNG files go (default: doc)")
     args = parser.parse_args(argv[1:])
     if not any((args.wakeup, args.loadstep, args.bigstep, args.offset)):
@@ -221,16 +234,16 @@ def main(argv):
     drawn = []
     try:
         if args.wakeup:
-            drawn.append(wakeup(args.wakeup, args.run_name))
+            drawn.append(wakeup(args.wakeup, args.run_name, args.corner))
         if args.loadstep:
-            drawn.append(step(args.loadstep, args.run_name, "loadstep", "loadstep.png", loadstep_title,
+            drawn.append(step(args.loadstep, args.run_name, args.corner, "loadstep", "loadstep.png", loadstep_title,
                               default(figures.loadstep, "t_step"), ["undershoot_mv", "t_settle_us"]))
         if args.bigstep:
-            drawn.append(step(args.bigstep, args.run_name, "bigstep", "bigstep.png", bigstep_title,
+            drawn.append(step(args.bigstep, args.run_name, args.corner, "bigstep", "bigstep.png", bigstep_title,
                               default(figures.bigstep, "t_step"),
                               ["undershoot_mv", "overshoot_mv", "t_settle_us"]))
         if args.offset:
-            drawn.append(offset(args.offset, args.run_name))
+            drawn.append(offset(args.offset, args.run_name, args.corner))
     except (RunError, figures.WaveError) as problem:
         print(f"datasheet_plots: {problem}", file=sys.stderr)
         return 1

@@ -106,6 +106,43 @@ Before the steeper ramps the model missed fast_hot by 39% (design notes). The
 wake-up agreement is a project row at every corner, so the records below,
 which use the model at all five corners, rest on a checked model.
 
-The long records of output error and ripple against load from 0 to 4 mA in
-0.1 mA steps and of wake-up against load and capacitance at all five corners
-are not made yet, and stand on the pending list.
+Records
+-------
+
+The long records are the model's figures, not transistor runs.
+``make model-records`` runs the model bench at the five corners, each at 1.08,
+1.2 and 1.32 V (15 runs through ``signoff sim ... --at vdd=1.08,1.2,1.32``,
+into ``build/model_records/runs``). Then ``python3 -m model.records`` builds
+the model's corners from the runs' ``model_parameters.json`` and writes the
+tables to ``doc/model_records.rst`` and the plot below. signoff sim exits
+non-zero on these runs even when all of them succeed, because the agreement
+rows have no wake-up off a corner's own supply. The target therefore checks
+that each run printed its figures, and model.records refuses a missing or
+garbled parameter file. The target took 7.7 min of CPU (3.7 min on three
+cores), of which the loop model took 1 min.
+
+Each load from 0 to 4 mA in 0.1 mA steps is woken from EN into 1 nF and
+measured from 8 to 10 us, with the trip noise drawn from seed 1, so the ripple
+is an estimate. From 0.2 to 4 mA the worst mean error is 6.7 mV (slow_cold at
+1.32 V, 3.9 mA) and the worst ripple estimate is 40.3 mV (slow_cold at 1.2 V,
+0.4 mA), so no point misses the specification's 25 mV error or 50 mV ripple.
+Note that the light-load ripple depends on the draw. The model bench draws
+for 20 loads at once and gives 30.2 mV at slow_cold and 1.2 V, while a one-off
+check of the 41 loads with seeds 2, 3 and 4 (not part of the target) gave
+about 40 mV each time.
+
+The four failures of the records are at no load. The wake-up of fast_cold and
+fast_hot into 1 and 2 nF never holds the band within 10 us, and the mean error
+at no load reaches 41.1 mV (fast_hot at 1.32 V), below the rows' load range.
+At fast_cold into 1 nF, for example, SEARCH ends below 0.9 V, so the first
+TRACK decision is "below" and ends the bleed, and the code that follows leaves
+VOUT near 0.945 V with code 0. Only the 1 uA sense current then discharges the
+output, at under 1 mV/us into 1 nF. The
+model has no leakage of the off array, which on transistors would push VOUT up
+rather than down here. Every wake-up at 2 mA into 1 nF takes at most 1.123 us
+(typ), and the loaded wake-ups into 2 nF at the slow corners take up to
+2.26 us (slow_hot, 1 mA).
+
+.. image:: error_ripple_load.png
+
+The tables are in the generated ``doc/model_records.rst``.

@@ -1,5 +1,6 @@
 """Discrete-time loop of the regulator, many cases at once."""
 
+import zlib
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -67,6 +68,20 @@ def _unit_grid(corners, table="amps"):
     return np.array(tables)
 
 
+def case_stream(seed, case):
+    """Random stream of one case, keyed by the seed, its corner and its load."""
+    key = [
+        seed,
+        zlib.crc32(case.corner.name.encode()),
+        int(round(case.capacitance * 1e15)),
+        int(round(case.load * 1e9)),
+        int(round((case.load if case.step_load is None else case.step_load) * 1e9)),
+        int(round(case.step_time * 1e12)),
+        -1 if case.forced_code is None else case.forced_code,
+    ]
+    return np.random.default_rng([value & 0xFFFFFFFF for value in key])
+
+
 def simulate(cases, duration, timing=Timing(), seed=None):
     """Run every case from EN rising at t = 0 for `duration` seconds.
 
@@ -122,7 +137,12 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     noise = column(lambda c: c.corner.trip_noise)
     if np.any(noise > 0) and seed is None:
         raise ValueError("a corner has trip noise, so the run needs a seed")
-    rng = np.random.default_rng(seed)
+    # Each case draws its noise from a stream of its own, keyed by the seed and
+    # the case, so that its figures do not change with the cases run beside it.
+    n_samples = n_steps // period + 2
+    if np.any(noise > 0):
+        draws = np.array([case_stream(seed, case).standard_normal(n_samples) for case in cases])
+    sample_count = 0
     charge_code = column(lambda c: c.controller.charge_code, np.int64)
     p = column(lambda c: c.controller.p, np.int64)
     charge_clocks = column(lambda c: c.controller.charge_clocks, np.int64)
@@ -237,7 +257,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             sync_count += 1
             trip = params.VREF + offset
             if np.any(noise > 0):
-                trip = trip + noise * rng.standard_normal(count)
+                trip = trip + noise * draws[:, sample_count]
+            sample_count += 1
             sensed = sensed_at(n, decision_delay(n, trip))
             sample = trip - sensed > 0
             latch = np.where(latch_enable, sample, latch)

@@ -330,3 +330,17 @@ def test_trip_noise_needs_a_seed():
     case = loop.Case(corner, params.Controller(255, 64, 0, 1), 1e-9, 0.0)
     with pytest.raises(ValueError):
         loop.simulate([case], 1e-7)
+
+
+def test_trip_noise_of_a_case_does_not_depend_on_its_neighbours():
+    import dataclasses
+
+    corner = dataclasses.replace(linear_corner(), trip_noise=3e-3)
+    controller = params.DESIGN
+    alone = loop.simulate([loop.Case(corner, controller, 1e-9, 1e-3)], 2e-6, seed=1)
+    batch = loop.simulate(
+        [loop.Case(corner, controller, 1e-9, load) for load in (0.5e-3, 1e-3, 2e-3)], 2e-6, seed=1
+    )
+    other_seed = loop.simulate([loop.Case(corner, controller, 1e-9, 1e-3)], 2e-6, seed=2)
+    assert np.array_equal(alone.vout[0], batch.vout[1])
+    assert not np.array_equal(alone.vout[0], other_seed.vout[0])

@@ -34,6 +34,9 @@ CLK, EN, TEST, CODE --> ctrl (SV) -->| array_driver|
 | CODE[7:0] | in | forced code in test mode |
 | DOUT | out | latched decision in test mode (1 means VOUT below VREF), READY otherwise |
 
+The [datasheet](doc/datasheet.rst) gives the operating conditions, the
+figures and curves of the sign-off run and the test-mode procedure.
+
 ## Results
 
 The table is the specification table of the sign-off run made by `.ci/run`
@@ -128,9 +131,11 @@ the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and
 OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up. The first runs the
-regulator at typical (wake-up and regulation on transistors) and prints its
-figures, and the second runs the unit tests and the whole sign-off of every
-configuration in `signoff/`.
+regulator at typical (wake-up at 2 mA and regulation on transistors, in about
+two CPU minutes) and prints its figures, and the second runs the unit tests
+and the whole sign-off of every configuration in `signoff/`. The wakeup rows
+that the first prints are all at 2 mA, because it runs only the load of the
+specification's wake-up row.
 
 ```
 scripts/install && make typ
@@ -139,7 +144,9 @@ scripts/install && make test
 
 `.ci/run` runs the second one.
 
-Longer runs that CI leaves out are make targets: `make crossings` (block
+Longer runs that CI leaves out are make targets: `make model-records` (the
+loop model's error, ripple and wake-up records at every corner, written to
+`doc/model_records.rst`), `make crossings` (block
 benches at the corner crossings), `make offset300` (300 offset samples),
 `make logic` (the controller's logic bench and reset test, also the sign-off
 bench `logic`), `make flow` (the controller through the OpenROAD flow, also the
