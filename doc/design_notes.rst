@@ -393,3 +393,15 @@ model gives 0.922 us against 0.921 us. Runs of the model bench by hand at each
 corner (``signoff sim signoff/dldo.toml model --corner NAME``) agree within
 0.21% at all five, and the project row ``model_agreement_corners`` now holds
 every corner to the 15% of the typical row.
+
+Ripple estimate that changed with the cases run beside it
+---------------------------------------------------------
+
+The loop model drew the trip noise of every case from one random stream, so a
+case's noise depended on how many cases shared the run. At slow_cold and
+1.2 V the model bench's 20 loads gave a worst ripple estimate of 30.2 mV,
+while the long records' 41 loads gave 40.3 mV, and other seeds gave about
+40 mV. The single draw had hidden about 10 mV of the light-load ripple. Each
+case now has a stream of its own, keyed by the seed, the corner and the load,
+and the bench and the records agree at every load they share (40.1 mV there
+in both, ``make model-records`` on bd53dd3).

@@ -118,18 +118,20 @@ tables to ``doc/model_records.rst`` and the plot below. signoff sim exits
 non-zero on these runs even when all of them succeed, because the agreement
 rows have no wake-up off a corner's own supply. The target therefore checks
 that each run printed its figures, and model.records refuses a missing or
-garbled parameter file. The target took 7.7 min of CPU (3.7 min on three
-cores), of which the loop model took 1 min.
+garbled parameter file. The target took 7.2 min of CPU (3.6 min on three
+cores), of which the loop model took about 1 min.
 
 Each load from 0 to 4 mA in 0.1 mA steps is woken from EN into 1 nF and
 measured from 8 to 10 us, with the trip noise drawn from seed 1, so the ripple
-is an estimate. From 0.2 to 4 mA the worst mean error is 6.7 mV (slow_cold at
-1.32 V, 3.9 mA) and the worst ripple estimate is 40.3 mV (slow_cold at 1.2 V,
-0.4 mA), so no point misses the specification's 25 mV error or 50 mV ripple.
-Note that the light-load ripple depends on the draw. The model bench draws
-for 20 loads at once and gives 30.2 mV at slow_cold and 1.2 V, while a one-off
-check of the 41 loads with seeds 2, 3 and 4 (not part of the target) gave
-about 40 mV each time.
+is an estimate. Every case draws its noise from a stream of its own, keyed by
+the seed, its corner and its load, so a load gives the same figures in the
+bench's 20-load run and in the records' 41-load run. From 0.2 to 4 mA the
+worst mean error is 6.7 mV (slow_cold at 1.32 V, 3.9 mA) and the worst ripple
+estimate is 40.1 mV (slow_cold at 1.2 V, 0.4 mA), so no point misses the
+specification's 25 mV error or 50 mV ripple. The ripple has just under 20%
+margin there. At light load the settled code is only a few LSB, and each
+decision that comes one clock late moves VOUT by a whole unit, so the
+comparator delay and P are the levers.
 
 The four failures of the records are at no load. The wake-up of fast_cold and
 fast_hot into 1 and 2 nF never holds the band within 10 us, and the mean error
