@@ -138,13 +138,160 @@ microseconds to recover (see the curves and the known limitations).
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+The table gives every row of the sign-off run that ``.ci/run`` made on a clean
+clone of commit 7aab384, as signoff printed it. The "From" column says what was simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - Simulated
+   * - mixed
+     - the whole regulator with the comparator core and latch drawn and
+       extracted (capacitance only), the pass array, drivers, pull-down and
+       test mux as schematics, and the controller through d_cosim. signoff
+       calls such a mix "on the schematic".
+   * - mixed, kit cells
+     - the same with the controller as kit standard cells on transistors
+   * - extracted core, extracted latch
+     - the drawn block alone, extracted
+   * - model
+     - the loop model, with its parameters from block runs at the same corner
+   * - RTL, routed controller
+     - the controller's logic bench and reset test, and its routed netlist
+       through OpenSTA
+
+.. results-table begin
+
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 7aab384 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - From
+     - Result
+   * - Regulated output error at 1 mA into 1 nF, typical corner
+     - at most 25 mV
+     - mixed
+     - met: 2.333 mV (at most 25) at typ
+   * - Regulated output error at 1 mA into 1 nF
+     - at most 25 mV
+     - mixed
+     - met: 3.488 mV (at most 25) at fast_cold; 5 values from 0.376 to 3.488
+   * - Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF
+     - at most 2 us
+     - mixed
+     - met: 1.1211 us (at most 2) at typ; 5 values from 0.8291 to 1.1211
+   * - Wake-up time, stretch goal (stretch)
+     - at most 1 us
+     - mixed
+     - missed on the schematic: 1.1211 us (at most 1) at typ; 5 values from 0.8291 to 1.1211, 2 outside
+   * - Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V
+     - at most 25 mV
+     - mixed
+     - met: 5.011 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.013 to 5.011
+   * - Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V
+     - at most 50 mV
+     - mixed
+     - met: 33.348 mV (at most 50) at fast_hot vdd=1.32; 75 values from 4.872 to 33.348
+   * - Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF
+     - at most 150 mV
+     - mixed
+     - met: 82.093 mV (at most 150) at slow_cold; 5 values from 13.379 to 82.093
+   * - Time until the output is back and stays within 25 mV of 0.9 V after the step
+     - at most 3 us
+     - mixed
+     - met: 1.591 us (at most 3) at slow_cold; 5 values from 0 to 1.591
+   * - Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed
+     - at most 8 mV
+     - extracted core
+     - met: 5.092556 mV (at most 8) at typ, sigma of 30 samples
+   * - Quiescent current, no load, supply and reference pins together
+     - at most 30 uA
+     - mixed, kit cells
+     - met: 10.616 uA (at most 30) at typ
+   * - Power-down current at 27 C, supply and reference pins together (stretch)
+     - at most 1 uA
+     - mixed, kit cells
+     - met on the schematic: 0.9987039 uA (at most 1) at fast_cold temp=27; 5 values from 0.20663 to 0.9987
+   * - Smallest output step between neighbouring forced codes into 450 ohm
+     - at least 0 mV
+     - mixed
+     - met: 0.1675 mV (at least 0) at fast_cold; 5 values from 0.1675 to 0.3212
+   * - Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference
+     - at most 0 codes
+     - mixed
+     - met: 0 codes (at most 0) at typ; 5 values from 0 to 0
+   * - Model against transistors on wake-up time
+     - at most 15 %
+     - model
+     - met: 0.07 % (at most 15) at typ
+   * - Failed checks of the self-checking controller bench
+     - at most 0 checks
+     - RTL
+     - met: 0 checks (at most 0) at typ
+   * - Controller outputs unknown after reset in Icarus
+     - at most 0 outputs
+     - RTL
+     - met: 0 outputs (at most 0) at typ
+   * - Routing and design-rule violations of the routed controller
+     - at most 0 violations
+     - routed controller
+     - met: 0 violations (at most 0) at typ
+   * - Worst setup or hold slack of the routed controller, slow corner, 5% derate
+     - at least 0 ns
+     - routed controller
+     - met: 0.29 ns (at least 0) at typ
+   * - Worst setup or hold slack of the routed controller, fast corner, 5% derate
+     - at least 0 ns
+     - routed controller
+     - met: 0.1223 ns (at least 0) at typ
+   * - Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch)
+     - at most 3 us
+     - mixed
+     - missed on the schematic: 10.2591 us (at most 3) at slow_hot iload_from=0.2m iload_to=4m; 5 values from 3.8943 to 10.259, 5 outside
+   * - Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF (stretch)
+     - at most 3 us
+     - mixed
+     - missed on the schematic: 11.9326 us (at most 3) at slow_hot iload_from=4m iload_to=0.2m; 5 values from 5.6277 to 11.933, 5 outside
+   * - Wake-up time as wakeup_time, 4 mA into 1 nF
+     - at most 2 us
+     - mixed
+     - met: 1.5711 us (at most 2) at typ iload=4m; 5 values from 1.0537 to 1.5711
+   * - Wake-up time as wakeup_time, no load (stretch)
+     - at most 2 us
+     - mixed
+     - not measured: 3 of 5 runs gave no value: at typ iload=0, the post of bench wakeup exited with 1: figures.py wakeup: VOUT never stayed within 20 mV for 500 ns; see build/signoff/dldo/spec/wakeup/typ_iload_0/post.log
+   * - Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1
+     - at most 50 mV
+     - model
+     - met: 38.71 mV (at most 50) at fast_cold; 5 values from 14.49 to 38.71
+   * - Model against transistors on wake-up time, 2 mA into 1 nF, at every corner
+     - at most 15 %
+     - model
+     - met: 0.21 % (at most 15) at slow_cold; 5 values from 0.07 to 0.21
+   * - Current of one pass unit at VOUT 0.875 V, from the model bench's pass-array run
+     - at least 17 uA
+     - model
+     - met: 18.731 uA (at least 17) at slow_hot
+   * - Comparator input-referred offset on the extracted core, sigma of 30 fixed-seed samples, untrimmed
+     - at most 8 mV
+     - extracted core
+     - met: 5.092556 mV (at most 8) at typ, sigma of 30 samples
+   * - Wrong or unresolved Q at the falling CLK edge, over the decisions whose D met the 1 ns setup and hold window
+     - at most 0 samples
+     - extracted latch
+     - met: 0 samples (at most 0) at typ; 5 values from 0 to 0
+
+.. results-table end
 
 Curves
 ------
 
 The transistor curves are drawn by ``doc/datasheet_plots.py`` from the run
-folders of the sign-off run named in each plot's caption (RUNNAME), at typ,
+folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit 7aab384), at typ,
 with the comparator core and latch extracted and the other blocks as
 schematics. The error and ripple curves are the loop model's, drawn by
 ``model/records.py`` (``make model-records``) from the model bench's block
@@ -238,9 +385,52 @@ monotonically with the code) and note the first code at which DOUT falls. The
 load current divided by the trip code estimates the unit current at 0.9 V,
 and the VOUT measured on either side of the trip code brackets the
 comparator's trip point. With 450 ohm to ground (2 mA at 0.9 V) a tester
-should find these figures:
+should find these figures, which the forced bench of the same sign-off run
+printed (450 ohm and 20 pF on VOUT, each code held 100 ns):
 
-TEST_TABLE
+.. test-table begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip code
+     - VOUT at the trip code (V)
+     - VOUT at code 255 (V)
+     - Smallest step (mV)
+     - Wrong decisions
+   * - typ
+     - 52
+     - 0.9018
+     - 1.1406
+     - 0.2336
+     - 0
+   * - slow_cold
+     - 109
+     - 0.9035
+     - 1.0089
+     - 0.2890
+     - 0
+   * - slow_hot
+     - 118
+     - 0.9015
+     - 1.0000
+     - 0.3212
+     - 0
+   * - fast_cold
+     - 26
+     - 0.9032
+     - 1.2772
+     - 0.1675
+     - 0
+   * - fast_hot
+     - 30
+     - 0.9123
+     - 1.2703
+     - 0.1938
+     - 0
+
+.. test-table end
 
 A trip code well outside its corner's range points to a weak or strong pass
 array, and a decision error at a code far from the trip code points to the

@@ -39,76 +39,92 @@ figures and curves of the sign-off run and the test-mode procedure.
 
 ## Results
 
-The table is the specification table of the sign-off run made by `.ci/run`
-on a clean clone of commit 889bf71 (24.6 minutes on 8 cores, 183 CPU minutes),
-which ended SIGNOFF OPEN on `signoff/dldo.toml` and SIGNOFF PASS on
-`signoff/lttc.toml` and `signoff/sa_latch.toml`. In every whole-regulator
-figure the comparator core (`lttc`) and the latch (`sa_latch`) are the drawn
-layouts, extracted with capacitance only, and the pass array, drivers,
-pull-down and test mux are schematics. signoff calls such a mix "on the
-schematic". The controller runs through d_cosim, except in the quiescent and
-power-down benches, which run it as kit standard cells; the quiescent bench
-starts in the regulating state of its woken harness (`doc/blocks.rst`). The
-comparator offset row is on the extracted core. Rows that say "not measured"
-are on the pending list with their reason (`signoff/pending`), and the last
-four rows are the project's own.
+The table is written by `doc/datasheet_tables.py` from the sign-off run that
+`.ci/run` made on a clean clone of commit 7aab384 with an empty HOME
+(25.4 minutes on 8 cores, 189 CPU minutes). It ended SIGNOFF PASS on
+`signoff/dldo.toml`, `signoff/lttc.toml` and `signoff/sa_latch.toml`. In every
+whole-regulator figure ("mixed") the comparator core (`lttc`) and the latch
+(`sa_latch`) are the drawn layouts, extracted with capacitance only, and the
+pass array, drivers, pull-down and test mux are schematics. signoff calls such
+a mix "on the schematic". The controller runs through d_cosim, except in the
+quiescent and power-down benches, which run it as kit standard cells. The
+quiescent bench starts in the regulating state of its woken harness
+(`doc/blocks.rst`). Stretch rows gate nothing, and those that are missed or
+not measured stand on the pending list with their reason (`signoff/pending`).
+The rows after the flow slacks are the project's own, and the last two come
+from the drawn blocks' own configurations.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Regulated output error at 1 mA into 1 nF, typical corner | at most 25 | 2.333 | mV | typ | 2.333 | 2.333 | met on the schematic |
-| Regulated output error at 1 mA into 1 nF | at most 25 | 3.488 | mV | fast_cold | 0.376 | 3.488 | met on the schematic |
-| Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF | at most 2 | 1.1211 | us | typ | 0.8291 | 1.1211 | met on the schematic |
-| Wake-up time, stretch goal | at most 1 | 1.1211 | us | typ | 0.8291 | 1.1211 | missed on the schematic (stretch) |
-| Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V | at most 25 | 5.011 | mV | slow_cold vdd=1.32 | 0.013 | 5.011 | met on the schematic |
-| Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V | at most 50 | 33.348 | mV | fast_hot vdd=1.32 | 4.872 | 33.348 | met on the schematic |
-| Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF | at most 150 | 82.093 | mV | slow_cold | 13.379 | 82.093 | met on the schematic |
-| Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 | 1.591 | us | slow_cold | 0 | 1.591 | met on the schematic |
-| Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed | at most 8 | 5.0926 | mV | typ, sigma of 30 samples | 5.0926 | 5.0926 | met |
-| Quiescent current, no load, supply and reference pins together | at most 30 | 10.616 | uA | typ | 10.616 | 10.616 | met on the schematic |
-| Power-down current at 27 C, supply and reference pins together | at most 1 | 0.9987 | uA | fast_cold temp=27 | 0.20663 | 0.9987 | met on the schematic (stretch) |
-| Smallest output step between neighbouring forced codes into 450 ohm | at least 0 | 0.1675 | mV | fast_cold | 0.1675 | 0.3212 | met on the schematic |
-| Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference | at most 0 | 0 | codes | typ | 0 | 0 | met on the schematic |
-| Model against transistors on wake-up time | at most 15 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking controller bench | at most 0 |  | checks |  |  |  | not measured |
-| Controller outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing and design-rule violations of the routed controller | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF | at most 3 | 10.259 | us | slow_hot iload_from=0.2m iload_to=4m | 3.8943 | 10.259 | missed on the schematic (stretch) |
-| Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF | at most 3 | 11.933 | us | slow_hot iload_from=4m iload_to=0.2m | 5.6277 | 11.933 | missed on the schematic (stretch) |
-| Wake-up time as wakeup_time, 4 mA into 1 nF | at most 2 | 1.5711 | us | typ iload=4m | 1.0537 | 1.5711 | met on the schematic |
-| Wake-up time as wakeup_time, no load | at most 2 |  | us |  |  |  | not measured (stretch) |
+<!-- results-table begin -->
 
-The same run printed the dip and peak of the big load steps into 2 nF, which
-have no limit: the 0.2 to 4 mA step dips by 810 to 853 mV (worst at slow_hot),
-and the 4 to 0.2 mA step overshoots by 172 to 399 mV (worst at fast_hot).
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 7aab384 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
 
-The drawn blocks on their own (SIGNOFF PASS): `lttc` is 287 um2 with no DRC
-error and an LVS match, and `sa_latch` is 268 um2, clean, and makes no wrong
-decision at any corner on its latch bench. The comparator offset with 300
-samples is in `doc/blocks.rst` (4.54 mV sigma at typ, 5.04 mV at slow_cold,
-extracted).
+| Row | Limit | From | Result |
+|---|---|---|---|
+| Regulated output error at 1 mA into 1 nF, typical corner | at most 25 mV | mixed | met: 2.333 mV (at most 25) at typ |
+| Regulated output error at 1 mA into 1 nF | at most 25 mV | mixed | met: 3.488 mV (at most 25) at fast_cold; 5 values from 0.376 to 3.488 |
+| Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF | at most 2 us | mixed | met: 1.1211 us (at most 2) at typ; 5 values from 0.8291 to 1.1211 |
+| Wake-up time, stretch goal (stretch) | at most 1 us | mixed | missed on the schematic: 1.1211 us (at most 1) at typ; 5 values from 0.8291 to 1.1211, 2 outside |
+| Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V | at most 25 mV | mixed | met: 5.011 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.013 to 5.011 |
+| Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V | at most 50 mV | mixed | met: 33.348 mV (at most 50) at fast_hot vdd=1.32; 75 values from 4.872 to 33.348 |
+| Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF | at most 150 mV | mixed | met: 82.093 mV (at most 150) at slow_cold; 5 values from 13.379 to 82.093 |
+| Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 us | mixed | met: 1.591 us (at most 3) at slow_cold; 5 values from 0 to 1.591 |
+| Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed | at most 8 mV | extracted core | met: 5.092556 mV (at most 8) at typ, sigma of 30 samples |
+| Quiescent current, no load, supply and reference pins together | at most 30 uA | mixed, kit cells | met: 10.616 uA (at most 30) at typ |
+| Power-down current at 27 C, supply and reference pins together (stretch) | at most 1 uA | mixed, kit cells | met on the schematic: 0.9987039 uA (at most 1) at fast_cold temp=27; 5 values from 0.20663 to 0.9987 |
+| Smallest output step between neighbouring forced codes into 450 ohm | at least 0 mV | mixed | met: 0.1675 mV (at least 0) at fast_cold; 5 values from 0.1675 to 0.3212 |
+| Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference | at most 0 codes | mixed | met: 0 codes (at most 0) at typ; 5 values from 0 to 0 |
+| Model against transistors on wake-up time | at most 15 % | model | met: 0.07 % (at most 15) at typ |
+| Failed checks of the self-checking controller bench | at most 0 checks | RTL | met: 0 checks (at most 0) at typ |
+| Controller outputs unknown after reset in Icarus | at most 0 outputs | RTL | met: 0 outputs (at most 0) at typ |
+| Routing and design-rule violations of the routed controller | at most 0 violations | routed controller | met: 0 violations (at most 0) at typ |
+| Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 ns | routed controller | met: 0.29 ns (at least 0) at typ |
+| Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 ns | routed controller | met: 0.1223 ns (at least 0) at typ |
+| Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch) | at most 3 us | mixed | missed on the schematic: 10.2591 us (at most 3) at slow_hot iload_from=0.2m iload_to=4m; 5 values from 3.8943 to 10.259, 5 outside |
+| Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF (stretch) | at most 3 us | mixed | missed on the schematic: 11.9326 us (at most 3) at slow_hot iload_from=4m iload_to=0.2m; 5 values from 5.6277 to 11.933, 5 outside |
+| Wake-up time as wakeup_time, 4 mA into 1 nF | at most 2 us | mixed | met: 1.5711 us (at most 2) at typ iload=4m; 5 values from 1.0537 to 1.5711 |
+| Wake-up time as wakeup_time, no load (stretch) | at most 2 us | mixed | not measured: 3 of 5 runs gave no value: at typ iload=0, the post of bench wakeup exited with 1: figures.py wakeup: VOUT never stayed within 20 mV for 500 ns; see build/signoff/dldo/spec/wakeup/typ_iload_0/post.log |
+| Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1 | at most 50 mV | model | met: 38.71 mV (at most 50) at fast_cold; 5 values from 14.49 to 38.71 |
+| Model against transistors on wake-up time, 2 mA into 1 nF, at every corner | at most 15 % | model | met: 0.21 % (at most 15) at slow_cold; 5 values from 0.07 to 0.21 |
+| Current of one pass unit at VOUT 0.875 V, from the model bench's pass-array run | at least 17 uA | model | met: 18.731 uA (at least 17) at slow_hot |
+| Comparator input-referred offset on the extracted core, sigma of 30 fixed-seed samples, untrimmed | at most 8 mV | extracted core | met: 5.092556 mV (at most 8) at typ, sigma of 30 samples |
+| Wrong or unresolved Q at the falling CLK edge, over the decisions whose D met the 1 ns setup and hold window | at most 0 samples | extracted latch | met: 0 samples (at most 0) at typ; 5 values from 0 to 0 |
+
+<!-- results-table end -->
+
+The big load steps into 2 nF have no limit on their dip and peak. In the same
+run the 0.2 to 4 mA step dips by 810 to 853 mV (worst at slow_hot), and the
+4 to 0.2 mA step overshoots by 172 to 399 mV (worst at fast_hot).
+
+The drawn blocks on their own: `lttc` is 287 um2 with no DRC error and an LVS
+match, and `sa_latch` is 268 um2, clean, and makes no wrong decision at any
+corner on its latch bench. The comparator offset with 300 samples is in
+`doc/blocks.rst` (4.54 mV sigma at typ, 5.04 mV at slow_cold, extracted).
 
 Margins. Wake-up at 2 mA has 44% to spare and at 4 mA 21%, and over loads of
 0.1 to 4 mA the wakeup bench stays within 1.65 us (18%) at every corner
 (`doc/controller.rst`). The ripple row has 33% to spare (33.3 mV at fast_hot
-and 1.32 V), since the fastest wake-up class walks half an LSB per clock. The
-power-down stretch row has almost none (0.9987 uA at fast_cold); the
-controller's leakage grew with its 414 cells, and fewer cells are the lever.
-The quiescent window holds no kick of the array, so the long-run figure is
-about 1 uA higher (`doc/design_notes.rst`).
+and 1.32 V), and the loop model's ripple estimate 23% (38.7 mV at fast_cold).
+The model's long records (`doc/model.rst`) reach 40.1 mV at slow_cold and
+1.2 V, just under 20% margin, where the comparator delay and P are the levers.
+The model agrees with the transistors on wake-up within 0.21% at every corner.
+The unit current at slow_hot has 10% to spare, against the fast-corner ripple
+that a wider unit would raise. The fast-corner hold slack of the routed
+controller is 0.12 ns, and HOLD_SLACK_MARGIN is the lever there. The
+power-down stretch row has almost none (0.9987 uA at fast_cold), because the
+controller's leakage grew with its 414 cells. The quiescent window holds no
+kick of the array, so the long-run figure is about 1 uA higher
+(`doc/design_notes.rst`).
 
-CI took 24.6 minutes on 8 cores and 183 CPU minutes in that run, inside its
-30 minute and 200 CPU minute bounds, and a clean run of the next commit
-(b4e9d66, documents and the wakeup bench's run-length parameter) gave the same
-table in 17.9 minutes and 133 CPU minutes. The machine's speed moves these
-totals by that much (the error bench has taken 62 to 88 CPU minutes with the
-same decks), so the CPU bound has little margin on a slow day. The costs are
-in `doc/design_notes.rst`.
+CI took 25.4 minutes on 8 cores and 189 CPU minutes in that run, inside its
+30 minute and 200 CPU minute bounds, but with only 5% of the CPU bound to
+spare. The machine's speed moves these totals by up to a third (the error
+bench has taken 62 to 88 CPU minutes with the same decks), so a slow day can
+cross the bound. The error bench (15 runs of 28.5 us) is the lever, and the
+costs are in `doc/design_notes.rst`.
 
-![Wake-up at 2 mA into 1 nF at typ](doc/wakeup_typ.png)
+![Wake-up at 2 mA into 1 nF at typ, sign-off run of 7aab384](doc/wakeup_typ.png)
 
-![Load stairs into 1 nF at typ](doc/stairs_typ.png)
+![Load stairs into 1 nF at typ, sign-off run of 7aab384](doc/stairs_typ.png)
 
 The load stairs step by up to 2 mA with 10 ns edges, far beyond the
 specification's 0.5 mA step. This run woke at 0.2 mA, which at typ falls into
