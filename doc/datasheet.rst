@@ -323,11 +323,13 @@ runs.
 
 .. figure:: lttc_layout.png
 
-   Comparator core layout.
+   Comparator core layout (287 um2), drawn by ``layout/lttc.py`` and pictured
+   by ``doc/layout_png.py``.
 
 .. figure:: sa_latch_layout.png
 
-   Latch layout.
+   Latch layout (268 um2), drawn by ``layout/sa_latch.py`` and pictured by
+   ``doc/layout_png.py``.
 
 Test mode
 ---------
