@@ -60,7 +60,9 @@ Results
 
 Runs of the model bench at the five corners by hand
 (``signoff sim signoff/dldo.toml model --corner NAME``), with the ramps of up
-to 20 mV/ns:
+to 20 mV/ns. The ripple estimates are those of the sign-off run of 7aab384,
+after each case got a noise stream of its own (design notes), and the other
+figures are the same in both.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +78,7 @@ to 20 mV/ns:
      - 20.1
      - 198
      - 1.1225 / 1.1217
-     - 21.0
+     - 20.9
    * - slow_cold
      - 20.3
      - 40.3
@@ -88,19 +90,19 @@ to 20 mV/ns:
      - 31.6
      - 313
      - 0.8310 / 0.8294
-     - 14.9
+     - 14.5
    * - fast_cold
      - 80.1
      - 12.5
      - 358
      - 0.8715 / 0.8705
-     - 38.2
+     - 38.7
    * - fast_hot
      - 71.2
      - 15.2
      - 300
      - 0.9220 / 0.9210
-     - 33.9
+     - 34.0
 
 Before the steeper ramps the model missed fast_hot by 39% (design notes). The
 wake-up agreement is a project row at every corner, so the records below,
