@@ -106,19 +106,32 @@ wrdata wake.txt v(vout) v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.s
     return float(figures.wake_time(wave["time"], wave["v(vout)"])) - WAKE_ENABLE
 
 
-def model_wakeup(corner):
+def wake_times(corner, loads, capacitances, stop):
+    """Noiseless wake-up time (s) by capacitance and load, NaN where the band is never held."""
     quiet = dataclasses.replace(corner, trip_noise=0.0)
-    case = loop.Case(quiet, params.DESIGN, WAKE_CAPACITANCE, WAKE_LOAD)
-    run = loop.simulate([case], WAKE_STOP)
-    return float(figures.wake_time(run.time, run.vout[0]))
+    cases = [loop.Case(quiet, params.DESIGN, capacitance, load)
+             for capacitance in capacitances for load in loads]
+    run = loop.simulate(cases, stop)
+    times = figures.wake_time(run.time, run.vout)
+    return np.asarray(times).reshape(len(capacitances), len(loads))
+
+
+def model_wakeup(corner):
+    return float(wake_times(corner, [WAKE_LOAD], [WAKE_CAPACITANCE], WAKE_STOP)[0, 0])
+
+
+def error_and_ripple(corner, loads, stop=RIPPLE_STOP, window=RIPPLE_WINDOW):
+    """Mean error and ripple (V) at each load into 1 nF, woken from EN, trip noise seeded."""
+    cases = [loop.Case(corner, params.DESIGN, RIPPLE_CAPACITANCE, load) for load in loads]
+    run = loop.simulate(cases, stop, seed=NOISE_SEED)
+    error = figures.mean_error(run.time, run.vout, *window)
+    ripple = figures.ripple(run.time, run.vout, *window)
+    return np.asarray(error), np.asarray(ripple)
 
 
 def ripple_estimate(corner):
     """Worst ripple and mean error (V) over the loads, and the load of each."""
-    cases = [loop.Case(corner, params.DESIGN, RIPPLE_CAPACITANCE, load) for load in RIPPLE_LOADS]
-    run = loop.simulate(cases, RIPPLE_STOP, seed=NOISE_SEED)
-    ripple = figures.ripple(run.time, run.vout, *RIPPLE_WINDOW)
-    error = figures.mean_error(run.time, run.vout, *RIPPLE_WINDOW)
+    error, ripple = error_and_ripple(corner, RIPPLE_LOADS)
     worst_ripple = figures.worst(ripple)
     worst_error = figures.worst(error, magnitude=True)
     return worst_ripple, worst_error

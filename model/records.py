@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, figures, loop, params
+from . import bench, figures, params
 
 SUPPLIES = (1.08, 1.2, 1.32)
 
@@ -149,21 +149,12 @@ def _supply_key(supply):
 
 def error_ripple(corner, loads=ERROR_LOADS, stop=ERROR_STOP, window=ERROR_WINDOW):
     """Mean error and ripple estimate (V) at each load, woken from EN, trip noise seeded."""
-    cases = [loop.Case(corner, params.DESIGN, ERROR_CAPACITANCE, load) for load in loads]
-    run = loop.simulate(cases, stop, seed=bench.NOISE_SEED)
-    error = figures.mean_error(run.time, run.vout, *window)
-    ripple = figures.ripple(run.time, run.vout, *window)
-    return np.asarray(error), np.asarray(ripple)
+    return bench.error_and_ripple(corner, loads, stop, window)
 
 
 def wake_times(corner, loads=WAKE_LOADS, capacitances=WAKE_CAPACITANCES, stop=WAKE_STOP):
     """Noiseless wake-up time (s) by capacitance and load, NaN where the band is never held."""
-    quiet = dataclasses.replace(corner, trip_noise=0.0)
-    cases = [loop.Case(quiet, params.DESIGN, capacitance, load)
-             for capacitance in capacitances for load in loads]
-    run = loop.simulate(cases, stop)
-    times = figures.wake_time(run.time, run.vout)
-    return np.asarray(times).reshape(len(capacitances), len(loads))
+    return bench.wake_times(corner, loads, capacitances, stop)
 
 
 @dataclasses.dataclass
