@@ -21,7 +21,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SIZE = (6.4, 4.2)
 DPI = 100
 
-HEADER = re.compile(r"^\* run at (\S+), (\S+) V, (\S+) C$")
+# away from typ signoff also names the passives' corners after the temperature
+HEADER = re.compile(r"^\* run at (\S+), (\S+) V, (\S+) C(?:, .*)?$")
 PARAM = re.compile(r"^\.param (\w+)=(\S+)$")
 DECK_PARAM = re.compile(r"^\.param (\w+) = (\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

@@ -15,12 +15,15 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_plots  # noqa: E402
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 README = ROOT / "README.md"
 CONFIGS = ("dldo", "lttc", "sa_latch")
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-FORCED_FIGURES = ("trip_code", "vout_trip_v", "vout_code255_v", "min_step_mv", "decision_errors")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# figures of the forced bench, in the digits that it prints
+FORCED_FIGURES = {"trip_code": "{:.0f}", "vout_trip_v": "{:.4f}", "vout_code255_v": "{:.4f}",
+                  "min_step_mv": "{:.4f}", "decision_errors": "{:.0f}"}
 
 # what each bench simulates
 SOURCES = {
@@ -106,20 +109,12 @@ def result_rows(signoff_dir):
 def forced_figures(signoff_dir):
     table = []
     for corner in CORNERS:
-        path = Path(signoff_dir) / "dldo" / "spec" / "forced" / corner / "post.log"
-        found = {}
         try:
-            lines = path.read_text().splitlines()
-        except OSError as problem:
-            raise TableError(f"{path}: {problem}") from None
-        for line in lines:
-            match = FIGURE.match(line.strip())
-            if match and match.group(1) in FORCED_FIGURES:
-                found[match.group(1)] = match.group(2)
-        missing = [name for name in FORCED_FIGURES if name not in found]
-        if missing:
-            raise TableError(f"{path}: no {', '.join(missing)}")
-        table.append((corner, *(found[name] for name in FORCED_FIGURES)))
+            run = datasheet_plots.Run(str(Path(signoff_dir) / "dldo" / "spec" / "forced" / corner))
+            found = run.printed("post.log", list(FORCED_FIGURES))
+        except datasheet_plots.RunError as problem:
+            raise TableError(str(problem)) from None
+        table.append((corner, *(form.format(found[name]) for name, form in FORCED_FIGURES.items())))
     return table
 
 

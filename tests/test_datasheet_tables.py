@@ -39,6 +39,7 @@ def test_forced_figures_without_a_trip_code_fail(tmp_path):
     for corner in tables.CORNERS:
         folder = tmp_path / "dldo" / "spec" / "forced" / corner
         folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f"* run at {corner}, 1.2 V, 27 C\n")
         (folder / "post.log").write_text("vout_code255_v = 1.1\nmin_step_mv = 0.2\ndecision_errors = 0\n")
     with pytest.raises(tables.TableError):
         tables.forced_figures(tmp_path)
@@ -63,3 +64,16 @@ def test_report_gives_binding_items_and_stretch_notes(tmp_path):
     assert verdict == "PASS"
     assert texts == {"a": "met: 1 us (at most 2) at typ", "b": "missed: 3 us (at most 2) at typ",
                      "c": "missed on the schematic: 2 us (at most 1) at typ"}
+
+
+def test_forced_figures_read_every_corner_header(tmp_path):
+    for corner in tables.CORNERS:
+        folder = tmp_path / "dldo" / "spec" / "forced" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text("* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs\n")
+        (folder / "post.log").write_text(
+            "trip_code = 109\nvout_trip_v = 0.9035\nvout_code255_v = 1.0089\n"
+            "min_step_mv = 0.2890\ndecision_errors = 0\n"
+        )
+    rows = tables.forced_figures(tmp_path)
+    assert rows[1] == ("slow_cold", "109", "0.9035", "1.0089", "0.2890", "0")
