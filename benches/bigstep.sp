@@ -1,4 +1,4 @@
-bigstep: one load step with 10 ns edges at 4 us into 2 nF, from iload_from to iload_to (0.2 to 4 mA, or back)
+bigstep: one load step with 10 ns edges at 3.5 us into 2 nF, from iload_from to iload_to (0.2 to 4 mA, or back)
 .include $ROOT/spice/dldo.spice
 .include $ROOT/build/ctrl/ctrl_cosim.spice
 .include $ROOT/benches/regulator.inc
@@ -10,11 +10,10 @@ bigstep: one load step with 10 ns edges at 4 us into 2 nF, from iload_from to il
 ven ens 0 pwl(0 0 110n 0 111n {vdd})
 ren ens en 50
 
-* The one-LSB walk needs about 11 us for 0.2 to 4 mA at slow_hot, so the new
-* level is held 14 us for the settling time to be measured. The wake-up at
-* either load is over well before the step (at most 1.6 us into 2 nF in the
-* loop model).
-vprofile profile 0 pwl(0 {iload_from * 1e3} 4u {iload_from * 1e3} 4.01u {iload_to * 1e3})
+* The wake-up at either load is over well before the step (at most 1.6 us
+* into 2 nF in the loop model), and the 5.5 us after it measure a settling
+* time of up to 4.5 us with its 1 us stay.
+vprofile profile 0 pwl(0 {iload_from * 1e3} 3.5u {iload_from * 1e3} 3.51u {iload_to * 1e3})
 bload vout 0 i = 1m * v(profile) * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 2n
 
@@ -23,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout
-tran 5n 18u 0 1n
+tran 5n 9u 0 1n
 wrdata wave.txt vout
 .endc
 .end

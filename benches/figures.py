@@ -124,17 +124,33 @@ def overshoot(time, vout, t_step, before=1e-6):
     return vout[time >= t_step].max() - level
 
 
-def gated_mean(time, values, keep):
-    """Time-weighted mean of values over the samples where keep is true, and the time kept."""
+def kept_weights(time, keep):
+    """Trapezoid weight of each sample over the intervals whose both ends are kept."""
     weights = np.zeros_like(time)
     steps = np.diff(time)
     both = keep[1:] & keep[:-1]
     weights[1:] += np.where(both, steps / 2, 0)
     weights[:-1] += np.where(both, steps / 2, 0)
+    return weights
+
+
+def gated_mean(time, values, keep):
+    """Time-weighted mean of values over the samples where keep is true, and the time kept."""
+    weights = kept_weights(time, keep)
     kept = weights.sum()
     if kept <= 0:
         raise WaveError("no interval satisfies the averaging condition")
     return float((weights * values).sum() / kept), float(kept)
+
+
+def gated_slope(time, values, keep):
+    """Slope of a straight line fitted to the kept samples, each weighted by the time it stands for."""
+    weights = kept_weights(time, keep)
+    used = weights > 0
+    if np.count_nonzero(used) < 2:
+        raise WaveError("fewer than two samples to fit a slope to")
+    slope, _ = np.polyfit(time[used], values[used], 1, w=np.sqrt(weights[used]))
+    return float(slope)
 
 
 def sample(time, values, instants):
@@ -165,12 +181,28 @@ def wakeup(wave, vdd, t_enable=110e-9):
     last = time >= time[-1] - 1e-6
     print(f"code_settled = {np.mean(code[last]):.1f}")
     print(f"vout_peak_v = {vout.max():.4f}")
+    after = time >= charge_end(time, code, t_enable)
+    print(f"vout_max_after_charge_v = {vout[after].max():.4f}")
+    print(f"vout_min_after_charge_v = {vout[after].min():.4f}")
 
 
-# Each stair lasts long enough for the one-LSB walk to reach its code at
-# slow_hot and 1.08 V (17 uA per unit) and settle, then 2 us are measured.
+def charge_end(time, code, t_enable):
+    """First sample after EN where the code leaves the first code the array showed (CHARGE)."""
+    shown = np.nonzero((time > t_enable) & (code != 0))[0]
+    if len(shown) == 0:
+        raise WaveError("the array showed no code after EN")
+    charge = code[shown[0]]
+    left = np.nonzero(code[shown[0]:] != charge)[0]
+    if len(left) == 0:
+        raise WaveError(f"the code never left the charge code {charge}")
+    return time[shown[0] + left[0]]
+
+
+# Each stair lasts 4 us, 4.5 us for the first, which also holds the wake-up.
+# The loop model settles every step within 2 us at every corner, and the last
+# 2 us are measured.
 STAIRS_MA = (0.2, 0.5, 1.0, 2.0, 4.0)
-STAIR_ENDS = (5e-6, 9e-6, 13.5e-6, 19.5e-6, 28.5e-6)
+STAIR_ENDS = (4.5e-6, 8.5e-6, 12.5e-6, 16.5e-6, 20.5e-6)
 
 
 def error(wave, vdd, measured=2e-6):
@@ -185,6 +217,22 @@ def error(wave, vdd, measured=2e-6):
         print(f"error_mv = {abs(level - VREF) * 1e3:.3f}")
         print(f"ripple_mv = {peak_to_peak(time, vout, start, stop) * 1e3:.3f}")
         print(f"code_span = {span}")
+        print(f"window_flags_set = {flags_set(wave, vdd, time, start, stop)}")
+
+
+# rising edges of the bench clock, where the controller samples the flags
+CLOCK_PERIOD = 50e-9
+FIRST_RISE = 25e-9
+
+
+def flags_set(wave, vdd, time, start, stop):
+    """Rising clock edges inside the window at which any window flag is high."""
+    edges = np.arange(FIRST_RISE, time[-1], CLOCK_PERIOD)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    high = np.zeros(len(edges), dtype=bool)
+    for name in ("xdut.far_above", "xdut.far_below", "xdut.deep_below"):
+        high |= sample(time, column(wave, name), edges) > vdd / 2
+    return int(np.count_nonzero(high))
 
 
 def loadstep(wave, vdd, t_step=6e-6):
@@ -193,7 +241,7 @@ def loadstep(wave, vdd, t_step=6e-6):
     print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
 
 
-def bigstep(wave, vdd, t_step=4e-6):
+def bigstep(wave, vdd, t_step=3.5e-6):
     """One large load step: the dip, the peak and the settling time after it."""
     time, vout = column(wave, "time"), column(wave, "vout")
     print(f"undershoot_mv = {undershoot(time, vout, t_step) * 1e3:.3f}")
@@ -201,20 +249,42 @@ def bigstep(wave, vdd, t_step=4e-6):
     print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
 
 
-def quiescent(wave, vdd, t_from=2.2e-6):
+# cload of benches/quiescent.inc and benches/quiescent_steady.inc
+QUIESCENT_HARNESS_CLOAD = 1e-9
+
+
+def quiescent(wave, vdd, t_from=2.2e-6, cload=QUIESCENT_HARNESS_CLOAD):
+    """Supply and reference current at no load, averaged over the long run.
+
+    The window holds no kick of the array, and VOUT falls through it because the
+    sense inverter drains the load. The kicks give that charge back from the
+    supply, so we add the load capacitor's current over the window.
+    """
     time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
     supply = column(wave, "isupply") + column(wave, "iref")
     keep = (time >= t_from) & (np.abs(vout - VREF) <= 0.02) & (dout > vdd / 2)
     current, kept = gated_mean(time, supply, keep)
+    slope = gated_slope(time, vout, keep)
+    given_back = -cload * slope
     print(f"iq_window_us = {kept * 1e6:.3f}")
     print(f"iq_vout_min_v = {vout[keep].min():.4f}")
     print(f"iq_vout_max_v = {vout[keep].max():.4f}")
-    print(f"iq_ua = {current * 1e6:.3f}")
+    print(f"iq_vout_slope_mv_per_us = {slope * 1e-3:.4f}")
+    print(f"iq_mean_ua = {current * 1e6:.3f}")
+    print(f"iq_slope_ua = {given_back * 1e6:.3f}")
+    print(f"iq_ua = {(current + given_back) * 1e6:.3f}")
 
 
 def quiescent_steady(wave, vdd):
     """The quiescent bench started in the regulating state: the same average from 0.1 us."""
     quiescent(wave, vdd, t_from=0.1e-6)
+
+
+def release(wave, vdd, t_step=3e-6):
+    """The load falls to zero at t_step: the peak and the settling time, as for the big step."""
+    time, vout = column(wave, "time"), column(wave, "vout")
+    print(f"vout_end_v = {vout[-1]:.4f}")
+    bigstep(wave, vdd, t_step)
 
 
 def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
@@ -243,7 +313,7 @@ def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
 
 BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
            "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent,
-           "quiescent_steady": quiescent_steady, "forced": forced}
+           "quiescent_steady": quiescent_steady, "release": release, "forced": forced}
 
 
 def main(argv):

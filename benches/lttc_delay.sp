@@ -16,7 +16,7 @@ vtrip vbase 0 0.9
 vstep vouts vbase pwl(0 0 5n 0 6n -50m 400n -50m 401n 5m 700n 5m 701n 50m 1000n 50m 1001n -5m)
 rout vouts vout 50
 
-xdut vref vout en d db vdd 0 lttc
+xdut vref vout en d db vrefp vdd 0 lttc
 
 * latch as the load, held in reset, with the routing to it and its own supply
 vlatchsup vlatch 0 {vdd}
@@ -46,7 +46,7 @@ alter vtrip dc = $vtrip_dc
 op
 let i_trip_ua = -(i(vsupply) + i(vrefsrc) + i(vtrip)) * 1e6
 set i_trip_ua = $&i_trip_ua
-set vrefp_final = $&v(xdut.vrefp)
+set vrefp_final = $&v(vrefp)
 let v_below = $vtrip_dc - 5m
 alter vtrip dc = v_below
 op
@@ -68,7 +68,7 @@ alter vtrip dc = $vtrip_dc
 * enable from power-down, then the two steps
 alter venhold dc = 0
 tran 0.05n 1400n
-let vrefp_error = abs(v(xdut.vrefp) - $vrefp_final)
+let vrefp_error = abs(v(vrefp) - $vrefp_final)
 let t_vrefp = -1
 meas tran t_vrefp when vrefp_error=2m cross=last from=20n to=390n
 

@@ -10,7 +10,7 @@ ven en 0 {vdd}
 voutsrc vouts 0 0.9
 rout vouts vout 50
 
-xdut vref vout en d db vdd 0 lttc
+xdut vref vout en d db vrefp vdd 0 lttc
 
 * latch as the load, held in reset, with the routing to it and its own supply
 vlatchsup vlatch 0 {vdd}

@@ -14,4 +14,6 @@ ren ens en 50
 * of the ramp's 20 clocks.
 vprofile profile 0 pwl(0 0.2 1.0u 0.2 2.0u 0)
 bload vout 0 i = 1m * v(profile) * min(1, max(v(vout), 0) / 0.2)
+* The quiescent figure adds this capacitor's current, so QUIESCENT_HARNESS_CLOAD
+* in benches/figures.py must hold the same value.
 cload vout 0 1n

@@ -22,4 +22,6 @@ cdout dout 0 1p
 ven ens 0 {vdd}
 ren ens en 50
 
+* The quiescent figure adds this capacitor's current, so QUIESCENT_HARNESS_CLOAD
+* in benches/figures.py must hold the same value.
 cload vout 0 1n

@@ -159,6 +159,196 @@ before the core was drawn, gave 4.47 mV at typ and 4.90 mV at slow_cold. The
 worst sample there was -12.48 mV at typ and -14.93 mV at slow_cold, both from
 seed 266.
 
+Window detector
+---------------
+
+The window block (``spice/window.spice``, schematic only) tells the controller
+how far VOUT is from the lttc's trip point. It holds three more sense
+inverters, all powered from VOUT and driven by the lttc's V_REF' (the lttc's
+``vrefp`` port), so it needs no reference of its own and the VREF pin current
+stays that of the lttc. Each core has a starved first stage on VDD like the
+lttc's and a static output stage, which give a rail-to-rail flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vrefp
+     - in
+     - V_REF' of the lttc, gates only
+   * - vout
+     - in
+     - VOUT, the supply of the three cores
+   * - en
+     - in
+     - high to sense, low for power-down
+   * - far_above
+     - out
+     - high while VOUT is more than dH above the trip point
+   * - far_below
+     - out
+     - high while VOUT is more than dL below the trip point
+   * - deep_below
+     - out
+     - high while VOUT is more than dB below the trip point
+   * - vdd, vss
+     - supply
+     - the chains' supply and ground
+
+In power-down every footer and first-stage footer is open, the first stages
+are held high, and every flag is low, which reads as inside the window. The
+window then draws only leakage (0.05 to 26 nA over the corners).
+
+A plain width ratio, as the plan proposed, was not good enough. Its edges grew
+about 2.5 times from slow_cold to fast_hot, because the shift is a multiple of
+kT/q and the narrow PMOS runs into strong inversion at the fast corners. Each
+core therefore adds a second mechanism that moves the other way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Sense PMOS (gate V_REF')
+     - Pull-down
+     - Why
+   * - far above
+     - 1.2/1 um, four 0.3 um fingers
+     - two 0.15/5 um footers, then a 1.4/1.4 um NMOS with its source on VSS
+     - The narrow fingers raise the PMOS threshold. At slow_cold the NMOS, not
+       the footer, limits the current, and without the footer under its source
+       it holds the edge out at the cold end.
+   * - far below
+     - 1.5/0.35 um
+     - a 0.15/16 um NMOS with its source on VSS, in parallel with a 0.15/4 um
+       NMOS over a 2/1 um diode
+     - The long NMOS sets tens of nA and most of the edge at cold. The diode
+       branch conducts only at the hot and fast corners and pulls the edge back
+       in there.
+   * - deep below
+     - 3/0.35 um in its own n-well on VOUT
+     - as far below, with a 0.15/64 um NMOS
+     - Without the body effect the PMOS reaches the edge at slow_cold with about
+       14 nA. A common-well PMOS would need several times the gate area.
+
+The PMOS of the two lower cores are short so that they are strong for little
+gate charge, which couples VOUT into V_REF'. Every core device is 0.5 um2 or
+more. The first stages of the two lower cores sit with V_X at VOUT inside the
+window, so their header and footer are 4 um long and their PMOS 0.5 um long.
+
+The window bench (``benches/window.sp``) loads the lttc with the latch as the
+offset bench does and hangs the window on its V_REF'. It sweeps VOUT from 0.6
+to 1.1 V in 1 mV steps and then in 0.05 mV steps around each crossing, and
+takes every edge from the lttc's own trip point in the same run. The
+parameter ``kick`` (default 1) adds the transient described below. The rows
+run with ``kick = 0``, so that their 150 sample runs cost about 2.3 s of CPU
+each (5.5 CPU minutes in all).
+
+The edges below are from ``signoff sim signoff/dldo.toml window --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2``, which runs the 30 samples of
+the rows at every corner, on 3469834 with the window's changes. The lttc is
+the drawn core, extracted. Each cell gives the mean, the lowest and highest
+sample, and the sigma in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - far above, dH (40 to 120)
+     - far below, dL (40 to 120)
+     - deep below, dB (120 to 220)
+   * - typ
+     - 83.2, 76.0 to 91.6 (4.0)
+     - 73.7, 68.0 to 80.0 (3.1)
+     - 184.0, 175.3 to 193.5 (3.6)
+   * - slow_cold
+     - 89.8, 83.0 to 99.1 (3.9)
+     - 58.3, 50.5 to 64.5 (3.9)
+     - 141.2, 133.3 to 150.0 (3.6)
+   * - slow_hot
+     - 71.8, 65.0 to 79.4 (3.6)
+     - 76.0, 71.2 to 82.5 (3.0)
+     - 174.5, 165.8 to 183.8 (3.6)
+   * - fast_cold
+     - 90.7, 82.5 to 100.2 (4.5)
+     - 65.0, 58.5 to 71.1 (3.3)
+     - 182.9, 174.4 to 192.5 (3.6)
+   * - fast_hot
+     - 64.2, 55.1 to 73.8 (4.6)
+     - 62.6, 57.4 to 69.5 (3.1)
+     - 192.2, 184.3 to 201.0 (3.3)
+
+The reference pin carried 0.22 to 0.97 uA over the same 150 samples, the
+highest at fast_hot. The tightest margins are far below at slow_cold (10.5 mV)
+and deep below at slow_cold (13.3 mV). The deep edge sits near 185 mV at typ,
+above the plan's 150 mV, because slow_cold is the binding corner.
+
+With ``kick = 1`` the bench then steps VOUT, in 2 ns, from 10 mV inside each
+edge to 20 mV outside it and back, 1 us apart. It prints the largest
+disturbance of V_REF' from its dc value (``vrefp_kick_mv``), the longest time
+until V_REF' is back within 1 mV (``vrefp_settle_ns``) and the slowest flag.
+V_REF' moves the lttc's trip point by about the same amount. The table is from
+``signoff sim signoff/dldo.toml window --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --at kick=1 -j 2`` on
+the same tree. The current is the window's own, from VOUT and VDD together,
+at VOUT = 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - current (uA)
+     - kick (mV)
+     - settling, inner edges (ns)
+     - settling, deep edge (ns)
+     - flag set, above / below / deep (ns)
+     - flag clear, above / below / deep (ns)
+   * - typ
+     - 0.75
+     - 4.3
+     - 76
+     - 150
+     - 4 / 13 / 23
+     - 8 / 45 / 131
+   * - slow_cold
+     - 0.25
+     - 4.6
+     - 105
+     - 130
+     - 5 / 34 / 100
+     - 13 / 114 / 509
+   * - slow_hot
+     - 0.52
+     - 4.2
+     - 99
+     - 216
+     - 5 / 17 / 30
+     - 12 / 55 / 175
+   * - fast_cold
+     - 1.49
+     - 4.6
+     - 62
+     - 105
+     - 3 / 9 / 16
+     - 5 / 37 / 95
+   * - fast_hot
+     - 2.18
+     - 6.5
+     - 63
+     - 136
+     - 3 / 7 / 8
+     - 7 / 27 / 74
+
+Most of the kick comes at the end of the 2 ns step itself, when the gates of
+the cores carry the VOUT step into V_REF'. At fast_hot the two lower cores
+give the largest kicks (6.1 and 6.5 mV) as they switch back. The deep core
+switches slowly, so V_REF' takes longest to settle after it. The deep flag's
+set time at slow_cold is
+set by the 14 nA of its pull-down, and its clear time by the 10 mV of
+overdrive on the way back. The window adds 0.75 uA at typ, within the 3 uA
+budget.
+
 Quiescent current
 -----------------
 
@@ -214,7 +404,8 @@ bench to be run once at the crossings that its ranges allow. We run ss at
 passives, and ss with bcs passives and ff with wcs passives, each at its
 corner's own supply and temperature. ``make crossings`` runs lsb, lttc_delay
 and offset at these eight crossings and, for reference, at the five locked
-corners. The supply crossings are the locked corners run with
+corners, and the wakeup bench over load at the four supply crossings (see
+Wake-up over load). The supply crossings are the locked corners run with
 ``--at vdd=1.32`` or ``--at vdd=1.08``. signoff sim takes ``--at res=bcs`` as
 a deck parameter rather than a model corner, so the passive crossings are four
 more corners in a configuration that the target writes to
@@ -712,3 +903,58 @@ crossings were 1.28 to 1.38 us at 2 mA and 0.81 to 1.53 us at 4 mA.
      - 1.63
      - 53.9
      - 1.02
+
+Wake-up over load
+~~~~~~~~~~~~~~~~~
+
+``make crossings-wakeup``, which ``make crossings`` runs first, takes the
+wakeup bench from no load to 4 mA in 0.5 mA steps at the four supply
+crossings, with the controller through d_cosim. It runs one command for each
+supply, two simulations at a time::
+
+   signoff sim signoff/dldo.toml wakeup -j 2 --corner slow_cold,slow_hot --at vdd=1.32 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v32
+   signoff sim signoff/dldo.toml wakeup -j 2 --corner fast_cold,fast_hot --at vdd=1.08 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v08
+
+These are 36 runs of 4 us, about 20 CPU minutes. A no-load wake-up can rest
+above the band past the end of its run and then gives no figure, so the target
+goes on after such a run. Each log in build/blocks/wakeup starts with its
+command, and scripts/crossings_wakeup.py reads them, lists every run that gave
+no figure with the reason from the log, and writes the tables below. It fails
+and leaves the tables as they were if a run has no line at all in its log.
+
+Besides the wake-up time, the tables give the highest and the lowest VOUT
+after CHARGE. CHARGE drives the first code that the array shows after EN
+(170), and it ends at the first clock at which the code leaves it. From there
+to the end of the run, the highest VOUT shows how far the search overshoots
+and the lowest how deep the first reversals go. A wake-up whose code never
+leaves the charge code gives no figure. For a quick check the crossings and
+loads can be narrowed, for example ``make crossings-wakeup
+WAKEUP_CROSSINGS=slow_hot@1.32 WAKEUP_LOADS=0.5m,4m``.
+
+.. crossings-wakeup begin
+
+Written by scripts/crossings_wakeup.py from the logs of make crossings-wakeup on the tree of commit 3469834 with uncommitted changes. The commands were:
+
+- ``signoff sim signoff/dldo.toml wakeup -j 2 --corner slow_hot --at vdd=1.32 --at iload=0.5m,4m --out build/benches/crossings_wakeup/vdd_1v32``
+
+.. list-table:: Wake-up time (us)
+   :header-rows: 1
+
+   * - Load (mA)
+     - slow_hot vdd=1.32
+   * - 0.5
+     - 1.1674
+   * - 4
+     - 1.205
+
+.. list-table:: Highest and lowest VOUT after CHARGE (V)
+   :header-rows: 1
+
+   * - Load (mA)
+     - slow_hot vdd=1.32
+   * - 0.5
+     - 1.1755 / 0.812
+   * - 4
+     - 1.042 / 0.674
+
+.. crossings-wakeup end

@@ -2,16 +2,19 @@ Controller
 ==========
 
 The controller drives the 8-bit code of the pass array from one comparator
-decision per clock. At wake-up it charges the output with a fixed code until
-the first "above" or for at most 14 clocks, then runs a search whose step
-halves at each reversal, and finally tracks the load one LSB per clock with a
-proportional kick. The number of clocks that the charge took sorts the
-wake-up into one of four classes, which set where the search starts, its step
-and its kick, and in the fastest class a boosted bleed and a half-LSB walk in
-TRACK. The StrongARM latch samples the
-comparator on the rising edge of CLK, and every controller register updates on
-the next falling edge, so a new code reaches the array half a clock (25 ns at
-20 MHz) after the sample.
+decision per clock and the three flags of the window detector. At wake-up it
+charges the output with a fixed code until the first "above" or for at most
+14 clocks, then runs a search whose step halves at each reversal, and finally
+tracks the load one LSB per clock with a proportional kick. The number of
+clocks that the charge took sorts the wake-up into one of four classes, which
+set where the search starts, its step and its kick, and in the fastest class a
+half-LSB walk in TRACK. Once TRACK has seen its first "below", the window
+takes over whenever VOUT leaves it: outside the inner edges the code moves by
+a quarter of itself each clock, and below the deep edge the search restarts
+upward from the present code. The StrongARM latch samples the comparator, and
+the controller samples the flags, on the rising edge of CLK, and every
+controller register updates on the next falling edge, so a new code reaches
+the array half a clock (25 ns at 20 MHz) after the sample.
 
 Operation
 ---------
@@ -48,24 +51,35 @@ sat() clamps to 0..255.
        is TRACK.
    * - TRACK
      - step reaches 1
-     - acc = sat(acc +/- 1), code = sat(acc +/- P) in the direction of dec;
+     - inside the window, or before the first "below" in TRACK:
+       acc = sat(acc +/- 1), code = sat(acc +/- P) in the direction of dec;
        in the STRONG class {acc, half} moves by one instead, half an LSB,
-       clamped to 0..511,
-       ready 1 from the first TRACK edge until EN falls or the state leaves
-       TRACK
+       clamped to 0..511. After the first "below" (settled), with far_below
+       or far_above and share = max(1, acc >> SHIFT):
+       acc = sat(acc +/- share) and code = sat(acc +/- (share + P)) toward the
+       reference. With deep_below the state goes back to SEARCH with
+       acc = sat(acc + BOOST_STEP), code = sat(acc + BOOST_KICK), step
+       BOOST_STEP, and that search halves its step at every clock. ready is 1
+       from the first TRACK edge and holds through such a search until EN
+       falls, TEST rises or CHARGE restarts
+   * - illegal codes 5 to 7
+     - never in operation
+     - next state OFF, code 0
    * - FORCED
      - TEST high while EN is high (TEST synchronised by two flip-flops)
      - code = CODE pins, latch_en 1, pd 0, bleed 0, ready 0. Leaving FORCED
        restarts at CHARGE with ready still 0.
 
-The bleed output is registered. It is 1 for the clock after a falling edge at
-which the next code is 0 and dec is 0, in SEARCH or in TRACK before its first
-"below", that is when VOUT is still above the reference with the array already
-off. It switches an NMOS on VOUT that removes the wake-up overshoot at light
-load. The boost output is the bleed in the STRONG class only, and switches a
-second NMOS of twice the width beside it. Once TRACK has seen its first "below" only acc, code and the decision
-flip-flop are clocked, and the rest sit behind kit clock gates to save
-quiescent current, so the bleed stays off from then on.
+The bleed output is registered. Before TRACK has seen its first "below" it
+is 1 for the clock after a falling edge at which the next code is 0 and dec is
+0, that is while VOUT is still above the reference with the array already off.
+After that, "far above" at code 0 arms it. Once set it holds until the next
+"below". It switches an NMOS of 0.2 mA on VOUT. The boost output switches a
+second NMOS of twice the width beside it while the bleed is on and VOUT is far
+above, and in the STRONG class until settled. In a settled TRACK with no
+window flag and the bleed off only acc, code, the decision flip-flop and the
+three window samples are clocked, and the rest sit behind kit clock gates to
+save quiescent current.
 
 Registers and parameters
 ------------------------
@@ -105,7 +119,17 @@ Registers and parameters
      - decision read from the latch
    * - bleed, boost
      - 1 + 1
-     - bleed NMOS enable, and the boost NMOS beside it in the STRONG class
+     - bleed NMOS enable, and the boost NMOS beside it
+   * - window
+     - 3
+     - far_above, far_below and deep_below, sampled on the rising edge of the
+       gated clock
+   * - settled
+     - 1
+     - TRACK has seen its first "below" since CHARGE
+   * - boosting
+     - 1
+     - the search was restarted from TRACK and halves its step at every clock
    * - sync
      - 2 + 2
      - EN and TEST synchronisers
@@ -141,6 +165,12 @@ Registers and parameters
    * - P
      - 2
      - proportional kick in TRACK
+   * - SHIFT
+     - 2
+     - the step outside the inner edges is a quarter of the code
+   * - BOOST_STEP, BOOST_KICK
+     - 48, 16
+     - first step and kick of the search restarted below the deep edge
 
 .. list-table:: Wake-up classes
    :header-rows: 1
@@ -532,6 +562,81 @@ cycle against the array's kicks, which the quiescent row cannot afford.
 With 2 nF the model's wake-up reaches 3 to 4 us at light load at the slow and
 fast corners (``python3 -m model.classes --cap 2``). No row of the
 specification wakes into 2 nF, and the classes were chosen for 1 nF.
+
+The window, fourth revision
+---------------------------
+
+The comparator gives only the sign of the error, so the third revision could
+not tell a small error from a large one after wake-up. A 0.2 to 4 mA step into
+2 nF took 3.9 to 10.3 us to settle, because TRACK walked one LSB per clock, and
+a load released to zero left VOUT near the supply for hundreds of
+microseconds, because nothing but the sense inverter discharged it once the
+bleed had stopped. The window detector (block descriptions, "Window
+detector") adds three flags around the comparator's trip point: far above and
+far below at the inner edges, and deep below at a second edge about 150 mV
+down. The wake-up is left as it was, because the loop model showed that the
+search from the charge-time classes still reaches the band sooner than any
+search steered by the flags, and the flags act only once TRACK has seen its
+first "below".
+
+Outside the inner edges the accumulator moves by a quarter of itself each
+clock (at least one code), so the step is a fixed share of the load current
+and never grows with time, which design review R21 asks for. The code leads
+the accumulator by that share plus P, so re-entering the window takes the
+share back at once. From a light load a quarter of the code is too slow (R28):
+from code 11 at slow_hot it takes about 25 clocks to reach the 4 mA code, and
+2 nF empties meanwhile. Below the deep edge the search therefore restarts
+upward from the present code with a step of 48 and a kick of 16, halving its
+step at every clock so that its whole travel is bounded (48 + 24 + ... + 1
+codes), and hands back to TRACK at step 1. READY stays high through it.
+
+After the first "below", "far above" at code 0 arms the bleed, which holds
+until the main comparator's next "below" (R22). The boost NMOS adds to it
+while VOUT is beyond the upper edge, so a release from a heavy load is taken
+down at 0.6 mA and the last 60 mV at 0.2 mA, which leaves less undershoot
+when the bleed stops.
+
+Model cases
+~~~~~~~~~~~
+
+Before the RTL changed, the loop model was run with the window edges at every
+corner over the cases of the plan: wake-up at 0 to 4 mA into 1 and 2 nF, the
+two big steps into 2 nF, a 1 mA load released to zero, the 0.5 to 1 mA load
+step with the inner edges at both ends of their spread, and the steady ripple
+at 0.2 to 4 mA into 1 nF with the number of window flags set while it was
+measured. The table below is rewritten by ``make window-cases`` from the
+model bench runs of a sign-off.
+
+.. window-cases begin
+.. window-cases end
+
+Several schemes were tried in the loop model first, on the hand-typed edges of
+``model/params.py`` (60, 60 and 150 mV at typ):
+
+- Without the charge-time classes, a search from a fixed start steered by the
+  flags (a crossing of an edge toward the reference read as a reversal)
+  entered the band at 2 mA in 1.3 to 1.8 us and fell into 300 to 700 mV
+  cycles at fast_cold between 1 and 3 mA. A search restarted below the deep
+  edge that halved only at reversals did the same, because VOUT lags the code
+  by more than a clock there and the search added a second step of 64 codes.
+  Halving at every clock after a restart removed the cycles.
+- The half-LSB walk at every corner (the third revision had it in the
+  STRONG class only) kept the ripple but slowed the slow corners inside the
+  window, where the 0.5 to 1 mA step then took 4.2 us at slow_hot.
+- A window that acted from the first TRACK clock, before TRACK had seen a
+  "below", took the wake-up at 2 mA to as much as 1.3 us. Arming it only once
+  settled kept the third revision's wake-up.
+
+The stretch row wakeup_noload stays open. With no load the search ends with
+code 0 inside the window and VOUT 20 to 45 mV above the reference, where the
+flags do not arm the bleed, and only the sense inverter discharges it. Three
+attempts were recorded in the model: ending the search at the bleed's first
+"below" and handing over to TRACK at code 0 gave 0.6 to 0.9 us with no load
+but 2.3 to 2.7 us at 0.5 to 1 mA into 1 nF at typ and slow_hot; limiting that
+to the STRONG class left 2.4 us at 1 mA at fast_cold and fast_hot; a STRONG
+kick of 4 or 8 in place of 16 still left fast_hot or typ above the band. The
+lever left is an inner edge above that is close to the 20 mV band, which the
+steady cycle at the fast corners (up to 38 mV peak to peak) does not allow.
 
 Logic bench and flow
 --------------------

@@ -7,8 +7,9 @@ switched on for every connection event of a duty-cycled radio, and brings its
 output into regulation within 2 us of enable. Its comparator is a pair of
 matched logic-threshold inverters, one biased from the reference and one
 powered from the output. A StrongARM latch samples the comparator once per
-20 MHz clock, and a small synthesised controller moves the code of a 255-unit
-binary-weighted PMOS pass array. The macro has no amplifier and no bias
+20 MHz clock, three more skewed inverters on the comparator's reference node
+flag an output far from the reference, and a small synthesised controller
+moves the code of a 255-unit binary-weighted PMOS pass array. The macro has no amplifier and no bias
 circuit of its own, so it draws about 10 uA while it regulates with no load.
 
 .. code-block:: text
@@ -19,8 +20,11 @@ circuit of its own, so it draws about 10 uA while it regulates with no load.
    VOUT -->| lttc        |--D/DB-->     | pass_array  |--> VOUT (1-2 nF off chip)
            | ref + sense |   sa_latch --+ 255 units   |
            | + restoring |   Q          +------^------+
-           +-------------+   |                 | G[7:0]
-                             v          +------+------+
+           +------+------+   |                 | G[7:0]
+             V_REF'|         |                 |
+           +------+------+   |                 |
+   VOUT -->| window      |---+ 3 flags         |
+           +-------------+   v          +------+------+
    CLK, EN, TEST, CODE --> ctrl (SV) -->| array_driver|
                              | SW[7:0]  +-------------+
                              +--> PD, BLEED, BOOST --> pulldown (VOUT to VSS)
@@ -129,11 +133,17 @@ of two LSB. DOUT (READY) goes high at the first tracking clock. The output
 settles as a limit cycle of a few codes around the load's code, which is the
 ripple in the table below.
 
-Each clock the latch samples on the rising edge of CLK, and the new code
-reaches the array half a clock later. A load step is followed at one LSB per
-clock, which is 17 to 78 uA per clock over the corners. The specification's
-0.5 to 1 mA step is well inside that, while a 0.2 to 4 mA step takes several
-microseconds to recover (see the curves and the known limitations).
+Each clock the latch samples the comparator, and the controller samples the
+window detector's three flags, on the rising edge of CLK, and the new code
+reaches the array half a clock later. Inside the window (VOUT within about
+60 to 90 mV of the reference) a load change is followed at one LSB per clock.
+Outside it the code moves by a quarter of itself each clock, and more than
+about 140 to 190 mV below the reference the search restarts upward from the
+present code, so a 0.2 to 4 mA step into 2 nF is back within 25 mV in about
+2 us. When VOUT is far above the reference with the array off, the pull-down
+bleeds 0.6 mA from VOUT until the comparator reads "below", so a load
+released to zero is back in regulation within about 1.3 us. READY stays high
+through these corrections.
 
 Electrical characteristics
 --------------------------

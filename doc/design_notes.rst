@@ -405,3 +405,164 @@ while the long records' 41 loads gave 40.3 mV, and other seeds gave about
 case now has a stream of its own, keyed by the seed, the corner and the load,
 and the bench and the records agree at every load they share (40.1 mV there
 in both, ``make model-records`` on bd53dd3).
+
+Quiescent figure left out the array's kicks
+-------------------------------------------
+
+The quiescent bench averages the supply and reference-pin current over a
+window with no kick of the array. VOUT falls through that window because the
+sense inverter draws its current from VOUT, and at no load the array gives
+that charge back from the supply only in a kick every few tens of
+microseconds. The window's mean therefore read low by the charge of the
+kicks, which the entry on the quiescent bench with a wake-up load put at
+about 1 uA.
+
+Fix: the figure is now the long-run average. We add the load capacitor's
+current, 1 nF times the slope of a straight line fitted to VOUT over the kept
+samples, to the window's mean. Each sample is weighted in the fit by the time
+that it stands for, because the time step is short around the clock edges.
+The capacitance is a named constant in the figure script and must follow the
+capacitor of the two quiescent harnesses, which a unit test checks. In the
+run of the bench started in the regulating state (``signoff sim
+signoff/dldo.toml quiescent --corner typ``, on 3469834 with this change), VOUT
+fell by 0.646 mV/us, evenly over the window (the means of its eight 50 ns
+slices fell by 32.3 uV each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before (uA)
+     - after (uA)
+   * - window mean (iq_mean_ua)
+     - 10.616
+     - 10.616
+   * - capacitor current (iq_slope_ua)
+     -
+     - 0.646
+   * - quiescent current (iq_ua)
+     - 10.616
+     - 11.261
+
+The row holds 30 uA at typ, so 18.7 uA are left. quiescent_wake and
+quiescent_analog read their figures through the same function and their
+harness has the same 1 nF, but they were not run again.
+
+Window edges from a width ratio spread 2.5 times over the corners
+-----------------------------------------------------------------
+
+The plan skews each window core by its PMOS width alone. On copies of the
+lttc's sense inverter with the lttc's NMOS and footers, a 0.5/1 um PMOS put
+the far-above edge at 39 mV at slow_cold and 97 mV at fast_hot, and an 8 um
+PMOS the far-below edge at 55 and 94 mV. No single size then keeps 30 samples
+inside 40 to 120 mV. A width ratio shifts the edge by a multiple of kT/q, and
+the weak PMOS of the far-above core also reaches strong inversion at the fast
+corners, where the footers carry the most current.
+
+Fix: each core adds a shift that moves the other way. The far-above PMOS has
+0.3 um fingers, whose higher threshold does not grow with temperature, and its
+NMOS sits under the footers with its source on VSS, so that at slow_cold,
+where that NMOS and not the footer limits, it pulls the edge out. The two
+lower cores have NMOS-limited pull-downs with their sources on VSS, and a
+second branch over a diode that conducts only at the hot and fast corners.
+The spread over the corners is now 1.4, 1.3 and 1.4 for the three edges (see
+Window detector in the block figures).
+
+Deep edge short at slow_cold
+----------------------------
+
+At slow_cold the deep edge needs the core's PMOS to carry its pull-down
+current at 150 mV less gate drive than the lttc's M3, a current density about
+300 times lower. With a common n-well that took about 8 um2 of PMOS for 120 mV
+at 17 nA, and that gate area carried VOUT into V_REF' (next entry). A weaker
+pull-down makes the flag too slow, since at 1 nA V_X needs about 1 us to fall.
+
+Fix: the deep core's PMOS has its own n-well on VOUT. Without the body effect
+the edge moves out by 40 to 50 mV at 1.08 V and by 75 to 80 mV at 1.32 V, so
+1 um2 and 14 nA reach 141 mV at slow_cold. Note that the deep edge now
+moves with the supply more than the other two. The supply crossings (ss at
+1.32 V, ff at 1.08 V) were not run on the window.
+
+Window gates slowed the lttc
+----------------------------
+
+The first cut of the window had about 12 um2 of gate on V_REF', most of it in
+the strong PMOS of the lower cores, whose channels sit at VOUT. A 55 mV step
+of VOUT then moved V_REF' by 13 mV instead of 2 mV, and the lttc_delay deck
+with the window added on V_REF' read 52 ns at typ and 77 ns at slow_cold
+instead of 26 and 42 ns.
+
+Fix, in part: short PMOS in the lower cores (0.35 um), the far-above core's
+NMOS below its footers, where its source and drain stay near VSS, and no more
+gate area than the edges need. The same deck with the present window reads
+34.0 ns at typ and 54.8 ns at slow_cold, and V_REF' recovers from enable in
+87 and 126 ns instead of 53 and 71 ns. We ran it by hand on 3469834 with the
+window's changes, as ``benches/lttc_delay.sp`` with the one line ``xwin vrefp
+vout en fa fb fc vdd 0 window`` added, against ``signoff sim
+signoff/dldo.toml lttc_delay --corner typ,slow_cold -j 2`` for the lttc
+alone. Part of the penalty comes from the deck's own levels, 50 mV either
+side of the trip point and so only 8 to 41 mV from the inner edges. The remaining
+levers are a larger V_REF' capacitor in the lttc, which slows its recovery,
+and a series resistance to the deep core's gates, which slows the deep flag.
+The delay stays open.
+
+Window bench figures lost between analyses
+------------------------------------------
+
+The first window bench printed no edges and ran its transient in power-down.
+Every ngspice analysis makes a new current plot, so the vectors of the dc
+sweep were gone at the operating point, and an ``if`` on a missing vector only
+warns and goes on. The bench now copies into variables every figure that a
+later analysis needs, right after the analysis that made it.
+
+Window samples too costly for sign-off
+--------------------------------------
+
+The window rows hold 30 samples at every corner, 150 runs. With its transient
+the bench took 22 s of CPU a run, about 55 CPU minutes in all, which the CI
+bound has no room for. The transient now runs only with ``kick = 1``, the
+default, and the rows set ``kick = 0``. A dc run takes about 2.3 s, 5.5 CPU
+minutes for the rows.
+
+A window-steered search that cycled at the fast corners
+-------------------------------------------------------
+
+The first loop-model cut of the fourth revision dropped the wake-up classes
+and ran every correction through the window: a search from a fixed start
+after CHARGE, TRACK once inside the window, and the step set by the code
+outside it. At fast_cold and fast_hot with 1 to 3 mA into 1 nF it fell into
+cycles of 300 to 700 mV between the edges. The flags are sampled with the
+latch and VOUT moves by up to 300 mV in a clock there, so the search restarted
+below the deep edge still read "deep" a clock after it had already carried the
+load and added a second step of 64 codes.
+
+Fix: the restarted search halves its step at every clock, so its whole travel
+is bounded, and the window acts only once TRACK has seen its first "below".
+The wake-up keeps the third revision's classes, which the model showed to be
+faster at 2 mA than any steered search we tried (controller description).
+
+Window loads in the model's comparator runs
+-------------------------------------------
+
+With the window cores beside the lttc in the model bench's trip, ramp and
+noise runs, the ramp delays include the kick of a window core that switches
+during the ramp, and the model's wake-up at typ came out at 1.277 us against
+1.122 us on the transistors (13.8%). The loop does not see those kicks in the
+same way, because near the trip point the cores do not switch. Without the
+window in those runs the model gives 1.1225 us (0.07%).
+
+Fix: the window is on V_REF' only in the model bench's window run, which
+gives the edges. The lttc's own delay with the window beside it is in the
+block figures, and the whole-regulator benches carry the window.
+
+Shorter error and bigstep runs
+------------------------------
+
+The error bench's stairs had been sized for the one-LSB walk at slow_hot
+(28.5 us in all) and the bigstep run held the new load 14 us. With the window
+the loop model settles every stair within 2 us and both big steps within
+2.8 us at every corner, so the stairs are now 4 us each (4.5 us for the first,
+which holds the wake-up, 20.5 us in all), and the bigstep run steps at 3.5 us
+and ends at 9 us. The error bench still prints each stair's code span, which
+shows whether the code had stopped walking when it was measured, and now also
+the number of clock edges in each window at which a window flag was set.

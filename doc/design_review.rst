@@ -197,3 +197,103 @@ project that covers it. "Exists" says whether that test is in the project now.
        from 2.5 to 3.5 us with CODE 0): READY fell at 2.7 us, stayed low
        through the restart, and rose at 4.9 us with VOUT inside the band.
      - yes
+
+Review of the fourth revision's plan
+------------------------------------
+
+The fourth revision (the window detector and a gated controller supply) was
+reviewed by one reviewer, by reading and hand calculation with the measured
+figures of the third revision. R20, R24 and R26 belong to the gated
+controller supply, which is not built yet, so they have no test here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25 5
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R20
+     - A wake-up after the controller supply has decayed: its flip-flops come
+       up at random with the reset already released.
+     - serious
+     - EN synchroniser on VDD releasing the reset and the isolation once the
+       supply is up, and illegal state codes to OFF. The second part is in
+       the RTL now.
+     - logic bench case forcing each illegal state code (built); the wake-up
+       from a dead supply with the controller as kit cells (not built, with
+       the gated supply).
+     - part
+   * - R21
+     - fast_cold, 2 nF, 0.5 to 1 mA: a window step that doubles each clock
+       adds 8 and 16 codes where 6 were needed, and the loop cycles between
+       the edges.
+     - serious
+     - Outside the inner edges the step is a quarter of the present code and
+       never grows with time, and the code's lead of that share is taken back
+       on re-entry.
+     - loadstep rows at every corner; the model's load step with the inner
+       edges at both ends of their spread (controller description, model
+       cases); bigstep rows.
+     - yes
+   * - R22
+     - release_to_zero and wakeup_noload at the hot corners: a bleed that
+       stops at the upper edge leaves VOUT 7 to 71 mV high for up to 80 us.
+     - serious
+     - "Far above" at code 0 arms the bleed, which holds until the first
+       "below".
+     - release_to_zero row and wakeup_noload stretch row at every corner;
+       quiescent bench (no bleed in steady state).
+     - yes
+   * - R23
+     - Window edges over temperature and mismatch: an edge grows about 1.5
+       times from -40 to 85 C, and flags that toggle in steady state would
+       fire the coarse step and the bleed.
+     - serious
+     - Edges set from the steady cycle, with the skew chosen at the hot end;
+       the fine walk inside the window as in the third revision.
+     - window bench at every corner with 30 mismatch samples and its rows;
+       the model's steady ripple with the number of flags set (model cases).
+     - yes
+   * - R24
+     - A header sized for the clock-edge peaks leaks 0.45 to 0.9 uA in
+       power-down.
+     - serious
+     - Header sized for the average current, with its own leakage budget.
+     - powerdown bench (not built, with the gated supply).
+     - no
+   * - R25
+     - A window core's V_X swings the whole VOUT and kicks V_REF' by 4 to
+       12 mV for 10 to 30 ns.
+     - minor
+     - A settling time of V_REF' after a window core switches, in place of a
+       flat 1 mV.
+     - window bench (V_REF' kick and settling).
+     - yes
+   * - R26
+     - The wake-up from a dead controller supply can only be run with kit
+       cells, 60 to 80 CPU minutes for five corners.
+     - minor
+     - That bench at typ in CI and by hand at the other corners.
+     - not built, with the gated supply.
+     - no
+   * - R27
+     - Ending CHARGE at the lower window edge saves only 6 to 17 ns against
+       51 to 101 ns of loop latency.
+     - minor
+     - CHARGE still ends at the first "above", and the search start comes
+       from the model.
+     - wakeup rows; the model cases.
+     - yes
+   * - R28
+     - A step set by the present code is slow from a light load: 0.2 to
+       4 mA at slow_hot needs about 25 clocks from code 11.
+     - serious
+     - A third core sets a deep edge about 150 mV below, beyond which the
+       search restarts upward from the present code.
+     - bigstep rows and the bigstep dip stretch row at every corner;
+       loadstep rows.
+     - yes

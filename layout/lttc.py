@@ -293,6 +293,7 @@ for x1, y1, x2, y2 in ((LEFT, BOTTOM, RIGHT, BOTTOM), (LEFT, TOP, RIGHT, TOP), (
 pin("m2", "vref", centre(pmos[1].s), LINES["vref"] - 0.13, centre(pmos[1].s) + 0.6, LINES["vref"] + 0.13)
 pin("m2", "vout", centre(pmos[2].s), LINES["vout"] - 0.13, centre(pmos[2].s) + 0.6, LINES["vout"] + 0.13)
 pin("m2", "en", XF + 2.5, YF - 0.73, XF + 3.1, YF - 0.47)
+pin("m2", "vrefp", centre(pmos[1].d) - 0.3, LOWER - 0.13, centre(pmos[1].d) + 0.3, LOWER + 0.13)
 pin("m1", "d", dp.d.left, 0.9, dp.d.right, 1.2)
 pin("m1", "db", dbp.d.left, 0.9, dbp.d.right, 1.2)
 rect("m1", 1.0, 4.62, 3.0, 4.9)

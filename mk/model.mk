@@ -4,7 +4,7 @@ MODEL_RECORDS_DIR := build/model_records
 MODEL_RECORDS_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
 MODEL_RECORDS_SUPPLIES := 1.08,1.2,1.32
 
-.PHONY: model-records
+.PHONY: model-records window-cases
 
 # model bench at every corner and supply, then the records into doc/
 # signoff sim exits non-zero here even when every run succeeds, because the
@@ -19,3 +19,10 @@ model-records: all
 	test $$(grep -cE '^model [a-z_]+ vdd=[0-9.]+: .*ripple_estimate_mv=' $(MODEL_RECORDS_DIR)/runs.log) -eq 15 \
 		|| { echo "a model bench run failed, see $(MODEL_RECORDS_DIR)/runs.log"; exit 1; }
 	python3 -m model.records $(MODEL_RECORDS_DIR)/runs doc | tee $(MODEL_RECORDS_DIR)/records.log
+
+# the fourth revision's cases in doc/controller.rst, from the model bench runs
+# of a sign-off (by default this tree's last one)
+WINDOW_CASES_RUNS ?= build/signoff/dldo/spec/model
+
+window-cases:
+	python3 -m model.window_cases $(WINDOW_CASES_RUNS)

@@ -62,6 +62,7 @@ def measure_corner(setup, name):
     trip = blocks.trip_point(setup)
     overdrive, delay = blocks.ramp_delays(setup, trip)
     noise, gain = blocks.trip_noise(setup, trip)
+    edges = blocks.window_edges(setup, trip)
     corner = params.Corner(
         name=f"{name} {setup.supply:g} V",
         supply=setup.supply,
@@ -74,6 +75,9 @@ def measure_corner(setup, name):
         trip_noise=noise,
         bleed_amps=bleed,
         boost_amps=boost,
+        window_above=edges["above"],
+        window_below=edges["below"],
+        window_deep=edges["deep"],
     )
     return corner, gain
 
@@ -149,6 +153,9 @@ def record(setup, corner, gain, extra):
         "bleed_amps": corner.bleed_amps.tolist(),
         "boost_amps": corner.boost_amps.tolist(),
         "trip_noise": corner.trip_noise,
+        "window_above": corner.window_above,
+        "window_below": corner.window_below,
+        "window_deep": corner.window_deep,
         "gain_vx": gain,
         "noise_seed": NOISE_SEED,
         **extra,
@@ -170,6 +177,9 @@ def main():
     for overdrive, delay in zip(corner.delay_overdrive, corner.delay_table):
         print(f"model: ramp decision at {overdrive * 1e3:.2f} mV after {delay * 1e9:.2f} ns")
     print(f"trip_noise_uv = {corner.trip_noise * 1e6:.1f}")
+    print(f"window_above_mv = {corner.window_above * 1e3:.2f}")
+    print(f"window_below_mv = {corner.window_below * 1e3:.2f}")
+    print(f"window_deep_mv = {corner.window_deep * 1e3:.2f}")
 
     # ripple, an estimate with the trip noise drawn from a fixed seed
     (ripple_load, ripple), (error_load, error) = ripple_estimate(corner)

@@ -195,7 +195,7 @@ vrefsrc vrefs 0 {VREF}
 rref vrefs vref 2k
 ven en 0 {{vdd}}
 {vout_source}
-xdut vref vout en d db vdd 0 lttc
+xdut vref vout en d db vrefp vdd 0 lttc
 
 * the latch as the load, held in reset, with its routing and own supply
 vlatchsup vlatch 0 {{vdd}}
@@ -343,3 +343,52 @@ print onoise_total
     if gain < 1 or total <= 0:
         raise BlockError(f"trip noise run gave gain {gain} and output noise {total} V")
     return total / gain, gain
+
+
+# Window detector
+
+WINDOW_FLAGS = (("above", "far_above", True), ("below", "far_below", False), ("deep", "deep_below", False))
+
+
+def flag_edge(volts, flag, half, rising):
+    """VOUT at which a flag first crosses half the supply in the given direction."""
+    past = np.flatnonzero(flag > half) if rising else np.flatnonzero(flag < half)
+    if past.size == 0 or past[0] == 0:
+        return None
+    k = past[0]
+    v0, v1, f0, f1 = volts[k - 1], volts[k], flag[k - 1], flag[k]
+    return v0 + (half - f0) * (v1 - v0) / (f1 - f0)
+
+
+def window_edges(setup, trip):
+    """Distance (V) of each window edge from the trip point, from a dc sweep of VOUT.
+
+    The sweep is the window bench's, with the lttc, its latch load and the
+    window on the same V_REF'. Every distance is positive.
+    """
+    deck = _lttc_harness(setup, "edges of the window detector", "vsweep vout 0 0.9") + f"""
+xwin vrefp vout en far_above far_below deep_below vdd 0 window
+xwa far_above 0 cparasitic c=4f
+xwb far_below 0 cparasitic c=4f
+xwc deep_below 0 cparasitic c=4f
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vsweep {trip - 0.3:.4f} {trip + 0.2:.4f} 0.1m
+wrdata window.txt v(far_above) v(far_below) v(deep_below)
+.endc
+.end
+"""
+    run_deck(setup, "window", deck)
+    names = [f"v({flag})" for _, flag, _ in WINDOW_FLAGS]
+    table = read_columns(setup.folder / "window.txt", ["v-sweep"] + names)
+    edges = {}
+    for key, flag, rising in WINDOW_FLAGS:
+        edge = flag_edge(table["v-sweep"], table[f"v({flag})"], setup.supply / 2, rising)
+        if edge is None:
+            raise BlockError(f"{flag} never switched between {trip - 0.3:.3f} and {trip + 0.2:.3f} V")
+        edges[key] = float(edge - trip if rising else trip - edge)
+    if min(edges.values()) <= 0 or edges["deep"] <= edges["below"]:
+        raise BlockError(f"window edges out of order: {edges}")
+    return edges

@@ -12,7 +12,7 @@ OFF, CHARGE, SEARCH, TRACK, FORCED = range(5)
 STATE_NAMES = ("OFF", "CHARGE", "SEARCH", "TRACK", "FORCED")
 
 # wake-up classes, by the clocks CHARGE took to the first "above"
-SLOW, MID, LIGHT, STRONG = range(4)
+STRONG, LIGHT, MID, SLOW = range(4)
 
 # Grid of the unit tables; every table point must lie on it
 GRID_STEP = 0.005
@@ -40,6 +40,8 @@ class Run:
     code: np.ndarray
     state: np.ndarray
     bleed: np.ndarray
+    flags: np.ndarray
+    ready: np.ndarray
     track_time: np.ndarray
     search_end_code: np.ndarray
     cases: list = field(default_factory=list)
@@ -143,44 +145,58 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     if np.any(noise > 0):
         draws = np.array([case_stream(seed, case).standard_normal(n_samples) for case in cases])
     sample_count = 0
-    charge_code = column(lambda c: c.controller.charge_code, np.int64)
-    p = column(lambda c: c.controller.p, np.int64)
-    charge_clocks = column(lambda c: c.controller.charge_clocks, np.int64)
-    bleed_current = column(lambda c: c.controller.bleed_current)
-    boost_current = column(lambda c: c.controller.boost_current)
-    strong_clocks = column(lambda c: c.controller.strong_clocks, np.int64)
-    light_clocks = column(lambda c: c.controller.light_clocks, np.int64)
-    mid_clocks = column(lambda c: c.controller.mid_clocks, np.int64)
+    def setting(name, dtype=np.int64):
+        return column(lambda c: getattr(c.controller, name), dtype)
 
-    def start_column(name, part):
-        def get(case):
-            start = getattr(case.controller, name)
-            if start is None and name == "strong":
-                start = case.controller.light
-            return getattr(start if start is not None else case.controller.slow_start, part)
-        return column(get, np.int64)
-
+    charge_code = setting("charge_code")
+    charge_clocks = setting("charge_clocks")
+    step0 = setting("step0")
+    kick0 = setting("kick")
+    p = setting("p")
+    shift = setting("shift")
+    boost_step = setting("boost_step")
+    boost_kick = setting("boost_kick")
+    bleed_current = setting("bleed_current", float)
+    boost_current = setting("boost_current", float)
+    strong_clocks = setting("strong_clocks")
+    light_clocks = setting("light_clocks")
+    mid_clocks = setting("mid_clocks")
+    class_names = ("strong", "light", "mid", "slow_start")
     starts = {
-        name: {part: start_column(name, part) for part in ("acc", "step", "kick")}
-        for name in ("strong", "light", "mid", "slow_start")
+        part: [column(lambda c, n=name, q=part: getattr(c.controller.class_start(n), q), np.int64)
+               for name in class_names]
+        for part in ("acc", "step", "kick")
     }
     forced = column(lambda c: c.forced_code is not None, bool)
     forced_code = column(lambda c: c.forced_code or 0, np.int64)
 
-    # Controller registers
+    # Window edges from the trip point, read after their own delay
+    def edge(name):
+        return column(lambda c: np.inf if getattr(c.corner, name) is None else getattr(c.corner, name))
+
+    edge_above, edge_below, edge_deep = edge("window_above"), edge("window_below"), edge("window_deep")
+    window_delay = column(lambda c: c.corner.comparator_delay if c.corner.window_delay is None
+                          else c.corner.window_delay)
+    longest_delay = max(longest_delay, float(window_delay.max()))
+
+    # Controller registers; acc is held in half LSB
     state = np.full(count, OFF, dtype=np.int64)
     acc = np.zeros(count, dtype=np.int64)
     code = np.zeros(count, dtype=np.int64)
     step = np.zeros(count, dtype=np.int64)
+    kick = np.zeros(count, dtype=np.int64)
     last = np.zeros(count, dtype=bool)
-    half_lsb = np.zeros(count, dtype=np.int64)
-    search_kick = np.zeros(count, dtype=np.int64)
+    charge_count = np.zeros(count, dtype=np.int64)
     wake_class = np.full(count, SLOW, dtype=np.int64)
     settled = np.zeros(count, dtype=bool)
-    charge_count = np.zeros(count, dtype=np.int64)
+    boosting = np.zeros(count, dtype=bool)
+    ready = np.zeros(count, dtype=bool)
     bleed = np.zeros(count, dtype=bool)
     boost = np.zeros(count, dtype=bool)
     latch = np.ones(count, dtype=bool)
+    far_above = np.zeros(count, dtype=bool)
+    far_below = np.zeros(count, dtype=bool)
+    deep_below = np.zeros(count, dtype=bool)
     latch_enable = np.zeros(count, dtype=bool)
     sync_count = 0
     array_code = np.zeros(count, dtype=np.float64)
@@ -201,6 +217,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     edge_codes = np.zeros((count, len(edge_steps)), dtype=np.int16)
     edge_states = np.zeros((count, len(edge_steps)), dtype=np.int8)
     edge_bleed = np.zeros((count, len(edge_steps)), dtype=bool)
+    edge_flags = np.zeros((count, len(edge_steps)), dtype=np.int8)
+    edge_ready = np.zeros((count, len(edge_steps)), dtype=bool)
     edge_count = 0
 
     def sensed_at(n, delay):
@@ -262,6 +280,10 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             sensed = sensed_at(n, decision_delay(n, trip))
             sample = trip - sensed > 0
             latch = np.where(latch_enable, sample, latch)
+            window = sensed_at(n, window_delay) - (params.VREF + offset)
+            far_above = latch_enable & (window > edge_above)
+            far_below = latch_enable & (window < -edge_below)
+            deep_below = latch_enable & (window < -edge_deep)
 
         # Controller update on the falling edge
         if since_rise >= half and (since_rise - half) % period == 0:
@@ -278,9 +300,9 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             code = np.where(in_forced, forced_code, code)
 
             # CHARGE ends at the first "above", or after charge_clocks
-            # clocks, when the walk goes on upward from the charge code. The
-            # clocks it took sort the wake-up into a class, which sets where
-            # the search starts, its step and its kick.
+            # clocks, when the search goes on upward from the charge code.
+            # The clocks it took sort the wake-up into a class, which sets
+            # where the search starts, its step and its kick.
             charge = before == CHARGE
             leave = charge & ~dec
             timeout = charge & dec & (charge_count >= charge_clocks - 1)
@@ -288,48 +310,67 @@ def simulate(cases, duration, timing=Timing(), seed=None):
                 charge_count < strong_clocks, STRONG,
                 np.where(charge_count < light_clocks, LIGHT,
                          np.where(charge_count < mid_clocks, MID, SLOW)))
-            start_of = {
-                part: np.where(leave_class == STRONG, starts["strong"][part],
-                               np.where(leave_class == LIGHT, starts["light"][part],
-                                        np.where(leave_class == MID, starts["mid"][part],
-                                                 starts["slow_start"][part])))
-                for part in ("acc", "step", "kick")
-            }
-            slow = starts["slow_start"]
+            start_of = {part: np.choose(leave_class, columns) for part, columns in starts.items()}
             charge_count = np.where(charge, charge_count + 1, charge_count)
-            state = np.where(leave | timeout, SEARCH, state)
-            wake_class = np.where(charge, leave_class, wake_class)
-            step = np.where(charge, start_of["step"], step)
-            search_kick = np.where(charge, start_of["kick"], search_kick)
-            acc = np.where(leave, start_of["acc"], acc)
-            acc = np.where(timeout, np.clip(charge_code + slow["step"], 0, 255), acc)
-            code = np.where(leave, np.clip(acc - search_kick, 0, 255), code)
-            code = np.where(timeout, np.clip(acc + slow["kick"], 0, 255), code)
-            last = np.where(leave | timeout, dec, last)
-            half_lsb = np.where(charge, 0, half_lsb)
+            wake_class = np.where(charge, np.where(timeout, SLOW, leave_class), wake_class)
+            begin = leave | timeout
+            state = np.where(begin, SEARCH, state)
+            step = np.where(leave, start_of["step"], np.where(timeout, step0, step))
+            kick = np.where(leave, start_of["kick"], np.where(timeout, kick0, kick))
+            acc = np.where(leave, 2 * start_of["acc"], acc)
+            acc = np.where(timeout, 2 * np.clip(charge_code + step0, 0, 255), acc)
+            code = np.where(begin, np.clip((acc >> 1) + np.where(dec, kick, -kick), 0, 255), code)
+            last = np.where(begin, dec, last)
 
-            # SEARCH only halves its step
+            # The search halves its step at each reversal, and at every clock
+            # once restarted from TRACK, and hands over to TRACK at step 1.
             search = before == SEARCH
-            step = np.where(search & (dec != last), np.maximum(1, step >> 1), step)
-            acc = np.where(search, np.clip(acc + np.where(dec, step, -step), 0, 255), acc)
-            code = np.where(search, np.clip(acc + np.where(dec, search_kick, -search_kick), 0, 255), code)
+            halve = search & ((dec != last) | boosting)
+            step = np.where(halve, np.maximum(1, step >> 1), step)
+            whole = np.clip((acc >> 1) + np.where(dec, step, -step), 0, 255)
+            acc = np.where(search, 2 * whole, acc)
+            code = np.where(search, np.clip(whole + np.where(dec, kick, -kick), 0, 255), code)
             last = np.where(search, dec, last)
-            state = np.where(search & (step == 1), TRACK, state)
+            done = search & (step == 1)
+            state = np.where(done, TRACK, state)
+            boosting = boosting & ~done
 
+            # Inside the window TRACK walks by the decision, one LSB or half
+            # an LSB in the STRONG class. Once settled, it steps by a share of
+            # the present code outside the inner edges, with the code one
+            # step ahead of the accumulator, and restarts the search upward
+            # below the deep edge.
             track = before == TRACK
-            # The STRONG class walks {acc, half} by half an LSB, clamped to 0..511.
-            fine = track & (wake_class == STRONG)
-            walked = np.clip(2 * acc + half_lsb + np.where(dec, 1, -1), 0, 511)
-            acc = np.where(fine, walked >> 1, np.where(track, np.clip(acc + np.where(dec, 1, -1), 0, 255), acc))
-            half_lsb = np.where(fine, walked & 1, 0)
-            code = np.where(track, np.clip(acc + np.where(dec, p, -p), 0, 255), code)
-            settled = np.where(track, settled | dec, False)
+            restart = track & settled & deep_below
+            coarse = track & settled & ~deep_below & (far_below | far_above)
+            fine = track & ~restart & ~coarse
+            present = acc >> 1
+            share = np.maximum(1, present >> shift)
+            coarse_acc = np.clip(present + np.where(far_below, share, -share), 0, 255)
+            fine_acc = np.clip(acc + np.where(dec, 1, -1) * np.where(wake_class == STRONG, 1, 2), 0, 511)
+            restart_acc = np.clip(present + boost_step, 0, 255)
+            acc = np.where(fine, fine_acc, np.where(coarse, 2 * coarse_acc, np.where(restart, 2 * restart_acc, acc)))
+            up = np.where(coarse, far_below, dec)
+            lead = np.where(coarse, p + share, p)
+            code = np.where(fine | coarse, np.clip((acc >> 1) + np.where(up, lead, -lead), 0, 255), code)
+            code = np.where(restart, np.clip(restart_acc + boost_kick, 0, 255), code)
+            state = np.where(restart, SEARCH, state)
+            step = np.where(restart, boost_step, step)
+            kick = np.where(restart, boost_kick, kick)
+            last = np.where(track, dec, last)
+            boosting = (state == SEARCH) & (boosting | restart)
 
-            # The bleed stays allowed in TRACK until the first "below", so an
-            # output left high by SEARCH at light load still comes down.
-            unsettled = (state == SEARCH) | ((state == TRACK) & ~settled)
-            bleed = unsettled & (code == 0) & ~dec
-            boost = bleed & (wake_class == STRONG)
+            # READY rises at the first TRACK and holds through a restarted
+            # search. Until TRACK has seen its first "below", the bleed runs
+            # at code 0 while VOUT is above; after that "far above" at code 0
+            # arms it. It holds until the next "below". The boost device adds
+            # to it while VOUT is far above, and in the STRONG class until
+            # settled.
+            running = (state == SEARCH) | (state == TRACK)
+            ready = running & (ready | (state == TRACK))
+            settled = running & (settled | (track & dec))
+            bleed = running & ~dec & (bleed | ((far_above | ~settled) & (code == 0)))
+            boost = bleed & (far_above | (~settled & (wake_class == STRONG)))
 
             entered = (state == TRACK) & (before != TRACK)
             track_time = np.where(entered, t, track_time)
@@ -338,6 +379,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             edge_codes[:, edge_count] = code
             edge_states[:, edge_count] = state
             edge_bleed[:, edge_count] = bleed
+            edge_flags[:, edge_count] = far_above * 1 + far_below * 2 + deep_below * 4
+            edge_ready[:, edge_count] = ready
             edge_count += 1
             apply_at = n + driver
 
@@ -346,7 +389,7 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             array_code = code.astype(np.float64)
             array_bleed = bleed.astype(np.float64)
             array_boost = boost.astype(np.float64)
-            pulldown_on = bool(bleed.any() or boost.any())
+            pulldown_on = bool(bleed.any())
 
         # Fourth-order Runge-Kutta step
         k1 = derivative(v, t)
@@ -365,6 +408,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
         code=edge_codes[:, :edge_count],
         state=edge_states[:, :edge_count],
         bleed=edge_bleed[:, :edge_count],
+        flags=edge_flags[:, :edge_count],
+        ready=edge_ready[:, :edge_count],
         track_time=track_time,
         search_end_code=search_end_code,
         cases=list(cases),

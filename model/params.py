@@ -57,6 +57,15 @@ COMPARATOR_DELAY = {
     "fast_hot": 22.9e-9,
 }
 
+# Window edges (V) from the trip point: far above, far below and deep below
+WINDOW_EDGES = {
+    "typ": (0.06, 0.06, 0.15),
+    "slow_cold": (0.05, 0.05, 0.14),
+    "slow_hot": (0.075, 0.075, 0.17),
+    "fast_cold": (0.05, 0.05, 0.14),
+    "fast_hot": (0.075, 0.075, 0.17),
+}
+
 CORNERS = tuple(UNIT_CURRENT_TABLES)
 
 
@@ -96,8 +105,12 @@ class Corner:
     trip_noise is the comparator's input-referred noise (V rms), added to the
     trip point at each latch sample when the run is given a seed.
     bleed_amps and boost_amps are the pull-down's bleed and boost currents on
-    the unit table's voltages. Without them the controller's bleed_current and
-    boost_current are taken at 0.9 V and scaled with VOUT.
+    the unit table's voltages. Without them the controller's bleed_current is
+    taken at 0.9 V and scaled with VOUT.
+    window_above, window_below and window_deep are the window's edges (V)
+    from the comparator's trip point; a flag without an edge never rises.
+    The flags are read window_delay after VOUT, the comparator's delay at
+    5 mV where it is not given.
     """
 
     name: str
@@ -111,8 +124,16 @@ class Corner:
     trip_noise: float = 0.0
     bleed_amps: np.ndarray | None = None
     boost_amps: np.ndarray | None = None
+    window_above: float | None = None
+    window_below: float | None = None
+    window_deep: float | None = None
+    window_delay: float | None = None
 
     def __post_init__(self):
+        for name in ("window_above", "window_below", "window_deep", "window_delay"):
+            value = getattr(self, name)
+            if value is not None and (not np.isfinite(value) or value <= 0):
+                raise ValueError(f"corner {self.name}: {name} must be positive")
         for name in ("bleed_amps", "boost_amps"):
             table = getattr(self, name)
             if table is None:
@@ -163,7 +184,9 @@ def corner(name, offset=0.0, supply=None):
     volts, amps = parse_iv(UNIT_CURRENT_TABLES[name])
     if abs(volts[-1] - own_supply) > 1e-9:
         raise ValueError(f"corner {name} table does not end at its supply")
-    return Corner(name, own_supply, volts, amps, COMPARATOR_DELAY[name], offset)
+    above, below, deep = WINDOW_EDGES[name]
+    return Corner(name, own_supply, volts, amps, COMPARATOR_DELAY[name], offset,
+                  window_above=above, window_below=below, window_deep=deep)
 
 
 @dataclass(frozen=True)
@@ -181,7 +204,11 @@ class Controller:
 
     step0 and kick are the SLOW class's step and kick, which the time-out also
     uses. Without light and mid every wake-up is SLOW, and the SLOW search
-    starts from charge_code - step0 unless slow_acc is given.
+    starts from charge_code - step0 unless slow_acc is given. Once settled,
+    TRACK steps by max(1, acc >> shift) outside the window's inner edges and
+    restarts the search with boost_step and boost_kick below its deep edge.
+    bleed_current and boost_current stand in for the pull-down's tables
+    where a corner has none.
     """
 
     charge_code: int
@@ -198,16 +225,21 @@ class Controller:
     light_clocks: int = 0
     mid_clocks: int = 0
     boost_current: float = 0.0
+    shift: int = 2
+    boost_step: int = 48
+    boost_kick: int = 16
 
     def __post_init__(self):
-        for field in ("charge_code", "step0", "kick", "p", "charge_clocks"):
+        for field in ("charge_code", "step0", "kick", "p", "charge_clocks", "boost_step", "boost_kick"):
             value = getattr(self, field)
             if not 0 <= value <= 255 or int(value) != value:
                 raise ValueError(f"{field} = {value} is not a code from 0 to 255")
-        if self.step0 < 1:
-            raise ValueError("step0 must be at least 1")
+        if self.step0 < 1 or self.boost_step < 1:
+            raise ValueError("step0 and boost_step must be at least 1")
         if self.charge_clocks < 1:
             raise ValueError("charge_clocks must be at least 1")
+        if not 0 <= self.shift <= 7:
+            raise ValueError("shift must be from 0 to 7")
         if self.bleed_current < 0 or self.boost_current < 0:
             raise ValueError("bleed and boost currents must not be negative")
         if not self.strong_clocks <= self.light_clocks <= self.mid_clocks:
@@ -223,6 +255,12 @@ class Controller:
     def slow_start(self):
         acc = self.charge_code - self.step0 if self.slow_acc is None else self.slow_acc
         return SearchStart(min(max(acc, 0), 255), self.step0, self.kick)
+
+    def class_start(self, name):
+        start = getattr(self, name)
+        if start is None and name == "strong":
+            start = self.light
+        return start if start is not None else self.slow_start
 
 
 # The controller as rtl/ctrl.sv sets it (its parameter defaults)
@@ -241,6 +279,9 @@ DESIGN = Controller(
     light_clocks=4,
     mid_clocks=6,
     boost_current=0.4e-3,
+    shift=2,
+    boost_step=48,
+    boost_kick=16,
 )
 
 

@@ -44,6 +44,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KEYS = (
     "corner", "supply", "unit_volts", "unit_amps", "comparator_offset",
     "delay_overdrive", "delay_table", "bleed_amps", "boost_amps", "trip_noise",
+    "window_above", "window_below", "window_deep",
 )
 
 
@@ -107,12 +108,15 @@ def corner_from_record(data, source="record"):
             trip_noise=_number(data, "trip_noise", source),
             bleed_amps=_table(data, "bleed_amps", source),
             boost_amps=_table(data, "boost_amps", source),
+            window_above=_number(data, "window_above", source),
+            window_below=_number(data, "window_below", source),
+            window_deep=_number(data, "window_deep", source),
         )
     except ValueError as error:
         raise RecordError(f"{source}: {error}") from None
 
 
-def read_runs(folder):
+def read_runs(folder, own_supply_only=False):
     """Corners by (name, supply) from every model_parameters.json under the folder."""
     folder = Path(folder)
     if not folder.is_dir():
@@ -131,7 +135,7 @@ def read_runs(folder):
         found[key] = corner
         sources[key] = path
 
-    wanted = [(name, supply) for name in params.CORNERS for supply in SUPPLIES]
+    wanted = [] if own_supply_only else [(name, supply) for name in params.CORNERS for supply in SUPPLIES]
     wanted += [(name, params.CORNER_SUPPLY[name]) for name in params.CORNERS]
     missing = [f"{name} at {supply:g} V" for name, supply in dict.fromkeys(wanted)
                if (name, _supply_key(supply)) not in found]

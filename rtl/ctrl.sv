@@ -1,14 +1,15 @@
 // Controller of the misty-drop regulator. After EN rises it drives a high
 // charge code until the comparator first reads "above", or for at most
 // CHARGE_CLOCKS clocks, then runs a search whose step only halves, and
-// finally tracks the load one LSB per clock with a proportional kick of P
-// LSB. The number of clocks that CHARGE took to the first "above" sorts the
-// wake-up into a class, which sets where the search starts, its step and its
-// kick: a fast charge means a strong array or a light load, where a large
-// code overshoots. In the fastest class the bleed is boosted and TRACK walks
-// half an LSB per clock. Every register updates on the falling edge of the
-// clock gated by EN, and once TRACK has seen its first "below" only the
-// accumulator, the code and the decision flip-flops are clocked.
+// tracks the load one LSB per clock with a proportional kick of P LSB. The
+// clocks that CHARGE took sort the wake-up into a class, which sets where the
+// search starts, its step and its kick, and the fastest class walks half an
+// LSB. Once settled, the window detector's flags take over outside its inner
+// edges: the code then moves by a share of itself each clock, and below the
+// deep edge the search restarts upward. "Far above" at code 0 arms the bleed
+// until the next "below". Registers update on the falling edge of the clock
+// gated by EN; in a settled TRACK inside the window only the accumulator, the
+// code, the decision and the window samples are clocked.
 
 module ctrl #(
     parameter int CHARGE_CODE = 170,
@@ -30,13 +31,20 @@ module ctrl #(
     parameter int MID_KICK = 24,
     parameter int SLOW_ACC = 146,
     parameter int SLOW_STEP = 12,
-    parameter int SLOW_KICK = 12
+    parameter int SLOW_KICK = 12,
+    // outside the window: the share of the code, and the restarted search
+    parameter int SHIFT = 2,
+    parameter int BOOST_STEP = 48,
+    parameter int BOOST_KICK = 16
 ) (
     input  logic       clk,
     input  logic       en,
     input  logic       test,
     input  logic [7:0] code_in,
     input  logic       dec,
+    input  logic       far_above,
+    input  logic       far_below,
+    input  logic       deep_below,
     output logic [7:0] sw,
     output logic       pd,
     output logic       bleed,
@@ -45,6 +53,7 @@ module ctrl #(
     output logic       latch_en
 );
 
+    // Illegal codes must reach the OFF branch, so synthesis keeps the encoding.
     typedef enum logic [2:0] {
         OFF    = 3'd0,
         CHARGE = 3'd1,
@@ -82,7 +91,7 @@ module ctrl #(
     localparam int SLOW_EXIT = clamp(SLOW_ACC - SLOW_KICK);
     localparam int TIMEOUT_ACC = clamp(CHARGE_CODE + SLOW_STEP);
     localparam int TIMEOUT_EXIT = clamp(TIMEOUT_ACC + SLOW_KICK);
-    localparam int STEP_MAX = max(max(STRONG_STEP, LIGHT_STEP), max(MID_STEP, SLOW_STEP));
+    localparam int STEP_MAX = max(max(max(STRONG_STEP, LIGHT_STEP), max(MID_STEP, SLOW_STEP)), BOOST_STEP);
     localparam int STEP_BITS = $clog2(STEP_MAX + 1);
     localparam int COUNT_BITS = $clog2(CHARGE_CLOCKS + 1);
 
@@ -97,7 +106,7 @@ module ctrl #(
     // registers
     logic [1:0]            en_sync;
     logic [1:0]            test_sync;
-    state_t                state;
+    (* fsm_encoding = "none" *) state_t state;
     logic [COUNT_BITS-1:0] charge_count;
     logic [STEP_BITS-1:0]  step;
     logic [7:0]            acc;
@@ -105,6 +114,8 @@ module ctrl #(
     logic                  half;
     logic                  last;
     logic                  settled;
+    logic                  boosting;
+    logic [2:0]            window;
     class_t                charge_class;
 
     // next state
@@ -113,7 +124,10 @@ module ctrl #(
     logic [STEP_BITS-1:0]  step_next;
     logic [7:0]            acc_next, code_next, kick;
     logic                  half_next;
-    logic                  forced, settled_next, bleed_next;
+    logic                  forced, settled_next, bleed_next, running_next;
+    logic                  above_far, below_far, below_deep, restart, coarse;
+    logic [7:0]            share, move, lead;
+    logic                  up;
     class_t                leave_class, class_next;
     logic [STEP_BITS-1:0]  class_step;
 
@@ -121,7 +135,7 @@ module ctrl #(
     logic gclk, core_clk, control_clk, test_clk;
     logic control_on, test_on;
 
-    assign control_on = (state != TRACK) || !settled || test_sync[1];
+    assign control_on = (state != TRACK) || !settled || test_sync[1] || (window != '0) || bleed;
     assign test_on = test || test_sync[0] || test_sync[1];
 
     // One inverter after the input gate turns the falling edge of the gated
@@ -154,19 +168,45 @@ module ctrl #(
             default: class_step = STEP_BITS'(SLOW_STEP);
         endcase
 
+    // window flags as sampled with the latch
+    assign {above_far, below_far, below_deep} = window;
+    assign restart = (state == TRACK) && settled && below_deep;
+    assign coarse = (state == TRACK) && settled && !below_deep && (above_far || below_far);
+    assign share = (acc >> SHIFT) == 0 ? 8'd1 : acc >> SHIFT;
+
     // SEARCH and TRACK share one walk: step is 1 throughout TRACK, and the
     // kick changes from the class kick to P.
     assign forced = test_sync[1];
     always_comb
         if (state == TRACK) kick = 8'(P);
+        else if (boosting) kick = 8'(BOOST_KICK);
         else case (charge_class)
             STRONG:  kick = 8'(STRONG_KICK);
             LIGHT:   kick = 8'(LIGHT_KICK);
             MID:     kick = 8'(MID_KICK);
             default: kick = 8'(SLOW_KICK);
         endcase
-    assign step_next = (state == SEARCH && dec != last && step > 1) ? step >> 1 : step;
-    assign settled_next = (state_next == TRACK) && (settled || (state == TRACK && dec));
+    // One walk serves SEARCH and TRACK: the move of the accumulator, the lead
+    // of the code over it, and their direction.
+    always_comb
+        if (restart) begin
+            move = 8'(BOOST_STEP);
+            lead = 8'(BOOST_KICK);
+            up = 1'b1;
+        end else if (coarse) begin
+            move = share;
+            lead = share + 8'(P);
+            up = below_far;
+        end else begin
+            move = 8'(step_next);
+            lead = kick;
+            up = dec;
+        end
+
+    // A restarted search halves its step at every clock.
+    assign step_next = (state == SEARCH && (dec != last || boosting) && step > 1) ? step >> 1 : step;
+    assign running_next = (state_next == SEARCH) || (state_next == TRACK);
+    assign settled_next = running_next && (settled || (state == TRACK && dec));
 
     always_comb begin
         state_next = state;
@@ -226,22 +266,30 @@ module ctrl #(
 
                 // In the STRONG class TRACK walks {acc, half} by half an LSB.
                 SEARCH, TRACK: begin
-                    if (state == TRACK && charge_class == STRONG)
+                    if (state == TRACK && !restart && !coarse && charge_class == STRONG)
                         {acc_next, half_next} = walk_half({acc, half}, dec);
                     else
-                        acc_next = walk(acc, 8'(step_next), dec);
-                    code_next = walk(acc_next, kick, dec);
-                    if (step_next == 1)
+                        acc_next = walk(acc, move, up);
+                    code_next = walk(acc_next, lead, up);
+                    if (restart)
+                        state_next = SEARCH;
+                    else if (state == SEARCH && step_next == 1)
                         state_next = TRACK;
                 end
 
-                default: ;
+                default: begin
+                    state_next = OFF;
+                    code_next = '0;
+                end
             endcase
         end
     end
 
-    assign bleed_next = (state_next == SEARCH || (state_next == TRACK && !settled_next))
-                        && (code_next == 0) && !dec;
+    // Until TRACK has seen its first "below" the bleed runs at code 0 while
+    // VOUT is above, and after that "far above" at code 0 arms it. It holds
+    // until the next "below".
+    assign bleed_next = running_next && !dec
+                        && (bleed || ((above_far || !settled_next) && code_next == 0));
 
     // accumulator, code and decision
     always_ff @(posedge core_clk or negedge en)
@@ -270,22 +318,33 @@ module ctrl #(
             bleed <= 1'b0;
             boost <= 1'b0;
             settled <= 1'b0;
+            boosting <= 1'b0;
             charge_class <= SLOW;
         end else begin
             en_sync <= {en_sync[0], 1'b1};
             state <= state_next;
             charge_count <= count_next;
-            step <= (state == CHARGE) ? class_step : step_next;
+            step <= (state == CHARGE) ? class_step : restart ? STEP_BITS'(BOOST_STEP) : step_next;
             charge_class <= class_next;
             pd <= (state_next == OFF);
             latch_en <= (state_next != OFF);
-            ready <= (state_next == TRACK);
+            ready <= (state_next == TRACK) || (ready && state_next == SEARCH);
             settled <= settled_next;
-            // The control clock stops once settled is set, so bleed and boost
-            // are cleared on that same edge (dec is high there).
+            boosting <= (state_next == SEARCH) && (boosting || restart);
+            // The control clock stops in a settled TRACK only with bleed low
+            // and no flag, so bleed and boost are never left on. The boost
+            // adds to the bleed while VOUT is far above, and in the STRONG
+            // class until settled.
             bleed <= bleed_next;
-            boost <= bleed_next && (class_next == STRONG);
+            boost <= bleed_next && (above_far || (!settled_next && class_next == STRONG));
         end
+
+    // window flags, sampled on the latch's edge
+    always_ff @(posedge gclk or negedge en)
+        if (!en)
+            window <= '0;
+        else
+            window <= {far_above, far_below, deep_below};
 
     // test synchroniser
     always_ff @(posedge test_clk or negedge en)

@@ -1,7 +1,7 @@
 // ctrl with one input and one output vector, for d_cosim
 
 module ctrl_cosim (
-    input  wire [11:0] in_vec,
+    input  wire [14:0] in_vec,
     output wire [12:0] out_vec
 );
 
@@ -9,10 +9,13 @@ module ctrl_cosim (
     wire       pd, bleed, boost, ready, latch_en;
 
     ctrl core (
-        .clk(in_vec[11]),
-        .en(in_vec[10]),
-        .test(in_vec[9]),
-        .dec(in_vec[8]),
+        .clk(in_vec[14]),
+        .en(in_vec[13]),
+        .test(in_vec[12]),
+        .dec(in_vec[11]),
+        .far_above(in_vec[10]),
+        .far_below(in_vec[9]),
+        .deep_below(in_vec[8]),
         .code_in(in_vec[7:0]),
         .sw(sw),
         .pd(pd),

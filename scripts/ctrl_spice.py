@@ -18,7 +18,7 @@ import sys
 SUBCKT_PORTS = (
     ["clk", "en", "test"]
     + [f"code{k}" for k in range(8)]
-    + ["dec"]
+    + ["dec", "far_above", "far_below", "deep_below"]
     + [f"sw{k}" for k in range(8)]
     + ["pd", "bleed", "boost", "ready", "latch_en", "vdd", "vss"]
 )
@@ -29,6 +29,9 @@ PORT_BITS = {
     "en": "en",
     "test": "test",
     "dec": "dec",
+    "far_above": "far_above",
+    "far_below": "far_below",
+    "deep_below": "deep_below",
     "pd": "pd",
     "bleed": "bleed",
     "boost": "boost",

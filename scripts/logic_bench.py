@@ -85,7 +85,7 @@ def main():
 
     # stdout carries the figures alone, the findings go to stderr
     for line in (bench_log + reset_log).splitlines():
-        if line.startswith(("FAIL", "MISS", "unknown output")):
+        if line.startswith(("FAIL", "MISS", "unknown output", "unknown window")):
             print(line, file=sys.stderr)
     for name in ("failures", "reset_unknowns", "listed_misses"):
         print(f"{name} = {figures[name]}")

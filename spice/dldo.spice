@@ -2,10 +2,11 @@
 
 .subckt dldo vdd vss vref vout clk en test code0 code1 code2 code3 code4 code5 code6 code7 dout
 
-xcmp vref vout en d db vdd vss lttc
+xcmp vref vout en d db vrefp vdd vss lttc
+xwin vrefp vout en far_above far_below deep_below vdd vss window
 xlatch clk latch_en d db q vdd vss sa_latch
 xctrl clk en test code0 code1 code2 code3 code4 code5 code6 code7 q
-+ sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pd bleed boost ready latch_en vdd vss ctrl
++ far_above far_below deep_below sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 pd bleed boost ready latch_en vdd vss ctrl
 xdrv sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 g0 g1 g2 g3 g4 g5 g6 g7 vdd vss array_driver
 xpass vdd vss vout g0 g1 g2 g3 g4 g5 g6 g7 pass_array
 xpd vout pd bleed boost vdd vss pulldown
@@ -19,6 +20,9 @@ xwenable en vss cparasitic c=15f
 xwd d vss cparasitic c=4f
 xwdb db vss cparasitic c=4f
 xwq q vss cparasitic c=6f
+xwfa far_above vss cparasitic c=6f
+xwfb far_below vss cparasitic c=6f
+xwdeep deep_below vss cparasitic c=6f
 xwen latch_en vss cparasitic c=4f
 xwrd ready vss cparasitic c=4f
 xwpd pd vss cparasitic c=4f

@@ -1,6 +1,6 @@
 * lttc: logic-threshold triggered comparator, D high when VOUT is below VREF
 
-.subckt lttc vref vout en d db vdd vss
+.subckt lttc vref vout en d db vrefp vdd vss
 
 * reference inverter, diode-connected on VREF
 * M1 and M3 share an n-well on VDD, so VOUT also drives M3 through its body.

@@ -21,6 +21,11 @@ module ctrl_tb;
     localparam int CLASS_STEP[4] = '{12, 12, 12, 8};
     localparam int CLASS_KICK[4] = '{12, 24, 16, 16};
 
+    // outside the window
+    localparam int SHIFT = 2;
+    localparam int BOOST_STEP = 48;
+    localparam int BOOST_KICK = 16;
+
     // plant
     localparam real VREF = 0.9;
     localparam real C_OUT = 1e-9;
@@ -55,12 +60,16 @@ module ctrl_tb;
     logic       test = 1'b0;
     logic [7:0] code_in = '0;
     logic       dec = 1'b1;
+    logic       far_above = 1'b0;
+    logic       far_below = 1'b0;
+    logic       deep_below = 1'b0;
     logic [7:0] sw;
     logic       pd, bleed, boost, ready, latch_en;
     logic       dout;
 
     ctrl dut (
         .clk(clk), .en(en), .test(test), .code_in(code_in), .dec(dec),
+        .far_above(far_above), .far_below(far_below), .deep_below(deep_below),
         .sw(sw), .pd(pd), .bleed(bleed), .boost(boost), .ready(ready), .latch_en(latch_en)
     );
 
@@ -116,6 +125,11 @@ module ctrl_tb;
     real plant_vdd[4] = '{1.2, 1.08, 1.2, 1.32};
     int  plant_delay_ns[4] = '{0, 39, 26, 18};
     string plant_name[4] = '{"flat", "slow_hot", "typ", "fast_cold"};
+
+    // window edges from VREF
+    real edge_above[4] = '{0.060, 0.075, 0.060, 0.050};
+    real edge_below[4] = '{0.060, 0.075, 0.060, 0.050};
+    real edge_deep[4] = '{0.150, 0.170, 0.150, 0.140};
 
     // unit current against VOUT in "V:uA" pairs, as in the loop model
     task automatic load_table(input int plant, input string pairs);
@@ -185,7 +199,7 @@ module ctrl_tb;
 
     // Euler step every ns, half a ns away from the clock edges
     initial begin
-        real amps, t;
+        real amps, t, seen;
         #0.5;
         forever begin
             amps = real'(sw) * unit_current(plant, vout) - load_current(vout)
@@ -198,6 +212,12 @@ module ctrl_tb;
             if (vout > plant_vdd[plant]) vout = plant_vdd[plant];
             history[history_index] = vout;
             history_index = (history_index + 1) % 128;
+
+            // window flags through the comparator's lag, all low in power-down
+            seen = vout_seen();
+            far_above = en && seen > VREF + edge_above[plant];
+            far_below = en && seen < VREF - edge_below[plant];
+            deep_below = en && seen < VREF - edge_deep[plant];
 
             t = $realtime - t_ref;
             if (vout >= VREF - WAKE_BAND && vout <= VREF + WAKE_BAND) begin
@@ -227,9 +247,13 @@ module ctrl_tb;
     // reference model
 
     int       m_state, m_count, m_class, m_step, m_acc, m_half, m_code;
-    bit       m_last, m_settled, m_ready, m_bleed, m_boost, m_pd, m_latch_en;
+    bit       m_last, m_settled, m_boosting, m_ready, m_bleed, m_boost, m_pd, m_latch_en;
     bit [1:0] m_en_sync, m_test_sync;
+    bit [2:0] m_window;
     bit       gate_open = 1'b0;
+
+    // whether the control clock must run at this edge, and whether the model ran
+    bit       m_control_on, m_clocked = 1'b0;
 
     // SEARCH saturation, [0] at 0 and [1] at 255
     int search_saturated[2] = '{0, 0};
@@ -244,6 +268,7 @@ module ctrl_tb;
         m_code = 0;
         m_last = 0;
         m_settled = 0;
+        m_boosting = 0;
         m_ready = 0;
         m_bleed = 0;
         m_boost = 0;
@@ -251,6 +276,7 @@ module ctrl_tb;
         m_latch_en = 0;
         m_en_sync = '0;
         m_test_sync = '0;
+        m_window = '0;
     endtask
 
     initial model_reset();
@@ -264,9 +290,17 @@ module ctrl_tb;
         int  next_acc = m_acc;
         int  next_half = 0;
         int  next_code = m_code;
-        int  walked, leave;
+        int  walked, leave, kick, share;
         bit  d = dec;
-        bit  next_settled;
+        bit  above = m_window[2];
+        bit  below = m_window[1];
+        bit  deep = m_window[0];
+        bit  restart, coarse, running, next_settled, next_bleed;
+
+        m_control_on = m_state != TRACK || !m_settled || m_test_sync[1] || m_window != '0 || m_bleed;
+        m_clocked = 1'b1;
+        restart = m_state == TRACK && m_settled && deep;
+        coarse = m_state == TRACK && m_settled && !deep && (above || below);
 
         if (m_test_sync[1] && m_en_sync[1]) begin
             next_state = FORCED;
@@ -303,32 +337,53 @@ module ctrl_tb;
                         next_code = clamp(next_acc + CLASS_KICK[SLOW], 0, 255);
                     end
                 end
+
+                // a restarted search halves at every clock
                 SEARCH: begin
-                    if (d != m_last && m_step > 1) next_step = m_step >> 1;
+                    if ((d != m_last || m_boosting) && m_step > 1) next_step = m_step >> 1;
                     if ((m_acc == 0 && !d) || (m_acc == 255 && d)) search_saturated[d]++;
+                    kick = m_boosting ? BOOST_KICK : CLASS_KICK[m_class];
                     next_acc = clamp(m_acc + (d ? next_step : -next_step), 0, 255);
-                    next_code = clamp(next_acc + (d ? CLASS_KICK[m_class] : -CLASS_KICK[m_class]), 0, 255);
+                    next_code = clamp(next_acc + (d ? kick : -kick), 0, 255);
                     if (next_step == 1) next_state = TRACK;
                 end
-                TRACK: begin
-                    if (m_class == STRONG) begin
+
+                TRACK:
+                    if (restart) begin
+                        next_state = SEARCH;
+                        next_step = BOOST_STEP;
+                        next_acc = clamp(m_acc + BOOST_STEP, 0, 255);
+                        next_code = clamp(next_acc + BOOST_KICK, 0, 255);
+                    end else if (coarse) begin
+                        share = m_acc >> SHIFT > 1 ? m_acc >> SHIFT : 1;
+                        next_acc = clamp(m_acc + (below ? share : -share), 0, 255);
+                        next_code = clamp(next_acc + (below ? share + P : -(share + P)), 0, 255);
+                    end else if (m_class == STRONG) begin
                         walked = clamp(2 * m_acc + m_half + (d ? 1 : -1), 0, 511);
                         next_acc = walked >> 1;
                         next_half = walked & 1;
-                    end else
+                        next_code = clamp(next_acc + (d ? P : -P), 0, 255);
+                    end else begin
                         next_acc = clamp(m_acc + (d ? 1 : -1), 0, 255);
-                    next_code = clamp(next_acc + (d ? P : -P), 0, 255);
+                        next_code = clamp(next_acc + (d ? P : -P), 0, 255);
+                    end
+
+                default: begin
+                    next_state = OFF;
+                    next_code = 0;
                 end
-                default: ;
             endcase
 
-        next_settled = next_state == TRACK && (m_settled || (m_state == TRACK && d));
-        m_bleed = (next_state == SEARCH || (next_state == TRACK && !next_settled)) && next_code == 0 && !d;
-        m_boost = m_bleed && next_class == STRONG;
-        m_ready = next_state == TRACK;
+        running = next_state == SEARCH || next_state == TRACK;
+        next_settled = running && (m_settled || (m_state == TRACK && d));
+        next_bleed = running && !d && (m_bleed || ((above || !next_settled) && next_code == 0));
+        m_bleed = next_bleed;
+        m_boost = next_bleed && (above || (!next_settled && next_class == STRONG));
+        m_ready = next_state == TRACK || (m_ready && next_state == SEARCH);
+        m_boosting = next_state == SEARCH && (m_boosting || restart);
         m_pd = next_state == OFF;
         m_latch_en = next_state != OFF;
-        m_last = (next_state == SEARCH || next_state == TRACK) ? d : 1'b0;
+        m_last = running ? d : 1'b0;
         m_settled = next_settled;
         m_state = next_state;
         m_count = next_count;
@@ -341,8 +396,12 @@ module ctrl_tb;
         m_test_sync = {m_test_sync[0], test};
     endtask
 
-    // The input gate opens for the falling edge after a rising edge with EN high.
-    always @(posedge clk) gate_open = en;
+    // The input gate opens for the falling edge after a rising edge with EN high,
+    // and the window flags are sampled on that rising edge.
+    always @(posedge clk) begin
+        gate_open = en;
+        if (en) m_window = {far_above, far_below, deep_below};
+    end
     always @(negedge clk) if (en && gate_open) model_edge();
 
     // checks at every falling edge
@@ -350,13 +409,26 @@ module ctrl_tb;
     int mismatches = 0;
 
     // controller state before the edge, read while it is stable
-    int pre_state, pre_acc, pre_half, pre_class;
+    int pre_state, pre_acc, pre_half, pre_class, pre_step, pre_code;
+    bit pre_settled, pre_boosting, pre_forced, pre_bleed;
+    bit [2:0] pre_window;
     always @(posedge clk) begin
         pre_state = int'(dut.state);
         pre_acc = int'(dut.acc);
         pre_half = int'(dut.half);
         pre_class = int'(dut.charge_class);
+        pre_step = int'(dut.step);
+        pre_code = int'(sw);
+        pre_settled = dut.settled;
+        pre_boosting = dut.boosting;
+        pre_forced = dut.test_sync[1];
+        pre_bleed = bleed;
     end
+
+    // rising edges of the gated control clock, counted up to each check
+    int control_ticks = 0;
+    int edge_ticks = 0;
+    always @(posedge dut.control_clk) control_ticks++;
 
     task automatic compare_model();
         string diff = "";
@@ -367,12 +439,17 @@ module ctrl_tb;
         if (bleed != m_bleed) diff = {diff, $sformatf(" bleed %b", bleed)};
         if (boost != m_boost) diff = {diff, $sformatf(" boost %b", boost)};
         if (int'(dut.state) != m_state) diff = {diff, $sformatf(" state %0d (model %0d)", dut.state, m_state)};
+        if (dut.window != m_window) diff = {diff, $sformatf(" window %b (model %b)", dut.window, m_window)};
         if (m_state == SEARCH || m_state == TRACK) begin
             if (int'(dut.acc) != m_acc) diff = {diff, $sformatf(" acc %0d (model %0d)", dut.acc, m_acc)};
             if (int'(dut.half) != m_half) diff = {diff, $sformatf(" half %0d (model %0d)", dut.half, m_half)};
+            if (dut.settled != m_settled) diff = {diff, $sformatf(" settled %b", dut.settled)};
             if (int'(dut.charge_class) != m_class)
                 diff = {diff, $sformatf(" class %s (model %s)", class_name(int'(dut.charge_class)), class_name(m_class))};
         end
+        if (m_clocked && edge_ticks != int'(m_control_on))
+            diff = {diff, $sformatf(" control clock %0d edges (model %0d)", edge_ticks, m_control_on)};
+        m_clocked = 1'b0;
         if (diff != "") begin
             mismatches++;
             failures++;
@@ -391,22 +468,36 @@ module ctrl_tb;
     bit  walk_dec = 1'b0;
     bit  walk_on = 1'b0;
 
-    task automatic check_walk();
+    // code-set steps by accumulator, [0] down and [1] up
+    localparam int SHARE_BINS = 4;
+    localparam int SHARE_LOW[SHARE_BINS] = '{6, 32, 100, 170};
+    localparam int SHARE_HIGH[SHARE_BINS] = '{10, 48, 140, 230};
+    int  coarse_edges[2] = '{0, 0};
+    int  coarse_binned[SHARE_BINS][2];
+
+    // restarts, and the clocks of the restarted search back to TRACK
+    int  restarts = 0;
+    int  restart_clocks = -1;
+    int  restarts_completed = 0;
+
+    // bleed armed by "far above" once settled, and released by a "below"
+    int  bleed_armed_far = 0;
+    int  bleed_released = 0;
+    bit  bleed_from_far = 1'b0;
+
+    task automatic check_fine();
         bit  half_walk;
         int  from, to, expect_acc, expect_half, expect_code;
-        if (!(en && pre_state == TRACK && int'(dut.state) == TRACK)) begin
-            walk_on = 1'b0;
-            return;
-        end
         half_walk = pre_class == STRONG;
         from = 2 * pre_acc + (half_walk ? pre_half : 0);
         to = half_walk ? clamp(from + (dec ? 1 : -1), 0, 511) : clamp(from + (dec ? 2 : -2), 0, 510);
         expect_acc = to >> 1;
         expect_half = to & 1;
         expect_code = clamp(expect_acc + (dec ? P : -P), 0, 255);
-        if (int'(dut.acc) != expect_acc || int'(dut.half) != expect_half || int'(sw) != expect_code)
-            fail($sformatf("TRACK walk from acc %0d.%0d with dec %b gave acc %0d.%0d and code %0d, expected %0d.%0d and %0d",
-                           pre_acc, 5 * pre_half, dec, dut.acc, 5 * dut.half, sw,
+        if (int'(dut.state) != TRACK || int'(dut.acc) != expect_acc || int'(dut.half) != expect_half
+            || int'(sw) != expect_code)
+            fail($sformatf("TRACK walk from acc %0d.%0d with dec %b gave state %0d, acc %0d.%0d and code %0d, expected %0d.%0d and %0d",
+                           pre_acc, 5 * pre_half, dec, dut.state, dut.acc, 5 * dut.half, sw,
                            expect_acc, 5 * expect_half, expect_code));
 
         walk_edges[half_walk]++;
@@ -423,6 +514,92 @@ module ctrl_tb;
         if (walk_run > walk_longest[half_walk]) walk_longest[half_walk] = walk_run;
         walk_dec = dec;
         walk_on = 1'b1;
+    endtask
+
+    // The accumulator moves by max(1, acc >> SHIFT) toward the reference, and
+    // the code leads it by that share plus P.
+    task automatic check_coarse();
+        bit    up = pre_window[1];
+        string direction = up ? "up" : "down";
+        int    share, expect_acc, expect_code;
+        share = pre_acc >> SHIFT > 1 ? pre_acc >> SHIFT : 1;
+        expect_acc = clamp(pre_acc + (up ? share : -share), 0, 255);
+        expect_code = clamp(expect_acc + (up ? share + P : -(share + P)), 0, 255);
+        if (int'(dut.state) != TRACK || int'(dut.acc) != expect_acc || int'(dut.half) != 0
+            || int'(sw) != expect_code)
+            fail($sformatf("code-set step %s from acc %0d gave state %0d, acc %0d.%0d and code %0d, expected a move of %0d to %0d and code %0d",
+                           direction, pre_acc, dut.state, dut.acc, 5 * dut.half, sw,
+                           share, expect_acc, expect_code));
+        coarse_edges[up]++;
+        for (int k = 0; k < SHARE_BINS; k++)
+            if (pre_acc >= SHARE_LOW[k] && pre_acc <= SHARE_HIGH[k]) coarse_binned[k][up]++;
+    endtask
+
+    task automatic check_restart();
+        int expect_acc = clamp(pre_acc + BOOST_STEP, 0, 255);
+        int expect_code = clamp(expect_acc + BOOST_KICK, 0, 255);
+        if (int'(dut.state) != SEARCH || int'(dut.acc) != expect_acc || int'(sw) != expect_code
+            || int'(dut.step) != BOOST_STEP || !ready)
+            fail($sformatf("restart from acc %0d gave state %0d, acc %0d, code %0d, step %0d and READY %b, expected SEARCH, %0d, %0d, %0d and READY high",
+                           pre_acc, dut.state, dut.acc, sw, dut.step, ready, expect_acc, expect_code, BOOST_STEP));
+        restarts++;
+        restart_clocks = 0;
+    endtask
+
+    // The restarted search halves its step at every clock, so it takes five
+    // clocks from a step of 48 back to TRACK.
+    task automatic check_restarted_search();
+        int expect_step = pre_step > 1 ? pre_step >> 1 : pre_step;
+        restart_clocks++;
+        if (int'(dut.step) != expect_step || !ready)
+            fail($sformatf("restarted search from step %0d gave step %0d and READY %b", pre_step, dut.step, ready));
+        if (int'(dut.state) == TRACK) begin
+            if (restart_clocks != 5)
+                fail($sformatf("restarted search took %0d clocks back to TRACK, expected 5", restart_clocks));
+            restarts_completed++;
+            restart_clocks = -1;
+        end
+    endtask
+
+    task automatic check_track();
+        bit restart, coarse;
+        if (!en || pre_forced || !(pre_state == TRACK || (pre_state == SEARCH && pre_boosting))) begin
+            walk_on = 1'b0;
+            restart_clocks = -1;
+            return;
+        end
+        if (pre_state == SEARCH) begin
+            if (restart_clocks >= 0) check_restarted_search();
+            return;
+        end
+        restart = pre_settled && pre_window[0];
+        coarse = pre_settled && !pre_window[0] && (pre_window[2] || pre_window[1]);
+        if (restart) check_restart();
+        else if (coarse) check_coarse();
+        else begin
+            check_fine();
+            return;
+        end
+        walk_on = 1'b0;
+    endtask
+
+    task automatic check_bleed();
+        if (!en || pre_forced) return;
+        if (bleed && !pre_bleed) begin
+            bleed_from_far = pre_settled && pre_window[2];
+            if (bleed_from_far) bleed_armed_far++;
+            if (sw != 0 || !(pre_window[2] || !pre_settled))
+                fail($sformatf("bleed armed with code %0d, far above %b and settled %b",
+                               sw, pre_window[2], pre_settled));
+        end
+        if (bleed && dec)
+            fail("bleed high after a \"below\"");
+        if (pre_bleed && !bleed && (pre_state == TRACK || pre_state == SEARCH)) begin
+            if (!dec && (int'(dut.state) == TRACK || int'(dut.state) == SEARCH))
+                fail("bleed released without a \"below\"");
+            if (bleed_from_far && dec) bleed_released++;
+            bleed_from_far = 1'b0;
+        end
     endtask
 
     // wake-up record, from the controller itself
@@ -455,11 +632,56 @@ module ctrl_tb;
         end
     endtask
 
+    // window record of a case: flagged edges, [2] far above, [1] far below
+    // and [0] deep below, those in the judged window, and READY low after TRACK
+    int  flags_seen[3] = '{0, 0, 0};
+    int  flags_judged = 0;
+    int  ready_low = 0;
+
+    // "above" decisions at code 0 in a settled TRACK, and how many of those
+    // inside the window had the control clock stopped
+    int  rest_edges = 0;
+    int  rest_inside = 0;
+    int  rest_gated = 0;
+    int  rest_bleed = 0;
+
+    task automatic reset_window_record();
+        flags_seen = '{0, 0, 0};
+        flags_judged = 0;
+        ready_low = 0;
+        rest_edges = 0;
+        rest_inside = 0;
+        rest_gated = 0;
+        rest_bleed = 0;
+    endtask
+
+    task automatic record_window();
+        if (!en || pre_forced) return;
+        foreach (pre_window[k]) if (pre_window[k]) flags_seen[k]++;
+        if (pre_window != '0 && $realtime - t_ref >= window_from && $realtime - t_ref < window_to)
+            flags_judged++;
+        if (entry_code >= 0 && !ready) ready_low++;
+        if (pre_state == TRACK && pre_settled && pre_code == 0 && !dec) begin
+            rest_edges++;
+            if (bleed) rest_bleed++;
+            if (pre_window == '0 && !pre_bleed) begin
+                rest_inside++;
+                if (edge_ticks == 0) rest_gated++;
+            end
+        end
+    endtask
+
+    // The window register changes only on the rising edge, so it is read here.
     always @(negedge clk) begin
+        pre_window = dut.window;
         #1;
+        edge_ticks = control_ticks;
+        control_ticks = 0;
         compare_model();
-        check_walk();
+        check_track();
+        check_bleed();
         record_wake();
+        record_window();
     end
 
     // listed misses
@@ -777,6 +999,155 @@ module ctrl_tb;
         judge_window("after 200 clocks", target);
     endtask
 
+    function automatic real load_of_code(input int plant_id, input real code);
+        return code * unit_current(plant_id, VREF);
+    endfunction
+
+    // a wake-up from 0 V, 200 clocks past its first TRACK
+    task automatic settle(input string name, input int plant_id, input real load);
+        bit reached;
+        begin_case(name, plant_id, load, 1'b0, 0.0, 1'b0);
+        wait_state(TRACK, 80, reached);
+        clocks(200);
+        check(int'(dut.state) == TRACK && dut.settled,
+              $sformatf("no settled TRACK 200 clocks after the first: state %0d, settled %b", dut.state, dut.settled));
+        reset_window_record();
+    endtask
+
+    // A load step that takes VOUT past an inner edge and back. The code-set
+    // steps must bring it inside again, with no flag while it is judged.
+    task automatic window_step(input string name, input int plant_id, input real low, input real high);
+        int up_from, down_from, up_steps, down_steps, above_clocks, below_clocks;
+
+        settle(name, plant_id, low);
+        $display("%s: %s plant, %.2f mA, a step to %.2f mA and back", name, plant_name[plant_id], low * 1e3, high * 1e3);
+        up_from = coarse_edges[1];
+        step_load(high, 80, 1'b1);
+        up_steps = coarse_edges[1] - up_from;
+        below_clocks = flags_seen[1];
+        check(below_clocks > 0 && up_steps > 0,
+              $sformatf("the step to %.2f mA gave %0d clocks far below and %0d code-set steps up",
+                        high * 1e3, below_clocks, up_steps));
+        check(flags_seen[0] == 0, $sformatf("the step to %.2f mA reached the deep edge", high * 1e3));
+        check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step up", flags_judged));
+
+        reset_window_record();
+        down_from = coarse_edges[0];
+        step_load(low, 80, 1'b1);
+        down_steps = coarse_edges[0] - down_from;
+        above_clocks = flags_seen[2];
+        check(above_clocks > 0 && down_steps > 0,
+              $sformatf("the step back to %.2f mA gave %0d clocks far above and %0d code-set steps down",
+                        low * 1e3, above_clocks, down_steps));
+        check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step down", flags_judged));
+        $display("  %0d clocks far below with %0d code-set steps up, %0d clocks far above with %0d steps down",
+                 below_clocks, up_steps, above_clocks, down_steps);
+    endtask
+
+    // code-set steps across the code range, each checked edge by edge
+    task automatic code_set(input string name);
+        int binned[SHARE_BINS];
+        int restarts_from;
+        string counts = "";
+
+        settle(name, TYPICAL, load_of_code(TYPICAL, 40));
+        $display("%s: typ plant, loads of codes 40, 200, 40 and 8", name);
+        restarts_from = restarts;
+        foreach (binned[k]) binned[k] = coarse_binned[k][0] + coarse_binned[k][1];
+        step_load(load_of_code(TYPICAL, 200), 200, 1'b1);
+        step_load(load_of_code(TYPICAL, 40), 200, 1'b1);
+        step_load(load_of_code(TYPICAL, 8), 200, 1'b1);
+        foreach (binned[k]) begin
+            binned[k] = coarse_binned[k][0] + coarse_binned[k][1] - binned[k];
+            counts = {counts, $sformatf(", %0d from acc %0d to %0d", binned[k], SHARE_LOW[k], SHARE_HIGH[k])};
+            check(binned[k] > 0, $sformatf("no code-set step from acc %0d to %0d", SHARE_LOW[k], SHARE_HIGH[k]));
+        end
+        $display("  restarts %0d, code-set steps%s", restarts - restarts_from, counts);
+    endtask
+
+    // Below the deep edge the search restarts upward, and READY and settled hold.
+    task automatic deep_restart(input string name, input int plant_id, input real low, input real high);
+        int restarts_from, completed_from;
+
+        settle(name, plant_id, low);
+        $display("%s: %s plant, a step from %.2f to %.2f mA", name, plant_name[plant_id], low * 1e3, high * 1e3);
+        restarts_from = restarts;
+        completed_from = restarts_completed;
+        step_load(high, 100, 1'b1);
+        check(restarts > restarts_from && restarts_completed - completed_from == restarts - restarts_from,
+              $sformatf("%0d restarts, %0d of them back in TRACK", restarts - restarts_from,
+                        restarts_completed - completed_from));
+        check(ready_low == 0, $sformatf("READY low on %0d clocks after the first TRACK", ready_low));
+        check(dut.settled, "settled cleared by the restart");
+        $display("  %0d clocks deep below, restarts %0d, READY low on %0d clocks",
+                 flags_seen[0], restarts - restarts_from, ready_low);
+    endtask
+
+    // "Far above" at code 0 arms the bleed, and the first "below" releases it.
+    task automatic bleed_release(input string name, input int plant_id, input real load);
+        int armed_from, released_from;
+
+        settle(name, plant_id, load);
+        $display("%s: %s plant, %.2f mA removed", name, plant_name[plant_id], load * 1e3);
+        armed_from = bleed_armed_far;
+        released_from = bleed_released;
+        step_load(0.0, 200, 1'b1);
+        check(bleed_armed_far > armed_from && bleed_released > released_from,
+              $sformatf("load removed: bleed armed %0d times by far above, released %0d times by a below",
+                        bleed_armed_far - armed_from, bleed_released - released_from));
+        $display("  %0d clocks far above, bleed armed %0d and released %0d times",
+                 flags_seen[2], bleed_armed_far - armed_from, bleed_released - released_from);
+    endtask
+
+    // With no load VOUT rests above the reference at code 0. Inside the window
+    // that must stop the control clock and never start the bleed.
+    task automatic rest_at_zero(input string name, input int plant_id, input real load);
+        int edges = 0;
+
+        settle(name, plant_id, load);
+        $display("%s: %s plant, %.2f mA removed", name, plant_name[plant_id], load * 1e3);
+        load_amps = 0.0;
+        while (rest_edges < 1000 && edges < 5000) begin
+            clocks(1);
+            edges++;
+        end
+        check(rest_edges >= 1000, $sformatf("%0d \"above\" decisions at code 0 in %0d clocks", rest_edges, edges));
+        check(rest_inside > 0 && rest_gated == rest_inside,
+              $sformatf("control clock stopped on %0d of %0d clocks at code 0 inside the window", rest_gated, rest_inside));
+        check(rest_bleed == 0 || flags_seen[2] > 0,
+              $sformatf("bleed on %0d clocks at code 0 with no clock far above", rest_bleed));
+        $display("  %0d \"above\" at code 0 in %0d clocks, %0d inside the window, control clock stopped on %0d, bleed on %0d, %0d clocks far above",
+                 rest_edges, edges, rest_inside, rest_gated, rest_bleed, flags_seen[2]);
+    endtask
+
+    // An illegal state code, forced in a settled TRACK with the control clock
+    // stopped, must give OFF with code 0 at the next falling edge.
+    task automatic illegal_state(input string name, input int code);
+        bit reached;
+        int edges = 0;
+
+        settle(name, TYPICAL, 1e-3);
+        $display("%s: typ plant, 1.00 mA, state code %0d forced in TRACK", name, code);
+        while (edge_ticks != 0 && edges < 40) begin
+            clocks(1);
+            edges++;
+        end
+        check(edge_ticks == 0, "the control clock never stopped in a settled TRACK");
+
+        // Writing the bits gets past the type check of the state enum.
+        @(posedge clk);
+        #1 dut.state[2:0] = 3'(code);
+        m_state = code;
+        pre_state = code;
+        @(negedge clk);
+        #2 check(int'(dut.state) == OFF && sw == 0 && pd && !latch_en && !ready && !bleed && !boost,
+                 $sformatf("state code %0d gave state %0d, sw=%0d pd=%b latch_en=%b ready=%b bleed=%b boost=%b",
+                           code, dut.state, sw, pd, latch_en, ready, bleed, boost));
+        restart_metrics(1e9, 1e9);
+        wait_state(TRACK, 80, reached);
+        $display("  OFF at the next edge, TRACK again after %0.0f clocks", ($realtime - t_ref) / CLOCK_NS);
+    endtask
+
     // cases
 
     initial begin
@@ -801,15 +1172,19 @@ module ctrl_tb;
                     step_load(1e-3, 80, 1'b1);
                 end
 
+                // The walk pinned at the top needs VOUT inside the window, so
+                // these loads are just beyond the full array at VREF. A
+                // collapsed output restarts the search instead.
+
                 // the whole-LSB walk pinned at 255, then at 0
                 if (name == "typ_2ma") begin
-                    step_load(25e-3, 300, 1'b0);
+                    step_load(10.3e-3, 300, 1'b0);
                     step_load(0.2e-3, 600, 1'b1);
                 end
 
                 // the half-LSB walk pinned at 511, then at 0
                 if (name == "fast_cold_0p2ma") begin
-                    step_load(30e-3, 700, 1'b0);
+                    step_load(20.4e-3, 700, 1'b0);
                     step_load(0.2e-3, 1200, 1'b1);
                 end
             end
@@ -824,6 +1199,23 @@ module ctrl_tb;
         // beyond the array from EN: time-out, then SEARCH pinned at 255
         wake("slow_hot_6ma", SLOW_HOT, 6e-3, 1'b0, 0.0, OVERLOADED);
         step_load(2e-3, 300, 1'b1);
+
+        // the window: in and out past an inner edge at three plants
+        window_step("typ_window_1ma", TYPICAL, 1e-3, 1.5e-3);
+        window_step("slow_hot_window_1ma", SLOW_HOT, 1e-3, 2e-3);
+        window_step("fast_cold_window_1ma", FAST_COLD, 1e-3, 1.5e-3);
+
+        // code-set steps, the deep restart, the bleed and the rest at code 0
+        code_set("typ_code_set");
+        deep_restart("typ_deep_0p2ma_4ma", TYPICAL, 0.2e-3, 4e-3);
+        deep_restart("slow_hot_deep_0p2ma_4ma", SLOW_HOT, 0.2e-3, 4e-3);
+        bleed_release("typ_release_1ma", TYPICAL, 1e-3);
+        bleed_release("fast_cold_release_1ma", FAST_COLD, 1e-3);
+        rest_at_zero("typ_rest_at_code0", TYPICAL, 0.2e-3);
+
+        // every illegal state code
+        for (int code = FORCED + 1; code < 8; code++)
+            illegal_state($sformatf("illegal_state_%0d", code), code);
 
         // EN falling in every state
         en_fall("en_fall_off", OFF, 1'b1);
@@ -852,6 +1244,11 @@ module ctrl_tb;
                             w == 1 ? "half-LSB" : "whole-LSB"));
         end
         $display("SEARCH held at 0 for %0d edges and at 255 for %0d", search_saturated[0], search_saturated[1]);
+        $display("TRACK code-set steps %0d down and %0d up, %0d restarts with %0d back in TRACK, bleed armed by far above %0d times and released %0d",
+                 coarse_edges[0], coarse_edges[1], restarts, restarts_completed, bleed_armed_far, bleed_released);
+        check(coarse_edges[0] > 0 && coarse_edges[1] > 0 && restarts_completed > 0
+              && bleed_armed_far > 0 && bleed_released > 0,
+              "no code-set step either way, no completed restart or no bleed armed and released");
 
         foreach (listed[name])
             if (!case_ran.exists(name))

@@ -72,6 +72,61 @@ def test_wake_time_never_settles_fails():
         figures.wake_time(time, np.full_like(time, 0.8), 0.0)
 
 
+def code_columns(code, vdd=1.2):
+    code = np.asarray(code)
+    return {f"xdut.sw{bit}": np.where((code >> bit) & 1, vdd, 0.0) for bit in range(8)}
+
+
+def wakeup_wave(time, vout, code, vdd=1.2):
+    columns = {"time": np.asarray(time), "vout": np.asarray(vout),
+               "dout": np.where(np.asarray(time) >= 1e-6, vdd, 0.0)}
+    columns.update(code_columns(code, vdd))
+    return columns
+
+
+def test_wakeup_extremes_are_taken_after_charge_ends(capsys):
+    # CHARGE from 0.25 to 0.45 us peaks at 1.10 V, after it VOUT spans 0.85 to 0.95 V
+    time = np.array([0, 0.1e-6, 0.25e-6, 0.45e-6, 0.5e-6, 0.7e-6, 1.0e-6, 2.0e-6, 4.0e-6])
+    vout = np.array([0, 0, 0.3, 1.10, 0.95, 0.85, 0.9, 0.9, 0.9])
+    code = [0, 0, 170, 146, 120, 60, 58, 58, 58]
+    figures.wakeup(wakeup_wave(time, vout, code), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vout_peak_v"]) == pytest.approx(1.10)
+    assert float(printed["vout_max_after_charge_v"]) == pytest.approx(1.10)
+    assert float(printed["vout_min_after_charge_v"]) == pytest.approx(0.85)
+
+
+def test_charge_end_ignores_the_code_before_enable():
+    time = np.array([0, 0.05e-6, 0.2e-6, 0.3e-6, 0.6e-6, 1e-6])
+    code = np.array([3, 0, 170, 170, 146, 50])
+    assert figures.charge_end(time, code, 0.11e-6) == pytest.approx(0.6e-6)
+
+
+def test_wakeup_extremes_exclude_the_charge_peak(capsys):
+    time = np.array([0, 0.25e-6, 0.4e-6, 0.45e-6, 0.7e-6, 1.0e-6, 4.0e-6])
+    vout = np.array([0, 0.3, 1.20, 0.93, 0.88, 0.9, 0.9])
+    code = [0, 170, 170, 146, 60, 58, 58]
+    figures.wakeup(wakeup_wave(time, vout, code), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vout_peak_v"]) == pytest.approx(1.20)
+    assert float(printed["vout_max_after_charge_v"]) == pytest.approx(0.93)
+    assert float(printed["vout_min_after_charge_v"]) == pytest.approx(0.88)
+
+
+def test_wakeup_with_the_code_held_at_charge_fails():
+    time = np.linspace(0, 4e-6, 81)
+    vout = np.clip(time / 1e-6, 0, 0.9)
+    code = np.where(time > 0.25e-6, 170, 0)
+    with pytest.raises(figures.WaveError, match="never left"):
+        figures.wakeup(wakeup_wave(time, vout, code), 1.2)
+
+
+def test_wakeup_with_no_code_after_enable_fails():
+    time = np.linspace(0, 4e-6, 81)
+    with pytest.raises(figures.WaveError):
+        figures.charge_end(time, np.zeros_like(time, dtype=int), 0.11e-6)
+
+
 # load step
 
 def test_undershoot_and_settle_known_dip():
@@ -94,8 +149,8 @@ def test_overshoot_takes_the_highest_point_after_the_step():
 
 
 def test_bigstep_measures_the_dip_peak_and_settling_after_its_step(tmp_path, capsys):
-    # dips 0.3 V at 4 us, overshoots by 0.05 V at 5 us and is back at 6 us
-    time = np.array([0, 4e-6, 4.1e-6, 5e-6, 6e-6, 8e-6])
+    # dips 0.3 V at 3.5 us, overshoots by 0.05 V at 4.5 us and is back at 5.5 us
+    time = np.array([0, 3.5e-6, 3.6e-6, 4.5e-6, 5.5e-6, 8e-6])
     vout = np.array([0.9, 0.9, 0.6, 0.95, 0.9, 0.9])
     wave = figures.load_wave(str(write_wave(tmp_path, {"time": time, "vout": vout})))
     figures.bigstep(wave, 1.2)
@@ -103,8 +158,25 @@ def test_bigstep_measures_the_dip_peak_and_settling_after_its_step(tmp_path, cap
     assert float(printed["undershoot_mv"]) == pytest.approx(300, rel=1e-4)
     assert float(printed["overshoot_mv"]) == pytest.approx(50, rel=1e-4)
     # last outside the 25 mV band on the way down from 0.95 V, back at 0.925 V
-    back = 5e-6 + (0.95 - 0.925) / 0.05 * 1e-6 - 4e-6
+    back = 4.5e-6 + (0.95 - 0.925) / 0.05 * 1e-6 - 3.5e-6
     assert float(printed["t_settle_us"]) == pytest.approx(back * 1e6, rel=1e-4)
+
+
+def test_release_measures_the_peak_and_settling_after_its_step(capsys):
+    # 1.02 V at 3.5 us after the load falls at 3 us, back at 0.925 V at 5 us
+    time = np.array([0, 2e-6, 3e-6, 3.5e-6, 5e-6, 5.5e-6, 8e-6])
+    vout = np.array([0.9, 0.9, 0.9, 1.02, 0.925, 0.91, 0.905])
+    figures.release({"time": time, "vout": vout}, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overshoot_mv"]) == pytest.approx(120, rel=1e-4)
+    assert float(printed["t_settle_us"]) == pytest.approx(2.0, rel=1e-4)
+    assert float(printed["vout_end_v"]) == pytest.approx(0.905)
+
+
+def test_release_resting_above_the_band_fails(capsys):
+    time = np.array([0, 3e-6, 3.5e-6, 8e-6])
+    with pytest.raises(figures.WaveError, match="outside the band"):
+        figures.release({"time": time, "vout": np.array([0.9, 0.9, 1.02, 1.01])}, 1.2)
 
 
 @pytest.mark.parametrize("first, second", [(0.8, 0.86), (0.86, 0.8)])
@@ -137,6 +209,83 @@ def test_gated_mean_counts_only_kept_time():
     value, kept = figures.gated_mean(time, current, keep)
     assert value == pytest.approx(10e-6, rel=1e-9)
     assert kept == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_gated_slope_of_a_ramp_sampled_unevenly():
+    # dense samples early and sparse ones late, as around and between clock edges
+    time = np.concatenate((np.linspace(0, 1e-7, 1001), np.linspace(1.1e-7, 5e-7, 5)))
+    vout = 0.91 - 1e3 * time
+    keep = np.ones_like(time, dtype=bool)
+    assert figures.gated_slope(time, vout, keep) == pytest.approx(-1e3, rel=1e-9)
+
+
+def test_gated_slope_weights_samples_by_their_time():
+    # A 20 mV bump over the first 7 ns of 400 ns, sampled a thousand times, tilts
+    # the fit as much as the continuous waveform would and no more.
+    time = np.concatenate((np.linspace(0, 4e-9, 1001), np.linspace(1e-8, 4e-7, 40)))
+    vout = np.where(time < 5e-9, 0.92, 0.90)
+    slope = figures.gated_slope(time, vout, np.ones_like(time, dtype=bool))
+    continuous = -6 * 0.02 * 7e-9 / 4e-7 ** 2
+    assert slope == pytest.approx(continuous, rel=0.05)
+
+
+def test_gated_slope_with_one_sample_kept_fails():
+    time = np.linspace(0, 1e-6, 11)
+    keep = time == time[3]
+    with pytest.raises(figures.WaveError):
+        figures.gated_slope(time, np.full_like(time, 0.9), keep)
+
+
+def quiescent_wave(time, vout, current, vdd=1.2):
+    return {"time": time, "vout": vout, "dout": np.full_like(time, vdd),
+            "isupply": current, "iref": np.full_like(time, 0.5e-6)}
+
+
+def test_quiescent_adds_the_charge_the_falling_output_needs(capsys):
+    # 10 uA from the pins while VOUT falls 1 mV/us, so 1 uA more into 1 nF
+    time = np.linspace(0, 0.5e-6, 501)
+    wave = quiescent_wave(time, 0.9095 - 1e3 * time, np.full_like(time, 9.5e-6))
+    figures.quiescent(wave, 1.2, t_from=0.1e-6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iq_mean_ua"]) == pytest.approx(10.0, abs=1e-3)
+    assert float(printed["iq_slope_ua"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(printed["iq_ua"]) == pytest.approx(11.0, abs=1e-3)
+
+
+def test_quiescent_capacitance_scales_the_slope_term(capsys):
+    time = np.linspace(0, 0.5e-6, 501)
+    wave = quiescent_wave(time, 0.9095 - 1e3 * time, np.full_like(time, 9.5e-6))
+    figures.quiescent(wave, 1.2, t_from=0.1e-6, cload=2e-9)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iq_slope_ua"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(printed["iq_ua"]) == pytest.approx(12.0, abs=1e-3)
+
+
+def test_quiescent_slope_only_over_the_kept_window(capsys):
+    # VOUT climbs before t_from and is flat inside the window, so no slope term
+    time = np.linspace(0, 0.5e-6, 501)
+    vout = np.where(time < 0.1e-6, 0.89 + 1e5 * time, 0.9)
+    wave = quiescent_wave(time, vout, np.full_like(time, 9.5e-6))
+    figures.quiescent(wave, 1.2, t_from=0.1e-6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iq_slope_ua"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["iq_ua"]) == pytest.approx(10.0, abs=1e-3)
+
+
+def test_quiescent_steady_uses_the_harness_capacitance(capsys):
+    time = np.linspace(0, 0.5e-6, 501)
+    wave = quiescent_wave(time, 0.9095 - 1e3 * time, np.full_like(time, 9.5e-6))
+    figures.quiescent_steady(wave, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iq_slope_ua"]) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("harness", ["quiescent.inc", "quiescent_steady.inc"])
+def test_harness_capacitor_matches_the_quiescent_constant(harness):
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", harness)
+    with open(path) as handle:
+        values = [line.split()[3] for line in handle if line.lower().startswith("cload vout 0 ")]
+    assert values == ["1n"] and figures.QUIESCENT_HARNESS_CLOAD == 1e-9
 
 
 def test_gated_mean_with_nothing_kept_fails():
@@ -217,3 +366,19 @@ def test_main_regulate_known_mean(tmp_path, monkeypatch, capsys):
 
 def test_main_unknown_bench_fails():
     assert figures.main(["figures.py", "nokit"]) == 2
+
+
+def test_flags_set_counts_rising_edges_with_a_flag_high():
+    # far_below high from 1.0 to 1.1 us covers the rising edges at 1.025 and 1.075 us
+    time = np.array([0, 1.0e-6, 1.0001e-6, 1.1e-6, 1.1001e-6, 2e-6])
+    high = np.array([0, 0, 1.2, 1.2, 0, 0])
+    wave = {"time": time, "xdut.far_above": np.zeros(6), "xdut.far_below": high,
+            "xdut.deep_below": np.zeros(6)}
+    assert figures.flags_set(wave, 1.2, time, 0.5e-6, 2e-6) == 2
+    assert figures.flags_set(wave, 1.2, time, 1.2e-6, 2e-6) == 0
+
+
+def test_flags_set_needs_every_flag():
+    time = np.array([0, 2e-6])
+    with pytest.raises(figures.WaveError):
+        figures.flags_set({"time": time, "xdut.far_above": np.zeros(2)}, 1.2, time, 0, 2e-6)

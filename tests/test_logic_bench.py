@@ -56,3 +56,13 @@ def test_a_missing_simulator_exits_non_zero_and_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert "verilator is not installed" in result.stderr
     assert result.stdout == ""
+
+
+# The planted walk fault must still apply to the controller as it stands.
+def test_the_planted_walk_fault_applies_to_the_rtl(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "ctrl.sv").write_text((ROOT / "rtl" / "ctrl.sv").read_text())
+    patch = ROOT / "tests" / "faults" / "walk_wraps_at_255.patch"
+    result = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "return 8'd255" not in (tmp_path / "rtl" / "ctrl.sv").read_text()

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -112,23 +113,21 @@ def test_charge_clocks_choose_the_search_start(capacitance, clocks, first_code):
     assert run.code[0, first + clocks] == first_code
 
 
-def test_boost_only_in_the_strong_class():
-    strong = loop.Case(linear_corner(), _classed(), 0.05e-9, 0.0)
-    slow = loop.Case(linear_corner(), _classed(), 0.5e-9, 0.0)
-    run = loop.simulate([strong, slow], 3e-6)
-    # the boost adds 0.4 mA to the 0.2 mA bleed, so the strong case falls
-    # back from its overshoot three times as fast per unit capacitance
-    assert run.bleed[0].any() and run.bleed[1].any()
-    drop = []
-    for lane, capacitance in ((0, 0.05e-9), (1, 0.5e-9)):
-        edges = np.nonzero(run.bleed[lane])[0]
+def test_boost_adds_to_the_bleed_only_while_far_above():
+    corner = dataclasses.replace(linear_corner(), window_above=0.05, window_below=0.05, window_deep=0.15)
+    run = loop.simulate([loop.Case(corner, _classed(), 0.5e-9, 0.0)], 3e-6)
+    # the boost adds 0.4 mA to the 0.2 mA bleed while VOUT is beyond the upper edge
+    rates = {}
+    for far in (True, False):
+        edges = [k for k in np.nonzero(run.bleed[0])[0] if bool(run.flags[0, k] & 1) == far]
+        assert edges, f"no bleed edge with far_above {far}"
         k = edges[len(edges) // 2]
         i0 = np.searchsorted(run.time, run.edge_time[k] + 5e-9)
         i1 = np.searchsorted(run.time, run.edge_time[k] + 45e-9)
-        v0, v1 = run.vout[lane, i0], run.vout[lane, i1]
-        drop.append((v0 - v1) * capacitance / 40e-9 / (0.5 * (v0 + v1) / params.BLEED_REFERENCE_VOLTAGE))
-    assert drop[0] == pytest.approx(0.6e-3, rel=0.1)
-    assert drop[1] == pytest.approx(0.2e-3, rel=0.1)
+        v0, v1 = run.vout[0, i0], run.vout[0, i1]
+        rates[far] = (v0 - v1) * 0.5e-9 / 40e-9 / (0.5 * (v0 + v1) / params.BLEED_REFERENCE_VOLTAGE)
+    assert rates[True] == pytest.approx(0.6e-3, rel=0.1)
+    assert rates[False] == pytest.approx(0.2e-3, rel=0.1)
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.015])
@@ -344,3 +343,15 @@ def test_trip_noise_of_a_case_does_not_depend_on_its_neighbours():
     other_seed = loop.simulate([loop.Case(corner, controller, 1e-9, 1e-3)], 2e-6, seed=2)
     assert np.array_equal(alone.vout[0], batch.vout[1])
     assert not np.array_equal(alone.vout[0], other_seed.vout[0])
+
+
+def test_flag_edge_interpolates_and_needs_a_crossing():
+    from model import blocks
+
+    # a flag that rises from 0 to 1.2 V between 0.97 and 0.98 V of VOUT
+    volts = np.arange(0.9, 1.0001, 0.01)
+    flag = np.where(volts > 0.975, 1.2, 0.0)
+    assert blocks.flag_edge(volts, flag, 0.6, True) == pytest.approx(0.975)
+    assert blocks.flag_edge(volts, 1.2 - flag, 0.6, False) == pytest.approx(0.975)
+    assert blocks.flag_edge(volts, np.zeros(volts.size), 0.6, True) is None
+    assert blocks.flag_edge(volts, np.full(volts.size, 1.2), 0.6, True) is None

@@ -27,6 +27,9 @@ def flat_record(name="typ", supply=1.2, offset=0.0, noise=0.0):
         "bleed_amps": (0.2e-3 * volts / 0.9).tolist(),
         "boost_amps": (0.4e-3 * volts / 0.9).tolist(),
         "trip_noise": noise,
+        "window_above": 0.06,
+        "window_below": 0.06,
+        "window_deep": 0.15,
         "gain_vx": 50.0,
         "noise_seed": 1,
     }
@@ -117,11 +120,11 @@ def test_command_refuses_garbled_json(tmp_path):
 
 def test_error_follows_the_offset():
     # The loop regulates to VREF plus the offset, so 10 mV either way moves
-    # the mean error by 20 mV between the two
+    # the mean error by 20 mV between the two, averaged over 4 us of the limit cycle
     up = records.corner_from_record(flat_record(offset=10e-3))
     down = records.corner_from_record(flat_record(offset=-10e-3))
-    high, _ = records.error_ripple(up, loads=[1e-3], stop=4e-6, window=(3e-6, 4e-6))
-    low, _ = records.error_ripple(down, loads=[1e-3], stop=4e-6, window=(3e-6, 4e-6))
+    high, _ = records.error_ripple(up, loads=[1e-3], stop=7e-6, window=(3e-6, 7e-6))
+    low, _ = records.error_ripple(down, loads=[1e-3], stop=7e-6, window=(3e-6, 7e-6))
     assert high[0] - low[0] == pytest.approx(20e-3, abs=3e-3)
     assert high[0] > 5e-3 and low[0] < -5e-3
 

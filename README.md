@@ -6,7 +6,10 @@ duty-cycled radio, and wakes from enable to regulation within 2 us. A
 comparator made of two matched logic-threshold inverters decides once per
 20 MHz clock whether the output is below the reference, a StrongARM latch
 samples that decision, and a small SystemVerilog controller moves the code of
-an 8-bit binary-weighted PMOS pass array.
+an 8-bit binary-weighted PMOS pass array. A window detector of three more
+skewed inverters on the comparator's reference node tells the controller when
+the output is far above, far below or deep below the reference, so that large
+load steps and a load released to zero are caught within a few clocks.
 
 ```
             VREF (0.9 V via 2 kohm)        VDD
@@ -15,8 +18,11 @@ an 8-bit binary-weighted PMOS pass array.
 VOUT -->| lttc        |--D/DB-->     | pass_array  |--> VOUT (1-2 nF off chip)
         | ref + sense |   sa_latch --+ 255 units   |
         | + restoring |   Q          +------^------+
-        +-------------+   |                 | G[7:0]
-                          v          +------+------+
+        +------+------+   |                 | G[7:0]
+          V_REF'|         |                 |
+        +------+------+   |                 |
+VOUT -->| window      |---+ 3 flags         |
+        +-------------+   v          +------+------+
 CLK, EN, TEST, CODE --> ctrl (SV) -->| array_driver|
                           | SW[7:0]  +-------------+
                           +--> PD, BLEED, BOOST --> pulldown (VOUT to VSS)
@@ -162,8 +168,10 @@ scripts/install && make test
 
 Longer runs that CI leaves out are make targets: `make model-records` (the
 loop model's error, ripple and wake-up records at every corner, written to
-`doc/model_records.rst`), `make crossings` (block
-benches at the corner crossings), `make offset300` (300 offset samples),
+`doc/model_records.rst`), `make window-cases` (the loop model's cases of the
+window controller at every corner, written into `doc/controller.rst` from the
+model bench runs of a sign-off), `make crossings` (block
+benches, and wake-up at 0 to 4 mA, at the corner crossings), `make offset300` (300 offset samples),
 `make logic` (the controller's logic bench and reset test, also the sign-off
 bench `logic`), `make flow` (the controller through the OpenROAD flow, also the
 sign-off bench `flow`), `make quiescent-wake` (the
@@ -177,11 +185,11 @@ while the state belongs to another controller netlist.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the analog blocks as hand-written subcircuits and the top level `dldo` |
+| `spice/` | the analog blocks (comparator, window detector, latch, pass array, drivers, pull-down, test mux) as hand-written subcircuits and the top level `dldo` |
 | `layout/` | klayout.db scripts that draw the comparator core and the latch from the kit's PCells, and their shared kit set-up |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the script that reads their waveforms |
-| `model/` | the discrete-time loop model, its block runs and the model bench, the search for the controller values and the wake-up table of the design |
+| `model/` | the discrete-time loop model, its block runs and the model bench, the search for the controller values, the wake-up table of the design and the window controller's cases |
 | `tb/` | the controller's self-checking logic bench and its reset test |
 | `flow/` | the controller's configuration and constraints for the OpenROAD flow |
 | `scripts/` | installation, the kit-cell netlist writer for the synthesised controller, and the writer of the quiescent bench's start state |
