@@ -566,3 +566,30 @@ which holds the wake-up, 20.5 us in all), and the bigstep run steps at 3.5 us
 and ends at 9 us. The error bench still prints each stair's code span, which
 shows whether the code had stopped walking when it was measured, and now also
 the number of clock edges in each window at which a window flag was set.
+
+Fourth revision red in CI: a window cycle at slow_cold and 1.32 V, and a quiescent state above the band
+---------------------------------------------------------------------------------------------------------
+
+The first clean CI run of the fourth revision (clone of 076f5bf, empty HOME,
+24.3 minutes on 8 cores, 180 CPU minutes) ended SIGNOFF FAIL on dldo; lttc and
+sa_latch passed. Two rows failed besides the known model agreement at
+fast_hot:
+
+- loop_stability, 209 mV at slow_cold and 1.32 V (the 2 mA stair; 79 mV on
+  the 1 mA stair). The code cycles between about 17 and 81 with a period of
+  about 0.8 us, and VOUT between 0.76 and 1.03 V: a code-set step from about
+  code 30 at the lower edge, plus its lead, overshoots, the fine walk then
+  takes the code down, and VOUT leaves the window again. This is the cycle of
+  design review R21 at a supply crossing that the loop model was not run at
+  (its corners hold only their own supply). The LSB at slow_cold and 1.32 V is
+  near the fast corners', while the comparator is the slowest.
+- quiescent_current gave no value. The regulating state written by
+  ``make quiescent-state`` for the new controller rests at 0.940 V at no load,
+  inside the window and 40 mV above the reference, the same weakness as the
+  no-load wake-up, so the bench never finds VOUT within 20 mV.
+
+The fourth revision therefore stays on the branch window-rev4 and main keeps
+the third revision. The next steps are the loop model at the supply
+crossings, a coarse step without the lead (or a smaller share) checked there
+first, and a no-load end of the wake-up search that leaves VOUT within the
+band.
