@@ -30,6 +30,9 @@ class Case:
     step_edge: float = 10e-9
     forced_code: int | None = None
     initial_vout: float = 0.0
+    # further steps after the first, as (time, load) pairs with the same edge,
+    # for the stairs of the error bench
+    later_steps: tuple = ()
 
 
 @dataclass
@@ -81,6 +84,8 @@ def case_stream(seed, case):
         int(round(case.step_time * 1e12)),
         -1 if case.forced_code is None else case.forced_code,
     ]
+    for time, load in case.later_steps:
+        key += [int(round(time * 1e12)), int(round(load * 1e9))]
     return np.random.default_rng([value & 0xFFFFFFFF for value in key])
 
 
@@ -131,6 +136,20 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     step_edge = column(lambda c: c.step_edge)
     if np.any(step_edge <= 0):
         raise ValueError("load step edge must be positive")
+    # Later steps as (time, change of load) columns, padded with no change
+    later = max(len(c.later_steps) for c in cases)
+    later_time = np.zeros((count, later))
+    later_change = np.zeros((count, later))
+    for i, case in enumerate(cases):
+        if case.later_steps and case.step_load is None:
+            raise ValueError("later load steps need a first step")
+        previous, after = case.step_time, case.step_load
+        for k, (time, load) in enumerate(case.later_steps):
+            if time <= previous or load < 0:
+                raise ValueError("later load steps must follow in time and not be negative")
+            later_time[i, k] = time
+            later_change[i, k] = load - after
+            previous, after = time, load
     offset = column(lambda c: c.corner.comparator_offset)
     longest_delay = max(
         float(np.max(corner.delay_table)) if corner.delay_table is not None else corner.comparator_delay
@@ -153,7 +172,9 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     step0 = setting("step0")
     kick0 = setting("kick")
     p = setting("p")
-    shift = setting("shift")
+    shift_below = setting("shift_below")
+    shift_above = setting("shift_above")
+    floor_above = setting("floor_above")
     boost_step = setting("boost_step")
     boost_kick = setting("boost_kick")
     bleed_current = setting("bleed_current", float)
@@ -256,6 +277,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             pulldown = array_bleed * bleed_now + array_boost * boost_now
         ramp = np.clip((t - step_time) / step_edge, 0.0, 1.0)
         load = load_start + (load_end - load_start) * ramp
+        for k in range(later):
+            load = load + later_change[:, k] * np.clip((t - later_time[:, k]) / step_edge, 0.0, 1.0)
         foldback = np.clip(volts / params.FOLDBACK_VOLTAGE, 0.0, 1.0)
         current = (
             array_code * unit
@@ -337,21 +360,24 @@ def simulate(cases, duration, timing=Timing(), seed=None):
 
             # Inside the window TRACK walks by the decision, one LSB or half
             # an LSB in the STRONG class. Once settled, it steps by a share of
-            # the present code outside the inner edges, with the code one
-            # step ahead of the accumulator, and restarts the search upward
+            # the present code outside the inner edges (a quarter below, an
+            # eighth but at least floor_above above), with the code two steps
+            # plus p ahead of the accumulator, and restarts the search upward
             # below the deep edge.
             track = before == TRACK
+            last_track = last.copy()
             restart = track & settled & deep_below
             coarse = track & settled & ~deep_below & (far_below | far_above)
             fine = track & ~restart & ~coarse
             present = acc >> 1
-            share = np.maximum(1, present >> shift)
+            share = np.where(far_below, np.maximum(1, present >> shift_below),
+                             np.maximum(floor_above, present >> shift_above))
             coarse_acc = np.clip(present + np.where(far_below, share, -share), 0, 255)
             fine_acc = np.clip(acc + np.where(dec, 1, -1) * np.where(wake_class == STRONG, 1, 2), 0, 511)
             restart_acc = np.clip(present + boost_step, 0, 255)
             acc = np.where(fine, fine_acc, np.where(coarse, 2 * coarse_acc, np.where(restart, 2 * restart_acc, acc)))
             up = np.where(coarse, far_below, dec)
-            lead = np.where(coarse, p + share, p)
+            lead = np.where(coarse, p + 2 * share, p)
             code = np.where(fine | coarse, np.clip((acc >> 1) + np.where(up, lead, -lead), 0, 255), code)
             code = np.where(restart, np.clip(restart_acc + boost_kick, 0, 255), code)
             state = np.where(restart, SEARCH, state)
@@ -361,16 +387,16 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             boosting = (state == SEARCH) & (boosting | restart)
 
             # READY rises at the first TRACK and holds through a restarted
-            # search. Until TRACK has seen its first "below", the bleed runs
-            # at code 0 while VOUT is above; after that "far above" at code 0
-            # arms it. It holds until the next "below". The boost device adds
-            # to it while VOUT is far above, and in the STRONG class until
-            # settled.
+            # search. TRACK is settled at its first turn from "above" to
+            # "below". Until then the bleed runs at code 0 while VOUT is
+            # above; after that "far above" at code 0 arms it. It holds until
+            # the next "below". The boost device adds to it while VOUT is far
+            # above.
             running = (state == SEARCH) | (state == TRACK)
             ready = running & (ready | (state == TRACK))
-            settled = running & (settled | (track & dec))
+            settled = running & (settled | (track & dec & ~last_track))
             bleed = running & ~dec & (bleed | ((far_above | ~settled) & (code == 0)))
-            boost = bleed & (far_above | (~settled & (wake_class == STRONG)))
+            boost = bleed & far_above
 
             entered = (state == TRACK) & (before != TRACK)
             track_time = np.where(entered, t, track_time)

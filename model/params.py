@@ -205,8 +205,9 @@ class Controller:
     step0 and kick are the SLOW class's step and kick, which the time-out also
     uses. Without light and mid every wake-up is SLOW, and the SLOW search
     starts from charge_code - step0 unless slow_acc is given. Once settled,
-    TRACK steps by max(1, acc >> shift) outside the window's inner edges and
-    restarts the search with boost_step and boost_kick below its deep edge.
+    TRACK steps by max(1, acc >> shift_below) below the window's inner edge
+    and by max(floor_above, acc >> shift_above) above it, the code leading by
+    twice the step plus p, and    restarts the search with boost_step and boost_kick below its deep edge.
     bleed_current and boost_current stand in for the pull-down's tables
     where a corner has none.
     """
@@ -225,7 +226,9 @@ class Controller:
     light_clocks: int = 0
     mid_clocks: int = 0
     boost_current: float = 0.0
-    shift: int = 2
+    shift_below: int = 2
+    shift_above: int = 3
+    floor_above: int = 4
     boost_step: int = 48
     boost_kick: int = 16
 
@@ -238,8 +241,10 @@ class Controller:
             raise ValueError("step0 and boost_step must be at least 1")
         if self.charge_clocks < 1:
             raise ValueError("charge_clocks must be at least 1")
-        if not 0 <= self.shift <= 7:
-            raise ValueError("shift must be from 0 to 7")
+        if not (0 <= self.shift_below <= 7 and 0 <= self.shift_above <= 7):
+            raise ValueError("shifts must be from 0 to 7")
+        if not 1 <= self.floor_above <= 63:
+            raise ValueError("floor_above must be from 1 to 63")
         if self.bleed_current < 0 or self.boost_current < 0:
             raise ValueError("bleed and boost currents must not be negative")
         if not self.strong_clocks <= self.light_clocks <= self.mid_clocks:
@@ -279,7 +284,9 @@ DESIGN = Controller(
     light_clocks=4,
     mid_clocks=6,
     boost_current=0.4e-3,
-    shift=2,
+    shift_below=2,
+    shift_above=3,
+    floor_above=4,
     boost_step=48,
     boost_kick=16,
 )

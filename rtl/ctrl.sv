@@ -7,7 +7,8 @@
 // LSB. Once settled, the window detector's flags take over outside its inner
 // edges: the code then moves by a share of itself each clock, and below the
 // deep edge the search restarts upward. "Far above" at code 0 arms the bleed
-// until the next "below". Registers update on the falling edge of the clock
+// until the next "below". TRACK is settled at its first turn from "above" to
+// "below". Registers update on the falling edge of the clock
 // gated by EN; in a settled TRACK inside the window only the accumulator, the
 // code, the decision and the window samples are clocked.
 
@@ -32,8 +33,11 @@ module ctrl #(
     parameter int SLOW_ACC = 146,
     parameter int SLOW_STEP = 12,
     parameter int SLOW_KICK = 12,
-    // outside the window: the share of the code, and the restarted search
-    parameter int SHIFT = 2,
+    // outside the window: the share of the code below and above it, the
+    // least share above, and the restarted search
+    parameter int SHIFT_BELOW = 2,
+    parameter int SHIFT_ABOVE = 3,
+    parameter int FLOOR_ABOVE = 4,
     parameter int BOOST_STEP = 48,
     parameter int BOOST_KICK = 16
 ) (
@@ -172,7 +176,12 @@ module ctrl #(
     assign {above_far, below_far, below_deep} = window;
     assign restart = (state == TRACK) && settled && below_deep;
     assign coarse = (state == TRACK) && settled && !below_deep && (above_far || below_far);
-    assign share = (acc >> SHIFT) == 0 ? 8'd1 : acc >> SHIFT;
+    // The share above is the smaller, against the cycle of R21 at the supply
+    // crossings, and has a floor, so that a released load reaches code 0 in a
+    // few clocks.
+    always_comb
+        if (below_far) share = (acc >> SHIFT_BELOW) == 0 ? 8'd1 : acc >> SHIFT_BELOW;
+        else share = (acc >> SHIFT_ABOVE) < 8'(FLOOR_ABOVE) ? 8'(FLOOR_ABOVE) : acc >> SHIFT_ABOVE;
 
     // SEARCH and TRACK share one walk: step is 1 throughout TRACK, and the
     // kick changes from the class kick to P.
@@ -195,7 +204,7 @@ module ctrl #(
             up = 1'b1;
         end else if (coarse) begin
             move = share;
-            lead = share + 8'(P);
+            lead = {share[6:0], 1'b0} + 8'(P);
             up = below_far;
         end else begin
             move = 8'(step_next);
@@ -206,7 +215,7 @@ module ctrl #(
     // A restarted search halves its step at every clock.
     assign step_next = (state == SEARCH && (dec != last || boosting) && step > 1) ? step >> 1 : step;
     assign running_next = (state_next == SEARCH) || (state_next == TRACK);
-    assign settled_next = running_next && (settled || (state == TRACK && dec));
+    assign settled_next = running_next && (settled || (state == TRACK && dec && !last));
 
     always_comb begin
         state_next = state;
@@ -285,7 +294,7 @@ module ctrl #(
         end
     end
 
-    // Until TRACK has seen its first "below" the bleed runs at code 0 while
+    // Until TRACK has turned from "above" to "below" the bleed runs at code 0 while
     // VOUT is above, and after that "far above" at code 0 arms it. It holds
     // until the next "below".
     assign bleed_next = running_next && !dec
@@ -333,10 +342,9 @@ module ctrl #(
             boosting <= (state_next == SEARCH) && (boosting || restart);
             // The control clock stops in a settled TRACK only with bleed low
             // and no flag, so bleed and boost are never left on. The boost
-            // adds to the bleed while VOUT is far above, and in the STRONG
-            // class until settled.
+            // adds to the bleed while VOUT is far above.
             bleed <= bleed_next;
-            boost <= bleed_next && (above_far || (!settled_next && class_next == STRONG));
+            boost <= bleed_next && above_far;
         end
 
     // window flags, sampled on the latch's edge

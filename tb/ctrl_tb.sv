@@ -22,9 +22,18 @@ module ctrl_tb;
     localparam int CLASS_KICK[4] = '{12, 24, 16, 16};
 
     // outside the window
-    localparam int SHIFT = 2;
+    localparam int SHIFT_BELOW = 2;
+    localparam int SHIFT_ABOVE = 3;
+    localparam int FLOOR_ABOVE = 4;
     localparam int BOOST_STEP = 48;
     localparam int BOOST_KICK = 16;
+
+    // the share of a code-set step: a quarter of the accumulator below the
+    // window, at least 1, and an eighth above it, at least FLOOR_ABOVE
+    function automatic int coarse_share(input int from, input bit up);
+        if (up) return from >> SHIFT_BELOW > 1 ? from >> SHIFT_BELOW : 1;
+        return from >> SHIFT_ABOVE > FLOOR_ABOVE ? from >> SHIFT_ABOVE : FLOOR_ABOVE;
+    endfunction
 
     // plant
     localparam real VREF = 0.9;
@@ -355,9 +364,9 @@ module ctrl_tb;
                         next_acc = clamp(m_acc + BOOST_STEP, 0, 255);
                         next_code = clamp(next_acc + BOOST_KICK, 0, 255);
                     end else if (coarse) begin
-                        share = m_acc >> SHIFT > 1 ? m_acc >> SHIFT : 1;
+                        share = coarse_share(m_acc, below);
                         next_acc = clamp(m_acc + (below ? share : -share), 0, 255);
-                        next_code = clamp(next_acc + (below ? share + P : -(share + P)), 0, 255);
+                        next_code = clamp(next_acc + (below ? 2 * share + P : -(2 * share + P)), 0, 255);
                     end else if (m_class == STRONG) begin
                         walked = clamp(2 * m_acc + m_half + (d ? 1 : -1), 0, 511);
                         next_acc = walked >> 1;
@@ -375,10 +384,10 @@ module ctrl_tb;
             endcase
 
         running = next_state == SEARCH || next_state == TRACK;
-        next_settled = running && (m_settled || (m_state == TRACK && d));
+        next_settled = running && (m_settled || (m_state == TRACK && d && !m_last));
         next_bleed = running && !d && (m_bleed || ((above || !next_settled) && next_code == 0));
         m_bleed = next_bleed;
-        m_boost = next_bleed && (above || (!next_settled && next_class == STRONG));
+        m_boost = next_bleed && above;
         m_ready = next_state == TRACK || (m_ready && next_state == SEARCH);
         m_boosting = next_state == SEARCH && (m_boosting || restart);
         m_pd = next_state == OFF;
@@ -516,15 +525,15 @@ module ctrl_tb;
         walk_on = 1'b1;
     endtask
 
-    // The accumulator moves by max(1, acc >> SHIFT) toward the reference, and
-    // the code leads it by that share plus P.
+    // The accumulator moves by its share toward the reference, and the code
+    // leads it by twice that share plus P.
     task automatic check_coarse();
         bit    up = pre_window[1];
         string direction = up ? "up" : "down";
         int    share, expect_acc, expect_code;
-        share = pre_acc >> SHIFT > 1 ? pre_acc >> SHIFT : 1;
+        share = coarse_share(pre_acc, up);
         expect_acc = clamp(pre_acc + (up ? share : -share), 0, 255);
-        expect_code = clamp(expect_acc + (up ? share + P : -(share + P)), 0, 255);
+        expect_code = clamp(expect_acc + (up ? 2 * share + P : -(2 * share + P)), 0, 255);
         if (int'(dut.state) != TRACK || int'(dut.acc) != expect_acc || int'(dut.half) != 0
             || int'(sw) != expect_code)
             fail($sformatf("code-set step %s from acc %0d gave state %0d, acc %0d.%0d and code %0d, expected a move of %0d to %0d and code %0d",
@@ -862,9 +871,13 @@ module ctrl_tb;
         load_amps = load;
         restart_metrics(settle * CLOCK_NS, settle * CLOCK_NS + WINDOW_NS);
         while ($realtime - t_ref < settle * CLOCK_NS + WINDOW_NS) clocks(1);
-        if (judge)
+        if (judge) begin
+            // a listed step is named by its case and load
+            listed_key = $sformatf("%s:step_%.2fma", case_name, load * 1e3);
+            case_ran[listed_key] = 1'b1;
             judge_window($sformatf("%.2f mA, after %0d clocks", load * 1e3, settle), target_code(load, 1'b0));
-        else
+            listed_key = "";
+        end else
             $display("  %.2f mA for %0d clocks: code %0d to %0d at the end", load * 1e3, settle + 40,
                      window_cmin, window_cmax);
     endtask
