@@ -593,3 +593,62 @@ the third revision. The next steps are the loop model at the supply
 crossings, a coarse step without the lead (or a smaller share) checked there
 first, and a no-load end of the wake-up search that leaves VOUT within the
 band.
+
+The window cycle at the high supply, and the no-load rest above the band
+------------------------------------------------------------------------
+
+Cause, cycle. The loop model got load stairs (``later_steps`` of a case) and
+was run on the error bench's stairs at every corner and supply, each corner's
+unit and pull-down tables taken from the model bench runs at that supply and
+its comparator and window from the runs of the sign-off of 076f5bf. It shows
+the same cycle as the transistors at slow_cold and 1.32 V (251 mV on the 2 mA
+stair, against 209 mV on the transistors), and one more at slow_hot and
+1.32 V on the 4 mA stair (382 mV). At 1.32 V a pass unit has 0.42 V across it
+at 0.9 V and is nearly a current source, so the array gives no damping, while
+the slow comparator and window add the longest delay. Trials, worst stair
+ripple over the 15 corner and supply points:
+
+- the step without its lead: worse (up to 501 mV), the lead is the damping;
+- an eighth of the code in both directions: 38 mV, but the 4 to 0.2 mA step
+  into 2 nF took up to 3.01 us at slow_hot and 1.08 V (row: 3 us);
+- an eighth below the window and a quarter above: still 445 mV at slow_hot
+  and 1.32 V, so the step down is the one that starts the cycle;
+- a quarter below and an eighth above: no stair above 40 mV.
+
+Fix, cycle: the step above the window is max(4, acc >> 3), below it stays
+max(1, acc >> 2), and the code leads the accumulator by twice the step plus
+P. The floor of 4 takes a released load to code 0 in a few clocks (4 to
+0.2 mA into 2 nF: at most 2.51 us, was 3.01 us with a floor of 1), and the
+doubled lead brings the 0.2 to 4 mA step at slow_cold and 1.32 V in at
+0.92 us (2.61 us with a lead of one step). The stairs stay below 45 mV at
+every corner and supply with the comparator and window delays scaled by 0.8
+and 1.25 (53 mV at 1.5), where the fourth revision's steps cycle at 411 mV
+already at 1.25.
+
+Cause, rest above the band. With no load the correct code is 0, and only the
+1 uA of the sense inverter discharges the output, so VOUT stays wherever the
+last step left it. The wake-up search hands over to TRACK while VOUT is still
+falling through the reference, TRACK's first decision is "below", and the
+loop counted itself settled at once. The walk down from the search's last
+code then carried VOUT 30 to 50 mV above the reference, inside the window,
+where the settled rules no longer run the bleed. The boost that ran with the
+bleed in the STRONG class before settling also took VOUT 60 mV below the
+reference, and the walk back overshot.
+
+Fix, rest: TRACK is settled at its first turn from "above" to "below", so
+the bleed runs at code 0 while VOUT is above until then, and the boost runs
+only while VOUT is far above. In the model every no-load wake-up then ends
+within 15 mV of the reference at every corner and supply. Into 1 nF the
+band is held from at most 1.89 us at a corner's own supply (slow_cold), and
+from 4.38 us at slow_cold and 1.32 V; into 2 nF from at most 2.63 us at a
+corner's own supply.
+
+Tried and not taken: a counter that arms the bleed after 16 or 32 "above"
+decisions at code 0. It holds the band at no load, but turns the no-load
+state into a cycle of bleed and walk with 20 to 40 mV of ripple and 10 to
+50 uA through the array, which the quiescent row (30 uA at typ) cannot carry.
+Clearing the accumulator while the bleed runs gave a larger light-load
+ripple at slow_cold and 1.2 V (56 mV on the 0.2 mA stair).
+
+The logic bench's code-set case now cycles after its step to code 200 on the
+typical plant (7.74 mA, beyond the specification's 4 mA), and is listed.

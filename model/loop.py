@@ -377,7 +377,9 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             restart_acc = np.clip(present + boost_step, 0, 255)
             acc = np.where(fine, fine_acc, np.where(coarse, 2 * coarse_acc, np.where(restart, 2 * restart_acc, acc)))
             up = np.where(coarse, far_below, dec)
-            lead = np.where(coarse, p + 2 * share, p)
+            # the floor above moves the accumulator, but does not lead the code
+            lead_share = np.where(far_below, share, present >> shift_above)
+            lead = np.where(coarse, p + 2 * lead_share, p)
             code = np.where(fine | coarse, np.clip((acc >> 1) + np.where(up, lead, -lead), 0, 255), code)
             code = np.where(restart, np.clip(restart_acc + boost_kick, 0, 255), code)
             state = np.where(restart, SEARCH, state)

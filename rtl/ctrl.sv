@@ -130,7 +130,7 @@ module ctrl #(
     logic                  half_next;
     logic                  forced, settled_next, bleed_next, running_next;
     logic                  above_far, below_far, below_deep, restart, coarse;
-    logic [7:0]            share, move, lead;
+    logic [7:0]            share, lead_share, move, lead;
     logic                  up;
     class_t                leave_class, class_next;
     logic [STEP_BITS-1:0]  class_step;
@@ -177,11 +177,17 @@ module ctrl #(
     assign restart = (state == TRACK) && settled && below_deep;
     assign coarse = (state == TRACK) && settled && !below_deep && (above_far || below_far);
     // The share above is the smaller, against the cycle of R21 at the supply
-    // crossings, and has a floor, so that a released load reaches code 0 in a
-    // few clocks.
+    // crossings. It moves the accumulator by at least FLOOR_ABOVE, so that a
+    // released load drains it in a few clocks, but the floor does not lead
+    // the code, which would leave the accumulator stale above code 0.
     always_comb
-        if (below_far) share = (acc >> SHIFT_BELOW) == 0 ? 8'd1 : acc >> SHIFT_BELOW;
-        else share = (acc >> SHIFT_ABOVE) < 8'(FLOOR_ABOVE) ? 8'(FLOOR_ABOVE) : acc >> SHIFT_ABOVE;
+        if (below_far) begin
+            share = (acc >> SHIFT_BELOW) == 0 ? 8'd1 : acc >> SHIFT_BELOW;
+            lead_share = share;
+        end else begin
+            share = (acc >> SHIFT_ABOVE) < 8'(FLOOR_ABOVE) ? 8'(FLOOR_ABOVE) : acc >> SHIFT_ABOVE;
+            lead_share = acc >> SHIFT_ABOVE;
+        end
 
     // SEARCH and TRACK share one walk: step is 1 throughout TRACK, and the
     // kick changes from the class kick to P.
@@ -204,7 +210,7 @@ module ctrl #(
             up = 1'b1;
         end else if (coarse) begin
             move = share;
-            lead = {share[6:0], 1'b0} + 8'(P);
+            lead = {lead_share[6:0], 1'b0} + 8'(P);
             up = below_far;
         end else begin
             move = 8'(step_next);

@@ -366,7 +366,7 @@ module ctrl_tb;
                     end else if (coarse) begin
                         share = coarse_share(m_acc, below);
                         next_acc = clamp(m_acc + (below ? share : -share), 0, 255);
-                        next_code = clamp(next_acc + (below ? 2 * share + P : -(2 * share + P)), 0, 255);
+                        next_code = clamp(next_acc + (below ? 2 * share + P : -(2 * (m_acc >> SHIFT_ABOVE) + P)), 0, 255);
                     end else if (m_class == STRONG) begin
                         walked = clamp(2 * m_acc + m_half + (d ? 1 : -1), 0, 511);
                         next_acc = walked >> 1;
@@ -526,14 +526,14 @@ module ctrl_tb;
     endtask
 
     // The accumulator moves by its share toward the reference, and the code
-    // leads it by twice that share plus P.
+    // leads it by twice that share plus P, above the window without the floor.
     task automatic check_coarse();
         bit    up = pre_window[1];
         string direction = up ? "up" : "down";
         int    share, expect_acc, expect_code;
         share = coarse_share(pre_acc, up);
         expect_acc = clamp(pre_acc + (up ? share : -share), 0, 255);
-        expect_code = clamp(expect_acc + (up ? 2 * share + P : -(2 * share + P)), 0, 255);
+        expect_code = clamp(expect_acc + (up ? 2 * share + P : -(2 * (pre_acc >> SHIFT_ABOVE) + P)), 0, 255);
         if (int'(dut.state) != TRACK || int'(dut.acc) != expect_acc || int'(dut.half) != 0
             || int'(sw) != expect_code)
             fail($sformatf("code-set step %s from acc %0d gave state %0d, acc %0d.%0d and code %0d, expected a move of %0d to %0d and code %0d",
