@@ -579,22 +579,32 @@ search from the charge-time classes still reaches the band sooner than any
 search steered by the flags, and the flags act only once TRACK has seen its
 first "below".
 
-Outside the inner edges the accumulator moves by a quarter of itself each
-clock (at least one code), so the step is a fixed share of the load current
-and never grows with time, which design review R21 asks for. The code leads
-the accumulator by that share plus P, so re-entering the window takes the
-share back at once. From a light load a quarter of the code is too slow (R28):
+Outside the inner edges the accumulator moves by a share of itself each
+clock, so the step is a fixed share of the load current and never grows with
+time, which design review R21 asks for. Below the window the share is a
+quarter (at least one code) and the code leads the accumulator by twice the
+share plus P; above it the share is an eighth, at least 4 codes, and the code
+leads by twice the eighth plus P, without the floor. Re-entering the window
+takes the lead back at once. The smaller share above keeps the loop out of
+the R21 cycle at the high supply (see "Supply crossings" below), and its
+floor drains the accumulator of a released load in a few clocks. From a light load a quarter of the code is too slow (R28):
 from code 11 at slow_hot it takes about 25 clocks to reach the 4 mA code, and
 2 nF empties meanwhile. Below the deep edge the search therefore restarts
 upward from the present code with a step of 48 and a kick of 16, halving its
 step at every clock so that its whole travel is bounded (48 + 24 + ... + 1
 codes), and hands back to TRACK at step 1. READY stays high through it.
 
-After the first "below", "far above" at code 0 arms the bleed, which holds
-until the main comparator's next "below" (R22). The boost NMOS adds to it
-while VOUT is beyond the upper edge, so a release from a heavy load is taken
-down at 0.6 mA and the last 60 mV at 0.2 mA, which leaves less undershoot
-when the bleed stops.
+TRACK counts as settled at its first turn from "above" to "below". Until
+then the bleed runs at code 0 while VOUT is above, as in the third revision;
+after it, "far above" at code 0 arms the bleed, which holds until the main
+comparator's next "below" (R22). The boost NMOS adds to it only while VOUT is
+beyond the upper edge, so a release from a heavy load is taken down at 0.6 mA
+and the last 60 mV at 0.2 mA, which leaves less undershoot when the bleed
+stops. The first cut counted TRACK as settled at its first "below" and ran
+the boost in the STRONG class until then; a wake-up with no load then handed
+over to TRACK while VOUT was still falling through the reference, counted
+itself settled, and walked down to code 0 with VOUT 30 to 50 mV above the
+reference, where it rested (design notes).
 
 Model cases
 ~~~~~~~~~~~
@@ -627,16 +637,39 @@ Several schemes were tried in the loop model first, on the hand-typed edges of
   "below", took the wake-up at 2 mA to as much as 1.3 us. Arming it only once
   settled kept the third revision's wake-up.
 
-The stretch row wakeup_noload stays open. With no load the search ends with
-code 0 inside the window and VOUT 20 to 45 mV above the reference, where the
-flags do not arm the bleed, and only the sense inverter discharges it. Three
-attempts were recorded in the model: ending the search at the bleed's first
-"below" and handing over to TRACK at code 0 gave 0.6 to 0.9 us with no load
-but 2.3 to 2.7 us at 0.5 to 1 mA into 1 nF at typ and slow_hot; limiting that
-to the STRONG class left 2.4 us at 1 mA at fast_cold and fast_hot; a STRONG
-kick of 4 or 8 in place of 16 still left fast_hot or typ above the band. The
-lever left is an inner edge above that is close to the 20 mV band, which the
-steady cycle at the fast corners (up to 38 mV peak to peak) does not allow.
+With no load the first cut's search ended with code 0 inside the window and
+VOUT 20 to 45 mV above the reference, where the flags do not arm the bleed,
+and only the sense inverter discharges it. Three attempts were recorded in
+the model before the settling rule changed: ending the search at the bleed's
+first "below" and handing over to TRACK at code 0 gave 0.6 to 0.9 us with no
+load but 2.3 to 2.7 us at 0.5 to 1 mA into 1 nF at typ and slow_hot; limiting
+that to the STRONG class left 2.4 us at 1 mA at fast_cold and fast_hot; a
+STRONG kick of 4 or 8 in place of 16 still left fast_hot or typ above the
+band. The fourth attempt is the settling rule above, with the boost only
+while far above, which leaves every wake-up with no load in the model within
+15 mV of the reference.
+
+Supply crossings
+~~~~~~~~~~~~~~~~
+
+The first cut's shares (a quarter both ways, the code leading by one share
+plus P) were chosen on each corner at its own supply, and the first CI run
+cycled at slow_cold and 1.32 V (design notes). The loop model now runs the
+error bench's stairs (0.2, 0.5, 1, 2 and 4 mA, 4 us each after a wake-up at
+0.2 mA into 1 nF) as one case, and the records (``make model-records``) hold
+its ripple on every stair at every corner and supply. Trials of the shares,
+worst stair ripple over the 15 corners and supplies, each with its weak
+point:
+
+- a quarter both ways, lead of one share plus P (the first cut): 382 mV;
+- no lead: 501 mV;
+- an eighth both ways: 38 mV, but the 4 to 0.2 mA step into 2 nF took
+  3.01 us at slow_hot and 1.08 V;
+- an eighth below and a quarter above: 445 mV;
+- a quarter below, an eighth above, a lead of twice the share plus P and a
+  floor of 4 above (taken, with the floor out of the lead): 45 mV at
+  slow_cold and 1.2 V on the 0.2 mA stair, just after the wake-up, and 53 mV
+  with every comparator and window delay scaled by 1.5.
 
 Logic bench and flow
 --------------------

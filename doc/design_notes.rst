@@ -615,12 +615,13 @@ ripple over the 15 corner and supply points:
   and 1.32 V, so the step down is the one that starts the cycle;
 - a quarter below and an eighth above: no stair above 40 mV.
 
-Fix, cycle: the step above the window is max(4, acc >> 3), below it stays
-max(1, acc >> 2), and the code leads the accumulator by twice the step plus
-P. The floor of 4 takes a released load to code 0 in a few clocks (4 to
-0.2 mA into 2 nF: at most 2.51 us, was 3.01 us with a floor of 1), and the
-doubled lead brings the 0.2 to 4 mA step at slow_cold and 1.32 V in at
-0.92 us (2.61 us with a lead of one step). The stairs stay below 45 mV at
+Fix, cycle: above the window the accumulator moves by max(4, acc >> 3) and
+the code leads it by 2 (acc >> 3) + P; below it the accumulator moves by
+max(1, acc >> 2) and the code leads it by twice that plus P. The floor of 4
+drains the accumulator of a released load in a few clocks (4 to 0.2 mA into
+2 nF: at most 2.55 us, was 3.01 us with a floor of 1), and the doubled lead
+brings the 0.2 to 4 mA step at slow_cold and 1.32 V in at 0.92 us (2.61 us
+with a lead of one step). The stairs stay below 45 mV at
 every corner and supply with the comparator and window delays scaled by 0.8
 and 1.25 (53 mV at 1.5), where the fourth revision's steps cycle at 411 mV
 already at 1.25.
@@ -652,3 +653,14 @@ ripple at slow_cold and 1.2 V (56 mV on the 0.2 mA stair).
 
 The logic bench's code-set case now cycles after its step to code 200 on the
 typical plant (7.74 mA, beyond the specification's 4 mA), and is listed.
+
+A first cut let the floor lead the code as well (2 max(4, acc >> 3) + P).
+On the transistors a 1 mA load released at fast_cold then took the code from
+11 to 0 in one step with the accumulator still near 7; once "far above"
+cleared, the walk raised the code to 2 while the bleed ran, and after the
+first "below" to 6, which left VOUT resting at 0.936 V: release_to_zero took
+4.78 us (signoff sim signoff/dldo.toml release --corner fast_cold, on
+e80fb94). Clearing the accumulator whenever such a step reached code 0 was
+tried next and lost the load: the logic bench's 1.5 to 1 mA step at fast_cold
+then cycled between codes 0 and 91. Without the floor in the lead the code
+reaches 0 only as the accumulator does.

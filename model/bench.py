@@ -35,6 +35,12 @@ RIPPLE_STOP = 10e-6
 RIPPLE_WINDOW = (8e-6, 10e-6)
 NOISE_SEED = 1
 
+# the error bench's stairs: woken at the first load with EN at 110 ns, each
+# load held until its end, ripple and error taken over the last 2 us of each
+STAIR_LOADS = (0.2e-3, 0.5e-3, 1e-3, 2e-3, 4e-3)
+STAIR_ENDS = (4.5e-6, 8.5e-6, 12.5e-6, 16.5e-6, 20.5e-6)
+STAIR_MEASURED = 2e-6
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -131,6 +137,21 @@ def error_and_ripple(corner, loads, stop=RIPPLE_STOP, window=RIPPLE_WINDOW):
     error = figures.mean_error(run.time, run.vout, *window)
     ripple = figures.ripple(run.time, run.vout, *window)
     return np.asarray(error), np.asarray(ripple)
+
+
+def stairs(corner):
+    """Mean error and ripple (V) on each stair of the error bench, into 1 nF, trip noise seeded.
+
+    The model's EN rises at t = 0, so every time of the bench is taken 110 ns earlier.
+    """
+    ends = [end - WAKE_ENABLE for end in STAIR_ENDS]
+    case = loop.Case(corner, params.DESIGN, RIPPLE_CAPACITANCE, STAIR_LOADS[0],
+                     step_load=STAIR_LOADS[1], step_time=ends[0],
+                     later_steps=tuple(zip(ends[1:-1], STAIR_LOADS[2:])))
+    run = loop.simulate([case], ends[-1], seed=NOISE_SEED)
+    error = [float(figures.mean_error(run.time, run.vout[0], end - STAIR_MEASURED, end)) for end in ends]
+    ripple = [float(figures.ripple(run.time, run.vout[0], end - STAIR_MEASURED, end)) for end in ends]
+    return np.array(error), np.array(ripple)
 
 
 def ripple_estimate(corner):

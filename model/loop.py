@@ -393,12 +393,12 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             # "below". Until then the bleed runs at code 0 while VOUT is
             # above; after that "far above" at code 0 arms it. It holds until
             # the next "below". The boost device adds to it while VOUT is far
-            # above.
+            # above, and in the STRONG class's search before settling.
             running = (state == SEARCH) | (state == TRACK)
             ready = running & (ready | (state == TRACK))
             settled = running & (settled | (track & dec & ~last_track))
             bleed = running & ~dec & (bleed | ((far_above | ~settled) & (code == 0)))
-            boost = bleed & far_above
+            boost = bleed & (far_above | (~settled & (wake_class == STRONG) & (state == SEARCH)))
 
             entered = (state == TRACK) & (before != TRACK)
             track_time = np.where(entered, t, track_time)

@@ -166,6 +166,8 @@ class Records:
     error: dict
     ripple: dict
     wake: dict
+    stair_error: dict
+    stair_ripple: dict
     loads: np.ndarray = dataclasses.field(default_factory=lambda: ERROR_LOADS.copy())
     wake_loads: np.ndarray = dataclasses.field(default_factory=lambda: WAKE_LOADS.copy())
     capacitances: tuple = WAKE_CAPACITANCES
@@ -175,12 +177,15 @@ def make_records(corners):
     error = {}
     ripple = {}
     wake = {}
+    stair_error = {}
+    stair_ripple = {}
     for name in params.CORNERS:
         for supply in SUPPLIES:
             corner = corners[(name, _supply_key(supply))]
             error[name, supply], ripple[name, supply] = error_ripple(corner)
+            stair_error[name, supply], stair_ripple[name, supply] = bench.stairs(corner)
         wake[name] = wake_times(corners[(name, _supply_key(params.CORNER_SUPPLY[name]))])
-    return Records(error, ripple, wake)
+    return Records(error, ripple, wake, stair_error, stair_ripple)
 
 
 # Summary
@@ -236,6 +241,8 @@ def summary(records):
                                    for name, table in records.wake.items()}, [2e-3]),
         "error_misses": misses(records.error, loads, ERROR_LIMIT, magnitude=True),
         "ripple_misses": misses(records.ripple, loads, RIPPLE_LIMIT),
+        "stair_error_misses": misses(records.stair_error, bench.STAIR_LOADS, ERROR_LIMIT, magnitude=True),
+        "stair_ripple_misses": misses(records.stair_ripple, bench.STAIR_LOADS, RIPPLE_LIMIT),
         "never": never,
     }
 
@@ -342,6 +349,10 @@ def write_rst(path, records, run, tree):
         failures.append(f"the mean error is {_mv(value)} mV at {name}, {supply:g} V, {load * 1e3:.1f} mA")
     for name, supply, load, value in found["ripple_misses"]:
         failures.append(f"the ripple estimate is {_mv(value)} mV at {name}, {supply:g} V, {load * 1e3:.1f} mA")
+    for name, supply, load, value in found["stair_error_misses"]:
+        failures.append(f"the mean error on the {load * 1e3:g} mA stair is {_mv(value)} mV at {name}, {supply:g} V")
+    for name, supply, load, value in found["stair_ripple_misses"]:
+        failures.append(f"the ripple on the {load * 1e3:g} mA stair is {_mv(value)} mV at {name}, {supply:g} V")
     for name, capacitance, load in found["never"]:
         failures.append(f"the wake-up never holds the band at {name}, {capacitance * 1e9:g} nF, {load * 1e3:.1f} mA")
     if failures:
@@ -350,7 +361,7 @@ def write_rst(path, records, run, tree):
     else:
         lines += [
             "No point from 0.2 to 4 mA misses the 25 mV error or the 50 mV ripple limit,",
-            "and every wake-up holds the band.",
+            "on a single load or on the stairs, and every wake-up holds the band.",
         ]
     lines += ["", f".. image:: {PNG_NAME}", "", ""]
 
@@ -372,6 +383,27 @@ def write_rst(path, records, run, tree):
         lines += _simple_table(("Load (mA)", *supplies, *supplies), rows,
                                spans=(("", 1), ("Mean error (mV)", 3), ("Ripple estimate (mV)", 3)))
         lines.append("")
+
+    ends = ", ".join(f"{end * 1e6:g}" for end in bench.STAIR_ENDS)
+    lines += [
+        "Stairs of the error bench",
+        "-------------------------",
+        "",
+        "The error bench's load profile as one case into 1 nF: woken at 0.2 mA, then 0.5, 1, 2",
+        f"and 4 mA, each stair ending at {ends} us after the bench's start (EN at 110 ns),",
+        f"with the mean error and ripple estimate over the last {bench.STAIR_MEASURED * 1e6:g} us "
+        f"of each stair, trip noise seed {seed}.",
+        "",
+    ]
+    stair_header = ("Corner", "Supply (V)", *(f"{load * 1e3:g}" for load in bench.STAIR_LOADS),
+                    *(f"{load * 1e3:g}" for load in bench.STAIR_LOADS))
+    count = len(bench.STAIR_LOADS)
+    rows = [(name, f"{supply:g}", *(_mv(value) for value in records.stair_error[name, supply]),
+             *(_mv(value) for value in records.stair_ripple[name, supply]))
+            for name in params.CORNERS for supply in SUPPLIES]
+    lines += _simple_table(stair_header, rows, spans=(("", 2), ("Mean error (mV) by stair (mA)", count),
+                                                       ("Ripple estimate (mV) by stair (mA)", count)))
+    lines.append("")
 
     lines += [
         "Wake-up time",
@@ -471,6 +503,10 @@ def main(argv=None):
         print(f"FAIL mean error {_mv(value)} mV at {name}, {supply:g} V, {load * 1e3:.1f} mA")
     for name, supply, load, value in found["ripple_misses"]:
         print(f"FAIL ripple estimate {_mv(value)} mV at {name}, {supply:g} V, {load * 1e3:.1f} mA")
+    for name, supply, load, value in found["stair_error_misses"]:
+        print(f"FAIL stair mean error {_mv(value)} mV at {name}, {supply:g} V, {load * 1e3:g} mA stair")
+    for name, supply, load, value in found["stair_ripple_misses"]:
+        print(f"FAIL stair ripple estimate {_mv(value)} mV at {name}, {supply:g} V, {load * 1e3:g} mA stair")
     for name, capacitance, load in found["never"]:
         print(f"FAIL wake-up never at {name}, {capacitance * 1e9:g} nF, {load * 1e3:.1f} mA")
     print(f"wrote {args.output / RST_NAME} and {args.output / PNG_NAME}")

@@ -348,9 +348,12 @@ module ctrl #(
             boosting <= (state_next == SEARCH) && (boosting || restart);
             // The control clock stops in a settled TRACK only with bleed low
             // and no flag, so bleed and boost are never left on. The boost
-            // adds to the bleed while VOUT is far above.
+            // adds to the bleed while VOUT is far above, and in the STRONG
+            // class's search after CHARGE, where it must not wait for the
+            // flag on the fast charge ramp.
             bleed <= bleed_next;
-            boost <= bleed_next && above_far;
+            boost <= bleed_next && (above_far || (!settled_next && class_next == STRONG
+                                                  && state_next == SEARCH));
         end
 
     // window flags, sampled on the latch's edge

@@ -387,7 +387,7 @@ module ctrl_tb;
         next_settled = running && (m_settled || (m_state == TRACK && d && !m_last));
         next_bleed = running && !d && (m_bleed || ((above || !next_settled) && next_code == 0));
         m_bleed = next_bleed;
-        m_boost = next_bleed && above;
+        m_boost = next_bleed && (above || (!next_settled && next_class == STRONG && next_state == SEARCH));
         m_ready = next_state == TRACK || (m_ready && next_state == SEARCH);
         m_boosting = next_state == SEARCH && (m_boosting || restart);
         m_pd = next_state == OFF;

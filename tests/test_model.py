@@ -355,3 +355,17 @@ def test_flag_edge_interpolates_and_needs_a_crossing():
     assert blocks.flag_edge(volts, 1.2 - flag, 0.6, False) == pytest.approx(0.975)
     assert blocks.flag_edge(volts, np.zeros(volts.size), 0.6, True) is None
     assert blocks.flag_edge(volts, np.full(volts.size, 1.2), 0.6, True) is None
+
+
+def test_later_steps_follow_one_another():
+    # A stair of 0.5 then 1 mA after 0.2 mA ends on the code of 1 mA, and a
+    # later step must follow the one before it in time
+    corner = params.corner("typ")
+    plain = loop.Case(corner, params.DESIGN, 1e-9, 0.2e-3, step_load=1e-3, step_time=3e-6)
+    stair = loop.Case(corner, params.DESIGN, 1e-9, 0.2e-3, step_load=0.5e-3, step_time=2e-6,
+                      later_steps=((3e-6, 1e-3),))
+    run = loop.simulate([plain, stair], 8e-6)
+    assert abs(int(run.code[0, -1]) - int(run.code[1, -1])) <= 6
+    with pytest.raises(ValueError):
+        loop.simulate([loop.Case(corner, params.DESIGN, 1e-9, 0.2e-3, step_load=0.5e-3, step_time=2e-6,
+                                 later_steps=((1e-6, 1e-3),))], 4e-6)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import params, records  # noqa: E402
+from model import bench, params, records  # noqa: E402
 
 
 def flat_record(name="typ", supply=1.2, offset=0.0, noise=0.0):
@@ -141,7 +141,10 @@ def known_records():
     ripple["fast_cold", 1.08][30] = 45.5e-3
     wake = {name: np.full((3, records.WAKE_LOADS.size), 1.2e-6) for name in params.CORNERS}
     wake["typ"][2, 0] = np.nan
-    return records.Records(error, ripple, wake)
+    stair_error = {key: np.full(5, 2e-3) for key in error}
+    stair_ripple = {key: np.full(5, 30e-3) for key in error}
+    stair_ripple["slow_cold", 1.32][3] = 60e-3
+    return records.Records(error, ripple, wake, stair_error, stair_ripple)
 
 
 def test_summary_finds_worst_and_misses():
@@ -153,6 +156,8 @@ def test_summary_finds_worst_and_misses():
     assert found["ripple"][1][:2] == ("fast_cold", 1.08)
     assert len(found["error_misses"]) == 1 and not found["ripple_misses"]
     assert found["never"] == [("typ", 2e-9, 0.0)]
+    assert not found["stair_error_misses"]
+    assert [miss[:3] for miss in found["stair_ripple_misses"]] == [("slow_cold", 1.32, 2e-3)]
 
 
 def test_document_tables(tmp_path):
@@ -167,3 +172,15 @@ def test_document_tables(tmp_path):
     assert row.split() == ["1.2", "1.0", "1.0", "-31.4", "20.0", "20.0", "20.0"]
     assert any("never" in line and line.startswith("0.0") for line in lines)
     assert any("-31.4 mV at slow_hot, 1.32 V, 1.2 mA" in line for line in lines)
+    assert any("the ripple on the 2 mA stair is 60.0 mV at slow_cold, 1.32 V" in line for line in lines)
+    stairs = lines[lines.index("Stairs of the error bench"):]
+    row = next(line for line in stairs if line.startswith("slow_cold  1.32"))
+    assert row.split() == ["slow_cold", "1.32", *["2.0"] * 5, "30.0", "30.0", "30.0", "60.0", "30.0"]
+
+
+def test_stairs_follow_the_error_bench():
+    # one case with the bench's four later loads; the ripple is read on every stair
+    corner = records.corner_from_record(flat_record())
+    error, ripple = bench.stairs(corner)
+    assert error.shape == ripple.shape == (5,)
+    assert np.all(np.isfinite(ripple)) and np.all(ripple > 0)
