@@ -597,11 +597,13 @@ codes), and hands back to TRACK at step 1. READY stays high through it.
 TRACK counts as settled at its first turn from "above" to "below". Until
 then the bleed runs at code 0 while VOUT is above, as in the third revision;
 after it, "far above" at code 0 arms the bleed, which holds until the main
-comparator's next "below" (R22). The boost NMOS adds to it only while VOUT is
+comparator's next "below" (R22). The boost NMOS adds to it while VOUT is
 beyond the upper edge, so a release from a heavy load is taken down at 0.6 mA
 and the last 60 mV at 0.2 mA, which leaves less undershoot when the bleed
-stops. The first cut counted TRACK as settled at its first "below" and ran
-the boost in the STRONG class until then; a wake-up with no load then handed
+stops; in the STRONG class it also runs in the search after CHARGE, which
+must not wait for the flag on the fast charge ramp. The first cut counted
+TRACK as settled at its first "below" and ran the boost in the STRONG class
+until then, in TRACK as well; a wake-up with no load then handed
 over to TRACK while VOUT was still falling through the reference, counted
 itself settled, and walked down to code 0 with VOUT 30 to 50 mV above the
 reference, where it rested (design notes).
@@ -684,12 +686,15 @@ TEST entry and exit. ``scripts/logic_bench.py`` builds and runs it and the
 Icarus reset test (``tb/ctrl_reset_tb.sv``, every output bit counted while X
 or Z), and prints ``failures``, ``reset_unknowns`` and ``listed_misses``.
 
-Two groups of checks miss and are listed in
+Three groups of checks miss and are listed in
 ``tests/cases/logic_listed_misses.txt``. The first cut's check that TRACK
 starts within 4 codes of the target misses in 25 wake-ups by 8 to 25 codes,
-because the classes leave that much to TRACK. Three light-load wake-ups on
-the flat plant are taken for heavy loads (see the design notes), and miss 7
-regulation checks. A listed case that stops missing fails the bench.
+because the classes leave that much to TRACK. Two light-load wake-ups on
+the flat plant are taken for heavy loads (see the design notes), and miss 6
+regulation checks. The code-set case's step to code 200 on the typical plant
+(7.74 mA, beyond the specification's 4 mA) cycles between the window's edges
+with the fourth revision's shares and lead, and misses 2 regulation checks. A
+listed case that stops missing fails the bench.
 
 ``scripts/flow.py`` runs the controller through the stock OpenROAD flow
 (``flow/ctrl``) with the kit's slow and fast Liberty and a 5% derate, and then

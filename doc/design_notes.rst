@@ -638,7 +638,8 @@ reference, and the walk back overshot.
 
 Fix, rest: TRACK is settled at its first turn from "above" to "below", so
 the bleed runs at code 0 while VOUT is above until then, and the boost runs
-only while VOUT is far above. In the model every no-load wake-up then ends
+while VOUT is far above and, in the STRONG class, during the search after
+CHARGE, but no longer in an unsettled TRACK. In the model every no-load wake-up then ends
 within 15 mV of the reference at every corner and supply. Into 1 nF the
 band is held from at most 1.89 us at a corner's own supply (slow_cold), and
 from 4.38 us at slow_cold and 1.32 V; into 2 nF from at most 2.63 us at a
@@ -664,3 +665,35 @@ e80fb94). Clearing the accumulator whenever such a step reached code 0 was
 tried next and lost the load: the logic bench's 1.5 to 1 mA step at fast_cold
 then cycled between codes 0 and 91. Without the floor in the lead the code
 reaches 0 only as the accumulator does.
+
+A second cut ran the boost only while VOUT was far above. On the fast
+charge ramp (about 13 V/us at fast_cold and 1.32 V) whether "far above" is
+caught at the first clock after CHARGE then decides whether the boost starts
+a clock earlier or later, and the search after it lands on another path: the
+loop model woke at 2 mA at fast_cold in 1.20 us against 0.863 us on the
+transistors (38.9%, model bench runs of make model-records on 2ce9519). With
+the boost in the STRONG class's search, whatever the flag, the model follows
+the transistors' codes clock for clock on that wake-up.
+
+The window's kick on the charge ramp, in the loop model
+-------------------------------------------------------
+
+Cause. On the transistors the wake-up at 2 mA at fast_hot ended CHARGE one
+clock later than the loop model did (1.272 us against 0.922 us, 27.5%): the
+charge ramp after EN switches all three window cores on its way to the trip
+point, and their kick on V_REF' delays the comparator's decision at the trip
+point. The model's ramp runs held the lttc alone, and with the window in
+those runs every decision of the loop came out slower than on the
+transistors (13.8% at typ), because near the trip point the cores do not
+switch.
+
+Fix. The model bench runs the ramps twice, without and with the window on
+V_REF', and the loop reads the second table only while CHARGE runs
+(``charge_delay_5mv_ns`` 22.7 ns against 20.1 ns at typ, 18.1 against 15.2 ns
+at fast_hot). The ramps with the window reach 0.45 V either side of the trip
+point, so that they pass every window edge as the charge ramp does and the
+slow corners still decide before the fastest ramp ends, and only their
+rising edges are measured, because CHARGE ends on one. The model then agrees
+with the transistors on the wake-up at 2 mA within 0.45% at every corner
+(signoff sim signoff/dldo.toml model at each corner, on the tree after
+8c907e7).

@@ -232,19 +232,24 @@ controller supply, which is not built yet, so they have no test here.
        adds 8 and 16 codes where 6 were needed, and the loop cycles between
        the edges.
      - serious
-     - Outside the inner edges the step is a quarter of the present code and
-       never grows with time, and the code's lead of that share is taken back
-       on re-entry.
-     - loadstep rows at every corner; the model's load step with the inner
-       edges at both ends of their spread (controller description, model
-       cases); bigstep rows.
+     - Outside the inner edges the step is a share of the present code (a
+       quarter below, an eighth but at least 4 above) and never grows with
+       time, and the code's lead of twice the share is taken back on
+       re-entry. The first cut's quarter both ways still cycled at slow_cold
+       and 1.32 V (design notes).
+     - loadstep rows at every corner; loop_stability at every corner and
+       supply; the model's load step with the inner edges at both ends of
+       their spread (controller description, model cases) and its error
+       bench stairs at every corner and supply (model records); bigstep
+       rows.
      - yes
    * - R22
      - release_to_zero and wakeup_noload at the hot corners: a bleed that
        stops at the upper edge leaves VOUT 7 to 71 mV high for up to 80 us.
      - serious
      - "Far above" at code 0 arms the bleed, which holds until the first
-       "below".
+       "below". TRACK counts as settled only at its first turn from "above"
+       to "below", so the bleed also runs at code 0 until then.
      - release_to_zero row and wakeup_noload stretch row at every corner;
        quiescent bench (no bleed in steady state).
      - yes

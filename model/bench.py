@@ -67,6 +67,7 @@ def measure_corner(setup, name):
     bleed, boost = blocks.pulldown_currents(setup, volts)
     trip = blocks.trip_point(setup)
     overdrive, delay = blocks.ramp_delays(setup, trip)
+    charge_overdrive, charge_delay = blocks.ramp_delays(setup, trip, window=True)
     noise, gain = blocks.trip_noise(setup, trip)
     edges = blocks.window_edges(setup, trip)
     corner = params.Corner(
@@ -78,6 +79,8 @@ def measure_corner(setup, name):
         comparator_offset=trip - params.VREF,
         delay_overdrive=overdrive,
         delay_table=delay,
+        charge_overdrive=charge_overdrive,
+        charge_delay=charge_delay,
         trip_noise=noise,
         bleed_amps=bleed,
         boost_amps=boost,
@@ -171,6 +174,8 @@ def record(setup, corner, gain, extra):
         "comparator_offset": corner.comparator_offset,
         "delay_overdrive": corner.delay_overdrive.tolist(),
         "delay_table": corner.delay_table.tolist(),
+        "charge_overdrive": corner.charge_overdrive.tolist(),
+        "charge_delay": corner.charge_delay.tolist(),
         "bleed_amps": corner.bleed_amps.tolist(),
         "boost_amps": corner.boost_amps.tolist(),
         "trip_noise": corner.trip_noise,
@@ -197,6 +202,9 @@ def main():
     print(f"ramp_delay_5mv_ns = {corner.comparator_delay * 1e9:.2f}")
     for overdrive, delay in zip(corner.delay_overdrive, corner.delay_table):
         print(f"model: ramp decision at {overdrive * 1e3:.2f} mV after {delay * 1e9:.2f} ns")
+    print(f"charge_delay_5mv_ns = {corner.charge_decision_delay(5e-3) * 1e9:.2f}")
+    for overdrive, delay in zip(corner.charge_overdrive, corner.charge_delay):
+        print(f"model: ramp decision with the window at {overdrive * 1e3:.2f} mV after {delay * 1e9:.2f} ns")
     print(f"trip_noise_uv = {corner.trip_noise * 1e6:.1f}")
     print(f"window_above_mv = {corner.window_above * 1e3:.2f}")
     print(f"window_below_mv = {corner.window_below * 1e3:.2f}")

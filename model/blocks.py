@@ -20,6 +20,10 @@ RAMP_SLOPES = (0.05e6, 0.2e6, 1e6, 5e6, 10e6, 20e6)
 RAMP_SPAN = 25e-3
 RAMP_REACH = 30e-9
 RAMP_SPAN_MOST = 0.25
+# The charge ramp runs from 0 V through every window edge, so the ramps with
+# the window reach further, and the slow corners' decisions at the fastest
+# slopes still fall inside them.
+CHARGE_SPAN_MOST = 0.45
 RAMP_HOLD = 200e-9
 NOISE_BAND = (100e3, 10e9)
 GAIN_FREQUENCY = 100e3
@@ -224,18 +228,18 @@ print vtrip_dc
     return trip
 
 
-def ramp_span(slope):
+def ramp_span(slope, most=RAMP_SPAN_MOST):
     """How far each ramp runs either side of the trip point (V)."""
-    return min(RAMP_SPAN_MOST, max(RAMP_SPAN, slope * RAMP_REACH))
+    return min(most, max(RAMP_SPAN, slope * RAMP_REACH))
 
 
-def ramp_pattern(trip, slopes=RAMP_SLOPES):
+def ramp_pattern(trip, slopes=RAMP_SLOPES, most=RAMP_SPAN_MOST):
     """PWL points of VOUT ramping through the trip point, up then down at each slope."""
-    points = [(0.0, trip - ramp_span(slopes[0]))]
+    points = [(0.0, trip - ramp_span(slopes[0], most))]
     crossings = []
     time = SETTLE
     for slope in slopes:
-        span = ramp_span(slope)
+        span = ramp_span(slope, most)
         for start, rising in ((-span, True), (span, False)):
             ramp = 2 * span / slope
             points.append((time, trip + start))
@@ -269,38 +273,54 @@ def edge_delays(time, d, crossings, half, window):
     return delays
 
 
-def ramp_delays(setup, trip):
+def ramp_delays(setup, trip, window=False):
     """Decision delay (s) against the overdrive that VOUT has when D switches.
 
     VOUT ramps through the trip point, as it does in the loop. At a slope s
     and a delay d the overdrive at the decision is s * d, which holds only
     while the ramp still runs, so a decision after its end fails the run.
-    Each slope gives the worse of its two edges.
+    Each slope gives the worse of its two edges. With window, the window's
+    cores are on V_REF' as in the regulator; the fast ramps then switch them
+    on the way to the trip point, as the charge ramp after EN does, and their
+    kick on V_REF' delays the decision. Those ramps reach further, and only
+    their rising edges are measured, as CHARGE ends on one.
     """
-    points, crossings, stop = ramp_pattern(trip)
+    most = CHARGE_SPAN_MOST if window else RAMP_SPAN_MOST
+    points, crossings, stop = ramp_pattern(trip, most=most)
+    if window:
+        # CHARGE ends on a rising crossing, so only those are measured
+        crossings = [crossing for crossing in crossings if crossing[1]]
     pwl = " ".join(f"{time:.5e} {volts:.6f}" for time, volts in points)
     source = f"vramp vouts 0 pwl({pwl})\nrout vouts vout 50"
-    deck = _lttc_harness(setup, "decision delay of the comparator on ramps", source) + f"""
+    if window:
+        source += """
+xwin vrefp vout en far_above far_below deep_below vdd 0 window
+xwa far_above 0 cparasitic c=4f
+xwb far_below 0 cparasitic c=4f
+xwc deep_below 0 cparasitic c=4f"""
+    name = "charge_ramp" if window else "ramp"
+    title = "decision delay of the comparator on ramps" + (", window on V_REF'" if window else "")
+    deck = _lttc_harness(setup, title, source) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.1n {stop:.5e} 0 1n
-wrdata ramp.txt v(vout) v(d)
+wrdata {name}.txt v(vout) v(d)
 .endc
 .end
 """
-    run_deck(setup, "ramp", deck)
-    wave = read_columns(setup.folder / "ramp.txt", ["time", "v(vout)", "v(d)"])
-    window = max(ramp_span(slope) / slope for slope in RAMP_SLOPES)
-    delays = edge_delays(wave["time"], wave["v(d)"], crossings, setup.supply / 2, window)
-    return delay_table(delays)
+    run_deck(setup, name, deck)
+    wave = read_columns(setup.folder / f"{name}.txt", ["time", "v(vout)", "v(d)"])
+    reach = max(ramp_span(slope, most) / slope for slope in RAMP_SLOPES)
+    delays = edge_delays(wave["time"], wave["v(d)"], crossings, setup.supply / 2, reach)
+    return delay_table(delays, most)
 
 
-def delay_table(delays):
+def delay_table(delays, most=RAMP_SPAN_MOST):
     """Overdrive (V) and delay (s) of each slope from its edges' (slope, delay) pairs."""
     worst = {}
     for slope, delay in delays:
-        if delay >= ramp_span(slope) / slope:
+        if delay >= ramp_span(slope, most) / slope:
             raise BlockError(
                 f"D switched {delay * 1e9:.1f} ns after the crossing at {slope * 1e-6:g} mV/ns, "
                 "when the ramp had already stopped"

@@ -152,7 +152,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             previous, after = time, load
     offset = column(lambda c: c.corner.comparator_offset)
     longest_delay = max(
-        float(np.max(corner.delay_table)) if corner.delay_table is not None else corner.comparator_delay
+        max(float(np.max(corner.delay_table)) if corner.delay_table is not None else corner.comparator_delay,
+            float(np.max(corner.charge_delay)) if corner.charge_delay is not None else 0.0)
         for corner in corners
     )
     noise = column(lambda c: c.corner.trip_noise)
@@ -253,11 +254,14 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     def decision_delay(n, trip):
         # The table gives the delay against the overdrive at the moment the
         # comparator switches, so it is looked up at the sample's own VOUT.
+        # While CHARGE runs the table with the window's kick is read.
         overdrive = trip - ring[n % ring_size, lanes]
+        charging = state == CHARGE
         delay = np.empty(count)
         for index, corner in enumerate(corners):
             lane = corner_index == index
-            delay[lane] = corner.decision_delay(overdrive[lane])
+            delay[lane] = np.where(charging[lane], corner.charge_decision_delay(overdrive[lane]),
+                                   corner.decision_delay(overdrive[lane]))
         return delay
 
     def derivative(volts, t):

@@ -102,6 +102,9 @@ class Corner:
     comparator_delay is a fixed decision delay. Where delay_overdrive and
     delay_table are given, the delay follows the overdrive that VOUT has when
     the comparator switches, linear between the points and held beyond them.
+    charge_overdrive and charge_delay are the same table with the window's
+    cores on V_REF', which the fast charge ramp after EN switches on its way
+    to the trip point; the loop reads it while CHARGE runs.
     trip_noise is the comparator's input-referred noise (V rms), added to the
     trip point at each latch sample when the run is given a seed.
     bleed_amps and boost_amps are the pull-down's bleed and boost currents on
@@ -128,6 +131,8 @@ class Corner:
     window_below: float | None = None
     window_deep: float | None = None
     window_delay: float | None = None
+    charge_overdrive: np.ndarray | None = None
+    charge_delay: np.ndarray | None = None
 
     def __post_init__(self):
         for name in ("window_above", "window_below", "window_deep", "window_delay"):
@@ -158,6 +163,17 @@ class Corner:
                 raise ValueError(f"corner {self.name}: delay table holds a value that is not a time")
             if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
                 raise ValueError(f"corner {self.name}: overdrives must be positive and rise")
+        if (self.charge_overdrive is None) != (self.charge_delay is None):
+            raise ValueError(f"corner {self.name}: the charge delay table needs overdrives and delays")
+        if self.charge_overdrive is not None:
+            overdrive = np.asarray(self.charge_overdrive, dtype=float)
+            table = np.asarray(self.charge_delay, dtype=float)
+            if overdrive.shape != table.shape or overdrive.size < 2:
+                raise ValueError(f"corner {self.name}: charge delay table shapes differ or are short")
+            if not np.all(np.isfinite(table)) or np.any(table < 0):
+                raise ValueError(f"corner {self.name}: charge delay table holds a value that is not a time")
+            if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
+                raise ValueError(f"corner {self.name}: charge overdrives must be positive and rise")
         if self.trip_noise < 0 or not np.isfinite(self.trip_noise):
             raise ValueError(f"corner {self.name}: trip noise must not be negative")
 
@@ -170,6 +186,12 @@ class Corner:
         if self.delay_overdrive is None:
             return np.full(np.shape(overdrive), self.comparator_delay)
         return np.interp(np.abs(overdrive), self.delay_overdrive, self.delay_table)
+
+    def charge_decision_delay(self, overdrive):
+        """Decision delay (s) at an overdrive (V) while CHARGE runs, the window's kick included."""
+        if self.charge_overdrive is None:
+            return self.decision_delay(overdrive)
+        return np.interp(np.abs(overdrive), self.charge_overdrive, self.charge_delay)
 
 
 def corner(name, offset=0.0, supply=None):

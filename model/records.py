@@ -43,7 +43,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 KEYS = (
     "corner", "supply", "unit_volts", "unit_amps", "comparator_offset",
-    "delay_overdrive", "delay_table", "bleed_amps", "boost_amps", "trip_noise",
+    "delay_overdrive", "delay_table", "charge_overdrive", "charge_delay", "bleed_amps", "boost_amps", "trip_noise",
     "window_above", "window_below", "window_deep",
 )
 
@@ -90,9 +90,12 @@ def corner_from_record(data, source="record"):
     amps = _table(data, "unit_amps", source)
     overdrive = _table(data, "delay_overdrive", source)
     delay = _table(data, "delay_table", source)
+    charge_overdrive = _table(data, "charge_overdrive", source)
+    charge_delay = _table(data, "charge_delay", source)
     if volts[0] != 0.0 or np.any(np.diff(volts) <= 0) or abs(volts[-1] - supply) > 1e-9:
         raise RecordError(f"{source}: unit_volts must rise from 0 V to the supply")
-    if amps.shape != volts.shape or overdrive.shape != delay.shape:
+    if (amps.shape != volts.shape or overdrive.shape != delay.shape
+            or charge_overdrive.shape != charge_delay.shape):
         raise RecordError(f"{source}: a table's lengths differ")
 
     try:
@@ -105,6 +108,8 @@ def corner_from_record(data, source="record"):
             comparator_offset=_number(data, "comparator_offset", source),
             delay_overdrive=overdrive,
             delay_table=delay,
+            charge_overdrive=charge_overdrive,
+            charge_delay=charge_delay,
             trip_noise=_number(data, "trip_noise", source),
             bleed_amps=_table(data, "bleed_amps", source),
             boost_amps=_table(data, "boost_amps", source),

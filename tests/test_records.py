@@ -24,6 +24,8 @@ def flat_record(name="typ", supply=1.2, offset=0.0, noise=0.0):
         "comparator_offset": offset,
         "delay_overdrive": [1e-3, 10e-3],
         "delay_table": [30e-9, 12e-9],
+        "charge_overdrive": [1e-3, 10e-3],
+        "charge_delay": [40e-9, 16e-9],
         "bleed_amps": (0.2e-3 * volts / 0.9).tolist(),
         "boost_amps": (0.4e-3 * volts / 0.9).tolist(),
         "trip_noise": noise,
@@ -184,3 +186,17 @@ def test_stairs_follow_the_error_bench():
     error, ripple = bench.stairs(corner)
     assert error.shape == ripple.shape == (5,)
     assert np.all(np.isfinite(ripple)) and np.all(ripple > 0)
+
+
+def test_charge_table_is_read_while_charge_runs():
+    # A longer delay while CHARGE runs holds CHARGE for more clocks, and the
+    # table of the other states is untouched
+    from model import loop
+    data = flat_record()
+    fast = records.corner_from_record(data)
+    late = records.corner_from_record(dict(data, charge_delay=[80e-9, 60e-9]))
+    assert late.charge_decision_delay(5e-3) > fast.charge_decision_delay(5e-3)
+    assert late.decision_delay(5e-3) == fast.decision_delay(5e-3)
+    run = loop.simulate([loop.Case(corner, params.DESIGN, 1e-9, 2e-3) for corner in (fast, late)], 1e-6)
+    charge_clocks = (run.state == loop.CHARGE).sum(axis=1)
+    assert charge_clocks[1] > charge_clocks[0]
