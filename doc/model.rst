@@ -37,10 +37,19 @@ comparator core and latch and the schematic pass array and pull-down:
    * - delay against overdrive
      - VOUT ramped through the trip point at 0.05 to 20 mV/ns, the worse
        edge at each slope
+   * - delay against overdrive while CHARGE runs
+     - the same ramps, reaching 0.45 V either side, with the window's cores
+       on V_REF', rising edges only
+   * - window edges
+     - dc sweep of VOUT with the window beside the lttc
    * - trip noise
      - .noise of the lttc at its trip point, output noise at the sense node
        from 100 kHz to 10 GHz divided by the gain there
 
+The charge ramp after EN passes every window edge on its way to the trip
+point, and the window cores' kick on V_REF' delays the comparator's decision
+there, so the loop reads the second delay table while CHARGE runs and the
+first one after it (design notes, the window's kick on the charge ramp).
 The trip noise below 100 kHz moves slower than the loop, which follows it as
 it follows an offset. The same bench runs the whole regulator on transistors
 (wake-up at 2 mA into 1 nF, controller through d_cosim) and prints
@@ -59,52 +68,51 @@ Results
 -------
 
 Runs of the model bench at the five corners by hand
-(``signoff sim signoff/dldo.toml model --corner NAME``), with the ramps of up
-to 20 mV/ns. The ripple estimates are those of the sign-off run of 7aab384,
-after each case got a noise stream of its own (design notes), and the other
-figures are the same in both.
+(``signoff sim signoff/dldo.toml model --corner NAME``, on the tree of
+ca28240), with the fourth revision's controller and the window.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Unit at 0.875 V (uA)
-     - Ramp delay at 5 mV (ns)
+     - Ramp delay at 5 mV, alone / while CHARGE runs (ns)
      - Trip noise (uV rms)
      - Wake-up, model / transistors (us)
      - Ripple estimate (mV)
    * - typ
      - 40.7
-     - 20.1
+     - 20.1 / 22.7
      - 198
      - 1.1225 / 1.1217
      - 20.9
    * - slow_cold
      - 20.3
-     - 40.3
+     - 40.3 / 44.4
      - 221
      - 1.0460 / 1.0438
      - 22.1
    * - slow_hot
      - 18.7
-     - 31.6
+     - 31.6 / 35.3
      - 313
-     - 0.8310 / 0.8294
-     - 14.5
+     - 0.8310 / 0.8303
+     - 20.2
    * - fast_cold
      - 80.1
-     - 12.5
+     - 12.5 / 15.1
      - 358
      - 0.8715 / 0.8705
-     - 38.7
+     - 38.0
    * - fast_hot
      - 71.2
-     - 15.2
+     - 15.2 / 18.1
      - 300
-     - 0.9220 / 0.9210
+     - 1.2780 / 1.2723
      - 34.0
 
-Before the steeper ramps the model missed fast_hot by 39% (design notes). The
+Before the steeper ramps the model missed fast_hot by 39%, and before the
+table with the window 27.5% (design notes). The
 wake-up agreement is a project row at every corner, so the records below,
 which use the model at all five corners, rest on a checked model.
 
@@ -127,25 +135,30 @@ Each load from 0 to 4 mA in 0.1 mA steps is woken from EN into 1 nF and
 measured from 8 to 10 us, with the trip noise drawn from seed 1, so the ripple
 is an estimate. Every case draws its noise from a stream of its own, keyed by
 the seed, its corner and its load, so a load gives the same figures in the
-bench's 20-load run and in the records' 41-load run. From 0.2 to 4 mA the
-worst mean error is 6.7 mV (slow_cold at 1.32 V, 3.9 mA) and the worst ripple
-estimate is 40.1 mV (slow_cold at 1.2 V, 0.4 mA), so no point misses the
-specification's 25 mV error or 50 mV ripple. The ripple has just under 20%
-margin there. At light load the settled code is only a few LSB, and each
-decision that comes one clock late moves VOUT by a whole unit, so the
-comparator delay and P are the levers.
+bench's 20-load run and in the records' 41-load run. The error bench's stairs
+(0.2, 0.5, 1, 2 and 4 mA, 4 us each after a wake-up at 0.2 mA) also run as
+one case at every corner and supply, measured over the last 2 us of each
+stair as the bench measures them; the first cut of the fourth revision
+cycled there at slow_cold and 1.32 V, which the corners' own supplies had not
+shown (design notes).
 
-The four failures of the records are at no load. The wake-up of fast_cold and
-fast_hot into 1 and 2 nF never holds the band within 10 us, and the mean error
-at no load reaches 41.1 mV (fast_hot at 1.32 V), below the rows' load range.
-At fast_cold into 1 nF, for example, SEARCH ends below 0.9 V, so the first
-TRACK decision is "below" and ends the bleed, and the code that follows leaves
-VOUT near 0.945 V with code 0. Only the 1 uA sense current then discharges the
-output, at under 1 mV/us into 1 nF. The
-model has no leakage of the off array, which on transistors would push VOUT up
-rather than down here. Every wake-up at 2 mA into 1 nF takes at most 1.123 us
-(typ), and the loaded wake-ups into 2 nF at the slow corners take up to
-2.26 us (slow_hot, 1 mA).
+With the fourth revision as built (records written at e13df45 from the runs
+of ca28240), from 0.2 to 4 mA the worst mean error is 6.7 mV (slow_cold at
+1.32 V, 3.9 mA) and the worst ripple estimate of a single load 38.0 mV
+(fast_cold at 1.32 V, 0.4 mA); on the stairs the worst ripple is 41.5 mV
+(slow_cold at 1.2 V, the 0.2 mA stair, 17% margin) and the worst mean error
+5.3 mV. No point misses the specification's 25 mV error or 50 mV ripple. At
+light load the settled code is only a few LSB, and each decision that comes
+one clock late moves VOUT by a whole unit, so the comparator delay and P are
+the levers.
+
+Every wake-up holds the band within the 10 us of the records. The slowest is
+at no load, 5.0 us at fast_cold into 1 nF, where the walk after the bleed's
+last "below" leaves VOUT resting about 23 mV above the reference with code 0,
+just outside the 20 mV band, and only the 1 uA sense current discharges it.
+The mean error at no load reaches 20.6 mV (slow_cold at 1.32 V), below the
+rows' load range. Every wake-up at 2 mA into 1 nF takes at most 1.278 us
+(fast_hot).
 
 .. image:: error_ripple_load.png
 
