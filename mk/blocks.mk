@@ -81,6 +81,7 @@ WAKEUP_DIR := $(BLOCKS_DIR)/wakeup
 WAKEUP_LOADS := 0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m
 WAKEUP_CROSSINGS := slow_cold,slow_hot@1.32 fast_cold,fast_hot@1.08
 WAKEUP_DOC := doc/blocks.rst
+WAKEUP_JOBS ?= 2
 
 # A run without a figure must not stop the others (a no-load wake-up can rest
 # above the band past the end of the run), so signoff's exit status is ignored
@@ -90,7 +91,7 @@ crossings-wakeup: build/ctrl/ctrl_cosim.so build/ctrl/ctrl_cosim.spice
 	logs=""; \
 	for crossing in $(WAKEUP_CROSSINGS); do \
 		corners=$${crossing%@*}; vdd=$${crossing#*@}; run=$(WAKEUP_DIR)/vdd_$${vdd/./v}; \
-		command="signoff sim signoff/dldo.toml wakeup -j 2 --corner $$corners --at vdd=$$vdd --at iload=$(WAKEUP_LOADS) --out $$run"; \
+		command="signoff sim signoff/dldo.toml wakeup -j $(WAKEUP_JOBS) --corner $$corners --at vdd=$$vdd --at iload=$(WAKEUP_LOADS) --out $$run"; \
 		echo "$$command" | tee $$run.log; \
 		$$command 2>&1 | tee -a $$run.log || true; \
 		logs="$$logs $$run.log"; \
