@@ -910,7 +910,7 @@ Wake-up over load
 ``make crossings-wakeup``, which ``make crossings`` runs first, takes the
 wakeup bench from no load to 4 mA in 0.5 mA steps at the four supply
 crossings, with the controller through d_cosim. It runs one command for each
-supply, two simulations at a time::
+supply, two simulations at a time unless ``WAKEUP_JOBS`` says otherwise::
 
    signoff sim signoff/dldo.toml wakeup -j 2 --corner slow_cold,slow_hot --at vdd=1.32 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v32
    signoff sim signoff/dldo.toml wakeup -j 2 --corner fast_cold,fast_hot --at vdd=1.08 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v08
