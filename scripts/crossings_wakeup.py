@@ -55,7 +55,9 @@ def read_log(path):
             continue
         corner, where, rest = match.groups()
         settings = dict(word.split("=", 1) for word in where.split())
-        key = (corner, settings.get("vdd"), settings.get("iload"))
+        # signoff prints a load of 0 as 0.0, so loads are keyed by their value
+        load = settings.get("iload")
+        key = (corner, settings.get("vdd"), None if load is None else load_key(load))
         if FIGURES.match(rest):
             runs[key] = dict(pair.split("=", 1) for pair in rest.split(", "))
         else:
@@ -68,6 +70,11 @@ def load_ma(load):
     if load.endswith("m"):
         return float(load[:-1])
     return float(load) * 1e3
+
+
+def load_key(load):
+    """A load as a key that 0 and 0.0 share."""
+    return round(load_ma(load), 6)
 
 
 def crossing_name(corner, vdd):
@@ -88,7 +95,7 @@ def tables(logs):
                 loads.append(load)
         for corner in corners:
             for load in sweep:
-                results[(corner, vdd, load)] = runs.get((corner, vdd, load))
+                results[(corner, vdd, load)] = runs.get((corner, vdd, load_key(load)))
     loads.sort(key=load_ma)
 
     absent = [key for key, value in results.items() if value is None]

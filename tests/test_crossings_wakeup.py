@@ -85,3 +85,17 @@ def test_document_without_markers_fails(tmp_path):
     doc.write_text("no markers here\n")
     assert crossings_wakeup.main(["crossings_wakeup.py", "--doc", str(doc), full_log(tmp_path)]) == 1
     assert doc.read_text() == "no markers here\n"
+
+
+def test_a_load_printed_as_0_0_is_the_commands_0(tmp_path):
+    # signoff prints the run of --at iload=0 as iload=0.0
+    log = write_log(tmp_path, [
+        COMMAND,
+        "wakeup slow_cold iload=0.0 vdd=1.32: " + NO_FIGURE,
+        "wakeup slow_cold iload=4m vdd=1.32: " + FIGURES.format(wake=1.49, high=1.04, low=0.67),
+        "wakeup slow_hot iload=0.0 vdd=1.32: " + FIGURES.format(wake=1.25, high=1.18, low=0.81),
+        "wakeup slow_hot iload=4m vdd=1.32: " + FIGURES.format(wake=1.21, high=1.05, low=0.68),
+    ])
+    body, empty, absent = crossings_wakeup.tables([log])
+    assert absent == [] and list(empty) == [("slow_cold", "1.32", "0")]
+    assert "     - 1.25" in body.splitlines()
