@@ -152,30 +152,24 @@ class Corner:
             raise ValueError(f"corner {self.name}: bleed and boost tables come together")
         if self.comparator_delay < 0 or not np.isfinite(self.comparator_delay):
             raise ValueError(f"corner {self.name}: comparator delay must be a time")
-        if (self.delay_overdrive is None) != (self.delay_table is None):
-            raise ValueError(f"corner {self.name}: delay table needs overdrives and delays")
-        if self.delay_overdrive is not None:
-            overdrive = np.asarray(self.delay_overdrive, dtype=float)
-            table = np.asarray(self.delay_table, dtype=float)
-            if overdrive.shape != table.shape or overdrive.size < 2:
-                raise ValueError(f"corner {self.name}: delay table shapes differ or are short")
-            if not np.all(np.isfinite(table)) or np.any(table < 0):
-                raise ValueError(f"corner {self.name}: delay table holds a value that is not a time")
-            if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
-                raise ValueError(f"corner {self.name}: overdrives must be positive and rise")
-        if (self.charge_overdrive is None) != (self.charge_delay is None):
-            raise ValueError(f"corner {self.name}: the charge delay table needs overdrives and delays")
-        if self.charge_overdrive is not None:
-            overdrive = np.asarray(self.charge_overdrive, dtype=float)
-            table = np.asarray(self.charge_delay, dtype=float)
-            if overdrive.shape != table.shape or overdrive.size < 2:
-                raise ValueError(f"corner {self.name}: charge delay table shapes differ or are short")
-            if not np.all(np.isfinite(table)) or np.any(table < 0):
-                raise ValueError(f"corner {self.name}: charge delay table holds a value that is not a time")
-            if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
-                raise ValueError(f"corner {self.name}: charge overdrives must be positive and rise")
+        self._check_delays("delay table", "overdrives", self.delay_overdrive, self.delay_table)
+        self._check_delays("charge delay table", "charge overdrives", self.charge_overdrive, self.charge_delay)
         if self.trip_noise < 0 or not np.isfinite(self.trip_noise):
             raise ValueError(f"corner {self.name}: trip noise must not be negative")
+
+    def _check_delays(self, what, overdrives, overdrive, table):
+        if (overdrive is None) != (table is None):
+            raise ValueError(f"corner {self.name}: {what} needs overdrives and delays")
+        if overdrive is None:
+            return
+        overdrive = np.asarray(overdrive, dtype=float)
+        table = np.asarray(table, dtype=float)
+        if overdrive.shape != table.shape or overdrive.size < 2:
+            raise ValueError(f"corner {self.name}: {what} shapes differ or are short")
+        if not np.all(np.isfinite(table)) or np.any(table < 0):
+            raise ValueError(f"corner {self.name}: {what} holds a value that is not a time")
+        if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
+            raise ValueError(f"corner {self.name}: {overdrives} must be positive and rise")
 
     def unit_current(self, vout):
         """Current of one unit (A) at VOUT, linear between table points."""
