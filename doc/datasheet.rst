@@ -136,20 +136,21 @@ ripple in the table below.
 Each clock the latch samples the comparator, and the controller samples the
 window detector's three flags, on the rising edge of CLK, and the new code
 reaches the array half a clock later. Inside the window (VOUT within about
-60 to 90 mV of the reference) a load change is followed at one LSB per clock.
-Outside it the code moves by a quarter of itself each clock, and more than
-about 140 to 190 mV below the reference the search restarts upward from the
-present code, so a 0.2 to 4 mA step into 2 nF is back within 25 mV in about
-2 us. When VOUT is far above the reference with the array off, the pull-down
-bleeds 0.6 mA from VOUT until the comparator reads "below", so a load
-released to zero is back in regulation within about 1.3 us. READY stays high
-through these corrections.
+50 to 100 mV of the reference) a load change is followed at one LSB per
+clock. Below it the code moves up by a quarter of itself each clock, above it
+down by an eighth (at least 4 codes), and more than about 130 to 200 mV below
+the reference the search restarts upward from the present code, so a 0.2 to
+4 mA step into 2 nF is back within 25 mV in at most 1.9 us and the step back
+in at most 2.4 us. When VOUT is far above the reference with the array off,
+the pull-down bleeds 0.6 mA from VOUT until the comparator reads "below", so
+a load released to zero is back in regulation within 1.3 us. READY stays
+high through these corrections.
 
 Electrical characteristics
 --------------------------
 
 The table gives every row of the sign-off run that ``.ci/run`` made on a clean
-clone of commit 7aab384, as signoff printed it. The "From" column says what was simulated:
+clone of commit dc12f09, as signoff printed it. The "From" column says what was simulated:
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +174,7 @@ clone of commit 7aab384, as signoff printed it. The "From" column says what was 
 
 .. results-table begin
 
-Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 7aab384 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit dc12f09 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
 
 .. list-table::
    :header-rows: 1
@@ -185,35 +186,35 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Regulated output error at 1 mA into 1 nF, typical corner
      - at most 25 mV
      - mixed
-     - met: 2.333 mV (at most 25) at typ
+     - met: 1.977 mV (at most 25) at typ
    * - Regulated output error at 1 mA into 1 nF
      - at most 25 mV
      - mixed
-     - met: 3.488 mV (at most 25) at fast_cold; 5 values from 0.376 to 3.488
+     - met: 4.434 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.434
    * - Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF
      - at most 2 us
      - mixed
-     - met: 1.1211 us (at most 2) at typ; 5 values from 0.8291 to 1.1211
+     - met: 1.2715 us (at most 2) at fast_hot; 5 values from 0.8297 to 1.2715
    * - Wake-up time, stretch goal (stretch)
      - at most 1 us
      - mixed
-     - missed on the schematic: 1.1211 us (at most 1) at typ; 5 values from 0.8291 to 1.1211, 2 outside
+     - missed on the schematic: 1.2715 us (at most 1) at fast_hot; 5 values from 0.8297 to 1.2715, 3 outside
    * - Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V
      - at most 25 mV
      - mixed
-     - met: 5.011 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.013 to 5.011
+     - met: 5.863 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.127 to 5.863
    * - Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V
      - at most 50 mV
      - mixed
-     - met: 33.348 mV (at most 50) at fast_hot vdd=1.32; 75 values from 4.872 to 33.348
+     - met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.872 to 40.882
    * - Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF
      - at most 150 mV
      - mixed
-     - met: 82.093 mV (at most 150) at slow_cold; 5 values from 13.379 to 82.093
+     - met: 82.565 mV (at most 150) at slow_hot; 5 values from 45.996 to 82.565
    * - Time until the output is back and stays within 25 mV of 0.9 V after the step
      - at most 3 us
      - mixed
-     - met: 1.591 us (at most 3) at slow_cold; 5 values from 0 to 1.591
+     - met: 1.7876 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.7876
    * - Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed
      - at most 8 mV
      - extracted core
@@ -221,15 +222,15 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Quiescent current, no load, supply and reference pins together
      - at most 30 uA
      - mixed, kit cells
-     - met: 10.616 uA (at most 30) at typ
+     - met: 13.403 uA (at most 30) at typ
    * - Power-down current at 27 C, supply and reference pins together (stretch)
      - at most 1 uA
      - mixed, kit cells
-     - met on the schematic: 0.9987039 uA (at most 1) at fast_cold temp=27; 5 values from 0.20663 to 0.9987
+     - missed on the schematic: 1.062079 uA (at most 1) at fast_cold temp=27; 5 values from 0.2083 to 1.0621, 2 outside
    * - Smallest output step between neighbouring forced codes into 450 ohm
      - at least 0 mV
      - mixed
-     - met: 0.1675 mV (at least 0) at fast_cold; 5 values from 0.1675 to 0.3212
+     - met: 0.1678 mV (at least 0) at fast_cold; 5 values from 0.1678 to 0.3214
    * - Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference
      - at most 0 codes
      - mixed
@@ -253,35 +254,59 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Worst setup or hold slack of the routed controller, slow corner, 5% derate
      - at least 0 ns
      - routed controller
-     - met: 0.29 ns (at least 0) at typ
+     - met: 0.2946 ns (at least 0) at typ
    * - Worst setup or hold slack of the routed controller, fast corner, 5% derate
      - at least 0 ns
      - routed controller
-     - met: 0.1223 ns (at least 0) at typ
-   * - Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch)
+     - met: 0.12 ns (at least 0) at typ
+   * - Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF
      - at most 3 us
      - mixed
-     - missed on the schematic: 10.2591 us (at most 3) at slow_hot iload_from=0.2m iload_to=4m; 5 values from 3.8943 to 10.259, 5 outside
-   * - Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF (stretch)
+     - met: 1.9143 us (at most 3) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 0.6503 to 1.9143
+   * - Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch)
+     - at most 300 mV
+     - mixed
+     - missed on the schematic: 454.926 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 454.93, 4 outside
+   * - Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF
      - at most 3 us
      - mixed
-     - missed on the schematic: 11.9326 us (at most 3) at slow_hot iload_from=4m iload_to=0.2m; 5 values from 5.6277 to 11.933, 5 outside
+     - met: 2.4261 us (at most 3) at slow_cold iload_from=4m iload_to=0.2m; 5 values from 1.116 to 2.4261
+   * - Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF
+     - at most 3 us
+     - mixed
+     - met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.4629 to 1.3179
    * - Wake-up time as wakeup_time, 4 mA into 1 nF
      - at most 2 us
      - mixed
-     - met: 1.5711 us (at most 2) at typ iload=4m; 5 values from 1.0537 to 1.5711
+     - met: 1.5714 us (at most 2) at typ iload=4m; 5 values from 1.0537 to 1.5714
    * - Wake-up time as wakeup_time, no load (stretch)
      - at most 2 us
      - mixed
-     - not measured: 3 of 5 runs gave no value: at typ iload=0, the post of bench wakeup exited with 1: figures.py wakeup: VOUT never stayed within 20 mV for 500 ns; see build/signoff/dldo/spec/wakeup/typ_iload_0/post.log
+     - missed on the schematic: 2.8473 us (at most 2) at fast_hot iload=0; 5 values from 1.1992 to 2.8473, 2 outside
    * - Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1
      - at most 50 mV
      - model
-     - met: 38.71 mV (at most 50) at fast_cold; 5 values from 14.49 to 38.71
+     - met: 38 mV (at most 50) at fast_cold; 5 values from 20.2 to 38
    * - Model against transistors on wake-up time, 2 mA into 1 nF, at every corner
      - at most 15 %
      - model
-     - met: 0.21 % (at most 15) at slow_cold; 5 values from 0.07 to 0.21
+     - met: 0.45 % (at most 15) at fast_hot; 5 values from 0.07 to 0.45
+   * - Window edge far above the lttc's trip point, every one of 30 fixed-seed samples
+     - at most 120 mV
+     - mixed
+     - met: 55.087 mV (at least 40, at most 120) at fast_hot kick=0 sample 3; 150 values from 55.087 to 100.17
+   * - Window edge far below the lttc's trip point, every one of 30 fixed-seed samples
+     - at most 120 mV
+     - mixed
+     - met: 50.5 mV (at least 40, at most 120) at slow_cold kick=0 sample 22; 150 values from 50.5 to 82.45
+   * - Window boost edge deep below the lttc's trip point, every one of 30 fixed-seed samples
+     - at most 220 mV
+     - mixed
+     - met: 133.25 mV (at least 120, at most 220) at slow_cold kick=0 sample 22; 150 values from 133.25 to 201.03
+   * - Current into the VREF pin with the window on V_REF', VOUT at 0.9 V
+     - at most 1 uA
+     - mixed
+     - met: 0.968543 uA (at most 1) at fast_hot kick=0 sample 6; 150 values from 0.21793 to 0.96854
    * - Current of one pass unit at VOUT 0.875 V, from the model bench's pass-array run
      - at least 17 uA
      - model
@@ -301,7 +326,7 @@ Curves
 ------
 
 The transistor curves are drawn by ``doc/datasheet_plots.py`` from the run
-folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit 7aab384), at typ,
+folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit dc12f09), at typ,
 with the comparator core and latch extracted and the other blocks as
 schematics. The error and ripple curves are the loop model's, drawn by
 ``model/records.py`` (``make model-records``) from the model bench's block
@@ -312,7 +337,8 @@ runs.
    Wake-up from EN into 1 nF at no load, 2 mA and 4 mA. The no-load run
    starts near the supply because the bench's operating point is solved
    before the controller asserts PD, and the pull-down clears it before EN.
-   At no load VOUT rests just above the band at the end of the 4 us run.
+   At typ the wake-up with no load holds the band from 1.2 us; at the fast
+   corners it takes 2.1 to 2.9 us (signoff/pending).
 
 .. figure:: loadstep.png
 
@@ -413,33 +439,33 @@ printed (450 ohm and 20 pF on VOUT, each code held 100 ns):
      - Wrong decisions
    * - typ
      - 52
-     - 0.9018
-     - 1.1406
-     - 0.2336
+     - 0.9017
+     - 1.1405
+     - 0.2339
      - 0
    * - slow_cold
      - 109
      - 0.9035
      - 1.0089
-     - 0.2890
+     - 0.2892
      - 0
    * - slow_hot
      - 118
-     - 0.9015
+     - 0.9014
      - 1.0000
-     - 0.3212
+     - 0.3214
      - 0
    * - fast_cold
      - 26
-     - 0.9032
-     - 1.2772
-     - 0.1675
+     - 0.9030
+     - 1.2771
+     - 0.1678
      - 0
    * - fast_hot
      - 30
-     - 0.9123
-     - 1.2703
-     - 0.1938
+     - 0.9120
+     - 1.2702
+     - 0.1941
      - 0
 
 .. test-table end

@@ -697,3 +697,19 @@ rising edges are measured, because CHARGE ends on one. The model then agrees
 with the transistors on the wake-up at 2 mA within 0.45% at every corner
 (signoff sim signoff/dldo.toml model at each corner, on the tree after
 8c907e7).
+
+CI cost of the fourth revision
+------------------------------
+
+The clean CI run of dc12f09 (empty HOME, 8 cores) took 26.5 minutes and
+196.5 CPU minutes (195.4 user, 1.1 system), against 180 CPU minutes for the
+first run of the fourth revision with the same benches and one more ramp run
+of the model bench per corner (under half a CPU minute each). By the run
+folders' first and last file times the benches took about: error 70 CPU
+minutes (15 runs of 20.5 us, the longest 5.2 minutes), forced 25, bigstep 19,
+wakeup 15, powerdown 14, loadstep 11, regulate 8.5, release 8, quiescent 6
+(one run), model 5.6, window 4.9, flow 2.4. The bound is met with under 2%
+to spare, so the same decks on a slower day can cross it. The error bench is
+the lever: its first stair holds the wake-up and is 4.5 us, and each later
+stair 4 us, of which the ripple is read over the last 2 us; the forced
+bench's code sweep is the next.
