@@ -705,7 +705,18 @@ on the 50 mV row), and the transistors 40.9 mV (signoff sim
 signoff/dldo.toml error --corner slow_cold --at vdd=1.2). That stair is
 measured from 2.4 to 4.4 us, while the light-load wake-up's half-LSB walk is
 still ringing; the levers are a faster walk at light load or a smaller kick
-P there.
+P there. Two trials in the loop model on the corners of ``make
+model-records`` (scratch runs, not committed): P = 1 everywhere raised the
+worst stair ripple to 83.4 mV and left a wake-up at 2 nF that never held the
+band; P = 3 brought slow_cold at 1.2 V to 36.9 mV but fast_cold at 1.32 V to
+40.0 mV and the worst stair to 46.4 mV. Neither was taken.
+
+Against the third revision's README table two margins of the
+specification's rows are smaller (sign-off run of dc12f09): the wake-up at
+2 mA has 36% to spare (1.27 us at fast_hot, where the window's kick on
+V_REF' ends CHARGE a clock later and the STRONG search from code 0 climbs to
+code 52 before it turns) against 44%, and the ripple row 18% (40.9 mV at
+slow_cold and 1.2 V) against 33%.
 
 Logic bench and flow
 --------------------
