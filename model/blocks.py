@@ -29,6 +29,14 @@ NOISE_BAND = (100e3, 10e9)
 GAIN_FREQUENCY = 100e3
 
 
+# the window's three cores on the lttc's V_REF', with the routing of their flags
+WINDOW_ON_VREFP = """xwin vrefp vout en far_above far_below deep_below vdd 0 window
+xwa far_above 0 cparasitic c=4f
+xwb far_below 0 cparasitic c=4f
+xwc deep_below 0 cparasitic c=4f
+"""
+
+
 class BlockError(RuntimeError):
     """A block run failed or wrote a result that cannot be read."""
 
@@ -293,11 +301,7 @@ def ramp_delays(setup, trip, window=False):
     pwl = " ".join(f"{time:.5e} {volts:.6f}" for time, volts in points)
     source = f"vramp vouts 0 pwl({pwl})\nrout vouts vout 50"
     if window:
-        source += """
-xwin vrefp vout en far_above far_below deep_below vdd 0 window
-xwa far_above 0 cparasitic c=4f
-xwb far_below 0 cparasitic c=4f
-xwc deep_below 0 cparasitic c=4f"""
+        source += "\n" + WINDOW_ON_VREFP
     name = "charge_ramp" if window else "ramp"
     title = "decision delay of the comparator on ramps" + (", window on V_REF'" if window else "")
     deck = _lttc_harness(setup, title, source) + f"""
@@ -386,11 +390,7 @@ def window_edges(setup, trip):
     The sweep is the window bench's, with the lttc, its latch load and the
     window on the same V_REF'. Every distance is positive.
     """
-    deck = _lttc_harness(setup, "edges of the window detector", "vsweep vout 0 0.9") + f"""
-xwin vrefp vout en far_above far_below deep_below vdd 0 window
-xwa far_above 0 cparasitic c=4f
-xwb far_below 0 cparasitic c=4f
-xwc deep_below 0 cparasitic c=4f
+    deck = _lttc_harness(setup, "edges of the window detector", "vsweep vout 0 0.9") + WINDOW_ON_VREFP + f"""
 
 .control
 set wr_singlescale
