@@ -1,3 +1,4 @@
+import inspect
 import os
 import sys
 
@@ -382,3 +383,14 @@ def test_flags_set_needs_every_flag():
     time = np.array([0, 2e-6])
     with pytest.raises(figures.WaveError):
         figures.flags_set({"time": time, "xdut.far_above": np.zeros(2)}, 1.2, time, 0, 2e-6)
+
+
+def test_the_loop_models_stairs_are_the_error_benchs():
+    # model/bench.py runs the error bench's stairs in the loop model, and must
+    # follow this script's loads and ends
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+    from model import bench
+
+    assert bench.STAIR_LOADS == pytest.approx([load * 1e-3 for load in figures.STAIRS_MA])
+    assert bench.STAIR_ENDS == pytest.approx(figures.STAIR_ENDS)
+    assert bench.STAIR_MEASURED == inspect.signature(figures.error).parameters["measured"].default
