@@ -293,7 +293,7 @@ DESIGN = Controller(
     bleed_current=0.2e-3,
     charge_clocks=14,
     slow_acc=146,
-    strong=SearchStart(acc=0, step=8, kick=16),
+    strong=SearchStart(acc=0, step=16, kick=24),
     light=SearchStart(acc=48, step=12, kick=16),
     mid=SearchStart(acc=16, step=12, kick=24),
     strong_clocks=3,

@@ -22,8 +22,8 @@ module ctrl #(
     parameter int MID_CLOCKS = 6,
     // search start of each class: accumulator, step and kick
     parameter int STRONG_ACC = 0,
-    parameter int STRONG_STEP = 8,
-    parameter int STRONG_KICK = 16,
+    parameter int STRONG_STEP = 16,
+    parameter int STRONG_KICK = 24,
     parameter int LIGHT_ACC = 48,
     parameter int LIGHT_STEP = 12,
     parameter int LIGHT_KICK = 16,

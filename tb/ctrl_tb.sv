@@ -18,8 +18,8 @@ module ctrl_tb;
 
     // search start by class, indexed SLOW, MID, LIGHT, STRONG
     localparam int CLASS_ACC[4] = '{146, 16, 48, 0};
-    localparam int CLASS_STEP[4] = '{12, 12, 12, 8};
-    localparam int CLASS_KICK[4] = '{12, 24, 16, 16};
+    localparam int CLASS_STEP[4] = '{12, 12, 12, 16};
+    localparam int CLASS_KICK[4] = '{12, 24, 16, 24};
 
     // outside the window
     localparam int SHIFT_BELOW = 2;
