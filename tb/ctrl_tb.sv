@@ -1038,9 +1038,12 @@ module ctrl_tb;
         step_load(high, 80, 1'b1);
         up_steps = coarse_edges[1] - up_from;
         below_clocks = flags_seen[1];
+        listed_key = {name, ":step_up"};
+        case_ran[listed_key] = 1'b1;
         check(below_clocks > 0 && up_steps > 0,
               $sformatf("the step to %.2f mA gave %0d clocks far below and %0d code-set steps up",
                         high * 1e3, below_clocks, up_steps));
+        listed_key = "";
         check(flags_seen[0] == 0, $sformatf("the step to %.2f mA reached the deep edge", high * 1e3));
         check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step up", flags_judged));
 
@@ -1049,9 +1052,12 @@ module ctrl_tb;
         step_load(low, 80, 1'b1);
         down_steps = coarse_edges[0] - down_from;
         above_clocks = flags_seen[2];
+        listed_key = {name, ":step_back"};
+        case_ran[listed_key] = 1'b1;
         check(above_clocks > 0 && down_steps > 0,
               $sformatf("the step back to %.2f mA gave %0d clocks far above and %0d code-set steps down",
                         low * 1e3, above_clocks, down_steps));
+        listed_key = "";
         check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step down", flags_judged));
         $display("  %0d clocks far below with %0d code-set steps up, %0d clocks far above with %0d steps down",
                  below_clocks, up_steps, above_clocks, down_steps);
