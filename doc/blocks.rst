@@ -933,10 +933,10 @@ WAKEUP_CROSSINGS=slow_hot@1.32 WAKEUP_LOADS=0.5m,4m``.
 
 .. crossings-wakeup begin
 
-Written by scripts/crossings_wakeup.py from the logs of make crossings-wakeup on the tree of commit ce830c2. The commands were:
+Written by scripts/crossings_wakeup.py from the logs of make crossings-wakeup on the tree of commit e6d5f0c with uncommitted changes. The commands were:
 
-- ``signoff sim signoff/dldo.toml wakeup -j 6 --corner slow_cold,slow_hot --at vdd=1.32 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v32``
-- ``signoff sim signoff/dldo.toml wakeup -j 6 --corner fast_cold,fast_hot --at vdd=1.08 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v08``
+- ``signoff sim signoff/dldo.toml wakeup -j 5 --corner slow_cold,slow_hot --at vdd=1.32 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v32``
+- ``signoff sim signoff/dldo.toml wakeup -j 5 --corner fast_cold,fast_hot --at vdd=1.08 --at iload=0,0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m --out build/blocks/wakeup/vdd_1v08``
 
 .. list-table:: Wake-up time (us)
    :header-rows: 1
@@ -948,36 +948,36 @@ Written by scripts/crossings_wakeup.py from the logs of make crossings-wakeup on
      - fast_hot vdd=1.08
    * - 0
      - none
-     - 1.1766
-     - 1.1646
-     - 1.4799
+     - 1.6528
+     - 1.2379
+     - 1.0322
    * - 0.5
-     - 1.7457
-     - 1.1697
-     - 1.2094
+     - 1.3669
+     - 0.9399
+     - 0.8023
      - 1.0396
    * - 1
-     - 1.0291
-     - 0.9098
+     - 1.5743
+     - 1.2501
      - 1.1015
      - 1.2115
    * - 1.5
-     - 1.227
+     - 1.0333
      - 1.3177
      - 1.0929
      - 0.9713
    * - 2
-     - 1.5056
+     - 1.2417
      - 1.3718
      - 0.9056
      - 0.9487
    * - 2.5
-     - 1.7934
+     - 1.5611
      - 1.4508
      - 0.9623
      - 1.3295
    * - 3
-     - 1.9564
+     - 1.3868
      - 1.1715
      - 1.1022
      - 1.4742
@@ -1002,36 +1002,36 @@ Written by scripts/crossings_wakeup.py from the logs of make crossings-wakeup on
      - fast_hot vdd=1.08
    * - 0
      - none
-     - 1.2087 / 0.8512
+     - 1.2087 / 0.8742
      - 1.0415 / 0.8624
      - 1.0288 / 0.8594
    * - 0.5
-     - 1.2304 / 0.8061
-     - 1.1755 / 0.8115
-     - 1.0198 / 0.8111
+     - 1.2304 / 0.7996
+     - 1.1755 / 0.8441
+     - 1.0198 / 0.8444
      - 1.0496 / 0.8562
    * - 1
-     - 1.2051 / 0.7837
-     - 1.1431 / 0.8221
+     - 1.2051 / 0.7836
+     - 1.1431 / 0.8089
      - 1.0398 / 0.8073
      - 1.0299 / 0.7792
    * - 1.5
-     - 1.178 / 0.7238
+     - 1.178 / 0.7417
      - 1.2133 / 0.7416
      - 1.0217 / 0.771
      - 1.009 / 0.8446
    * - 2
-     - 1.1489 / 0.6665
+     - 1.1489 / 0.742
      - 1.1846 / 0.6582
      - 1.0023 / 0.777
      - 0.9865 / 0.7569
    * - 2.5
-     - 1.1177 / 0.478
+     - 1.1177 / 0.6182
      - 1.1535 / 0.6907
      - 0.9811 / 0.7977
      - 0.9842 / 0.6099
    * - 3
-     - 1.0842 / 0.4124
+     - 1.0842 / 0.6401
      - 1.1195 / 0.7368
      - 0.9577 / 0.7226
      - 0.9618 / 0.4767
@@ -1053,11 +1053,13 @@ The runs marked none gave no figure:
 .. crossings-wakeup end
 
 With the fourth revision every loaded wake-up at the crossings holds the band
-within the specification's 2 us. The thinnest is slow_cold at 1.32 V and
-3 mA, 1.956 us (2% margin), where a pass unit carries about 52 uA at 0.9 V
-against 19 uA at the corner's own 1.08 V, so the searches of the classes that
-were chosen on the own-supply unit tables overshoot by more LSB; the lever is
-a class start scaled by the charge time, or a smaller search step, checked in
-the loop model at the crossings first. With no load, slow_cold at 1.32 V rests
-above the band past the 4 us of the run, the weakness of the no-load wake-up
-listed in ``signoff/pending``.
+within the specification's 2 us. With the STRONG class's search start of
+step 16 and kick 24 the thinnest is fast_hot at 1.08 V and 4 mA, 1.635 us
+(18% margin); before it, slow_cold at 1.32 V and 3 mA took 1.956 us (2%), and
+now 1.387 us. At the crossings the unit current differs from the corner's own
+supply (about 52 uA at 0.9 V at slow_cold and 1.32 V against 19 uA at
+1.08 V), so the searches of the classes, which were chosen on the own-supply
+unit tables, overshoot by more LSB or fewer; the lever left is a class start
+scaled by the charge time, checked in the loop model at the crossings first.
+With no load, slow_cold at 1.32 V rests above the band past the 4 us of the
+run, the weakness of the no-load wake-up listed in ``signoff/pending``.

@@ -51,13 +51,15 @@ sat() clamps to 0..255.
        is TRACK.
    * - TRACK
      - step reaches 1
-     - inside the window, or before the first "below" in TRACK:
-       acc = sat(acc +/- 1), code = sat(acc +/- P) in the direction of dec;
-       in the STRONG class {acc, half} moves by one instead, half an LSB,
-       clamped to 0..511. After the first "below" (settled), with far_below
-       or far_above and share = max(1, acc >> SHIFT):
-       acc = sat(acc +/- share) and code = sat(acc +/- (share + P)) toward the
-       reference. With deep_below the state goes back to SEARCH with
+     - inside the window, or until TRACK is settled (its first turn from
+       "above" to "below"): acc = sat(acc +/- 1), code = sat(acc +/- P) in
+       the direction of dec; in the STRONG class {acc, half} moves by one
+       instead, half an LSB, clamped to 0..511. Once settled, with far_below
+       and share = max(1, acc >> SHIFT_BELOW): acc = sat(acc + share) and
+       code = sat(acc + 2 share + P); with far_above: acc = sat(acc -
+       max(FLOOR_ABOVE, acc >> SHIFT_ABOVE)) and code = sat(acc - (2 (acc >>
+       SHIFT_ABOVE) + P)), the shift taken of acc before the update. With
+       deep_below the state goes back to SEARCH with
        acc = sat(acc + BOOST_STEP), code = sat(acc + BOOST_KICK), step
        BOOST_STEP, and that search halves its step at every clock. ready is 1
        from the first TRACK edge and holds through such a search until EN
@@ -70,13 +72,13 @@ sat() clamps to 0..255.
      - code = CODE pins, latch_en 1, pd 0, bleed 0, ready 0. Leaving FORCED
        restarts at CHARGE with ready still 0.
 
-The bleed output is registered. Before TRACK has seen its first "below" it
+The bleed output is registered. Until TRACK is settled it
 is 1 for the clock after a falling edge at which the next code is 0 and dec is
 0, that is while VOUT is still above the reference with the array already off.
 After that, "far above" at code 0 arms it. Once set it holds until the next
 "below". It switches an NMOS of 0.2 mA on VOUT. The boost output switches a
 second NMOS of twice the width beside it while the bleed is on and VOUT is far
-above, and in the STRONG class until settled. In a settled TRACK with no
+above, and in the STRONG class's search. In a settled TRACK with no
 window flag and the bleed off only acc, code, the decision flip-flop and the
 three window samples are clocked, and the rest sit behind kit clock gates to
 save quiescent current.
@@ -150,7 +152,7 @@ Registers and parameters
      - 3, 4, 6
      - class bounds: the clocks spent in CHARGE up to the first "above"
    * - STRONG_ACC, STRONG_STEP, STRONG_KICK
-     - 0, 8, 16
+     - 0, 16, 24
      - search start of the STRONG class
    * - LIGHT_ACC, LIGHT_STEP, LIGHT_KICK
      - 48, 12, 16
@@ -165,9 +167,12 @@ Registers and parameters
    * - P
      - 2
      - proportional kick in TRACK
-   * - SHIFT
+   * - SHIFT_BELOW
      - 2
-     - the step outside the inner edges is a quarter of the code
+     - below the window the step is a quarter of the code, at least 1
+   * - SHIFT_ABOVE, FLOOR_ABOVE
+     - 3, 4
+     - above the window the step is an eighth of the code, at least 4
    * - BOOST_STEP, BOOST_KICK
      - 48, 16
      - first step and kick of the search restarted below the deep edge
@@ -711,12 +716,72 @@ worst stair ripple to 83.4 mV and left a wake-up at 2 nF that never held the
 band; P = 3 brought slow_cold at 1.2 V to 36.9 mV but fast_cold at 1.32 V to
 40.0 mV and the worst stair to 46.4 mV. Neither was taken.
 
-Against the third revision's README table two margins of the
-specification's rows are smaller (sign-off run of dc12f09): the wake-up at
-2 mA has 36% to spare (1.27 us at fast_hot, where the window's kick on
-V_REF' ends CHARGE a clock later and the STRONG search from code 0 climbs to
-code 52 before it turns) against 44%, and the ripple row 18% (40.9 mV at
-slow_cold and 1.2 V) against 33%.
+Margins against the third revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off of the fourth revision (dc12f09) left two margins of the
+specification's rows below the third revision's README table: the wake-up at
+2 mA had 36% to spare (1.27 us at fast_hot) against 44%, and the ripple row
+18% (40.9 mV at slow_cold and 1.2 V) against 33%.
+
+Wake-up. At fast_hot and 1.32 V a wake-up at 2 mA falls into the STRONG
+class. The window's kick on V_REF' ends CHARGE a clock later than in the
+third revision, VOUT peaks at 1.24 V, and with the bleed, the boost and the
+load it falls to 0.67 V before the first "below" reaches the code. The search
+from code 0, with its step of 8 halved to 4 at that turn, then climbed 4 codes
+a clock to code 52, where the load needs about 30, and the band held only from
+1.27 us. A grid in the loop model over the STRONG start (acc 0, 8 and 16, step
+8 and 16, kick 8, 16 and 24), each with and without a search that keeps its
+step at a turn to "below" while far below, was run on the corners of ``make
+model-records`` at every supply (scratch runs, not committed). It was scored by
+the wake-up at 2 mA at each corner's own supply, the longest wake-up at 0.5 to
+4 mA into 1 nF at any supply, and the error bench's stairs. Step 16 and kick 24
+from acc 0 gave 1.03 us at fast_hot, which leaves typ's 1.12 us the slowest as
+in the third revision, and the longest loaded wake-up fell from 1.96 to
+1.86 us. The big steps, the release and the load step of the window cases
+did not change, and the setting was taken. The search that keeps its step
+while far below reached 1.18 us at best.
+
+On transistors (signoff sim signoff/dldo.toml wakeup at each corner, on the
+tree of e6d5f0c) the wake-up at 2 mA is 1.0303 us at fast_hot (1.2715 before)
+and 0.8267 us at fast_cold (0.8702). At 4 mA it is 1.0238 and 1.083 us there
+(1.4996 and 1.3177), and with no load 2.1885 and 2.1661 us (2.8473 and
+2.1379). typ and the slow corners do not wake in the STRONG class at these
+loads and give the same figures as before, except typ with no load at
+1.3363 us (1.1992). The error bench at fast_cold and 1.32 V gives 36.96 mV
+on its worst stair (28.2 mV before), below slow_cold's 40.9 mV, which still
+sets the ripple row.
+
+Ripple. Trials in the loop model on the same corners, each scored by the
+worst stair of the error bench (41.5 mV in the model at slow_cold and 1.2 V
+as built), none of them taken:
+
+- P = 1 everywhere: 83.4 mV, and a wake-up at 2 nF that never held the band;
+  P = 3 everywhere: 46.4 mV (recorded above);
+- a kick of 3 or 4 below code 8, 16 or 32: 43.0 to 59.2 mV, and a kick of 1
+  there with the half-LSB walk: 81.6 to 83.4 mV;
+- the half-LSB walk below code 8 to 48 in every class: the slow corners'
+  stairs fell to 20.6 mV at slow_cold and 1.2 V (below code 32), but the 4 to
+  0.2 mA step into 2 nF then took 3.3 to 4.2 us at slow_hot and slow_cold and
+  1.08 V, because the climb from code 0 after the bleed walks at half speed;
+- the same with a whole-LSB walk until the first turn after a code-set step
+  or a bleed: the step down kept its 2.55 us, but the worst stair moved to
+  35.6 to 38.0 mV at slow_hot or slow_cold and 1.2 V, and the 0.5 to 1 mA
+  step into 2 nF took 2.4 to 2.7 us to settle with the threshold at code 12
+  to 32;
+- a walk that turns to a whole LSB after 8 to 16 equal decisions: the climb
+  after a release to 0.2 mA overshot and did not settle within 10 us;
+- acc set at each turn to the mean of the last two turns within 16 codes,
+  run at slow_cold and 1.2 V only: a shorter cycle of about the same height
+  (33.4 to 38.3 mV on the three lightest stairs).
+
+The cycle at light load is set by the loop's delay, about two clocks at
+slow_cold, where the decision at 5 mV of overdrive takes 41.5 ns, against a
+walk of one LSB a clock on an array that gives almost no conductance below
+code 16. The levers left are a faster comparator at the slow corners (the
+lttc's delay budget on the pending list) and a walk whose speed follows the
+decisions, once the loop model shows that it cannot overshoot after a
+release.
 
 Logic bench and flow
 --------------------

@@ -698,6 +698,25 @@ with the transistors on the wake-up at 2 mA within 0.45% at every corner
 (signoff sim signoff/dldo.toml model at each corner, on the tree after
 8c907e7).
 
+Wake-up at fast_hot after the window
+------------------------------------
+
+Failure. The first sign-off of the fourth revision (dc12f09) woke at 2 mA in
+1.2715 us at fast_hot, against 1.1211 us at worst in the third revision, so
+the wake-up row's margin fell from 44% to 36%.
+
+Cause. The window's kick on V_REF' ends CHARGE a clock later, so the STRONG
+class starts its search from a charge overshoot to 1.24 V. With the bleed,
+the boost and the load, VOUT falls to 0.67 V before the first "below" reaches
+the code, and the search, its step of 8 halved to 4 at that turn, climbs
+4 codes a clock from code 0 to 52 before it turns.
+
+Fix. The STRONG class's search starts with a step of 16 and a kick of 24 (loop
+model grid in the controller description, "Margins against the third
+revision"). On transistors the wake-up at 2 mA is 1.0303 us at fast_hot and
+the slowest corner is typ again at 1.1214 us (signoff sim signoff/dldo.toml
+wakeup at each corner, on the tree of e6d5f0c).
+
 CI cost of the fourth revision
 ------------------------------
 
