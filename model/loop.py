@@ -211,6 +211,8 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     charge_count = np.zeros(count, dtype=np.int64)
     wake_class = np.full(count, SLOW, dtype=np.int64)
     settled = np.zeros(count, dtype=bool)
+    below_run = np.zeros(count, dtype=bool)
+    run_share = np.zeros(count, dtype=np.int64)
     boosting = np.zeros(count, dtype=bool)
     ready = np.zeros(count, dtype=bool)
     bleed = np.zeros(count, dtype=bool)
@@ -364,8 +366,9 @@ def simulate(cases, duration, timing=Timing(), seed=None):
 
             # Inside the window TRACK walks by the decision, one LSB or half
             # an LSB in the STRONG class. Once settled, it steps by a share of
-            # the present code outside the inner edges (a quarter below, an
-            # eighth but at least floor_above above), with the code two steps
+            # the present code outside the inner edges (a quarter below, taken
+            # at the first step of a run and held through it, an eighth but at
+            # least floor_above above), with the code two steps
             # plus p ahead of the accumulator, and restarts the search upward
             # below the deep edge.
             track = before == TRACK
@@ -376,6 +379,11 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             present = acc >> 1
             share = np.where(far_below, np.maximum(1, present >> shift_below),
                              np.maximum(floor_above, present >> shift_above))
+            # below the window the share of a run's first step holds through the run
+            share = np.where(far_below & below_run, run_share, share)
+            step_up = coarse & far_below
+            run_share = np.where(step_up, share, run_share)
+            below_run = step_up
             coarse_acc = np.clip(present + np.where(far_below, share, -share), 0, 255)
             fine_acc = np.clip(acc + np.where(dec, 1, -1) * np.where(wake_class == STRONG, 1, 2), 0, 511)
             restart_acc = np.clip(present + boost_step, 0, 255)

@@ -221,9 +221,11 @@ class Controller:
     step0 and kick are the SLOW class's step and kick, which the time-out also
     uses. Without light and mid every wake-up is SLOW, and the SLOW search
     starts from charge_code - step0 unless slow_acc is given. Once settled,
-    TRACK steps by max(1, acc >> shift_below) below the window's inner edge
+    TRACK steps by max(1, acc >> shift_below) below the window's inner edge,
+    taken at the first step of a run of steps up and held through the run,
     and by max(floor_above, acc >> shift_above) above it, the code leading by
-    twice the step plus p, and    restarts the search with boost_step and boost_kick below its deep edge.
+    twice the step plus p, and restarts the search with boost_step and
+    boost_kick below its deep edge.
     bleed_current and boost_current stand in for the pull-down's tables
     where a corner has none.
     """

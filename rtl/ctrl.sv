@@ -5,12 +5,13 @@
 // clocks that CHARGE took sort the wake-up into a class, which sets where the
 // search starts, its step and its kick, and the fastest class walks half an
 // LSB. Once settled, the window detector's flags take over outside its inner
-// edges: the code then moves by a share of itself each clock, and below the
-// deep edge the search restarts upward. "Far above" at code 0 arms the bleed
+// edges: the code then moves by a share of itself each clock, below the
+// window the share of the first clock of the run, and below the deep edge the
+// search restarts upward. "Far above" at code 0 arms the bleed
 // until the next "below". TRACK is settled at its first turn from "above" to
 // "below". Registers update on the falling edge of the clock
 // gated by EN; in a settled TRACK inside the window only the accumulator, the
-// code, the decision and the window samples are clocked.
+// code, the decision, the run flag and the window samples are clocked.
 
 module ctrl #(
     parameter int CHARGE_CODE = 170,
@@ -98,6 +99,7 @@ module ctrl #(
     localparam int STEP_MAX = max(max(max(STRONG_STEP, LIGHT_STEP), max(MID_STEP, SLOW_STEP)), BOOST_STEP);
     localparam int STEP_BITS = $clog2(STEP_MAX + 1);
     localparam int COUNT_BITS = $clog2(CHARGE_CLOCKS + 1);
+    localparam int SHARE_BITS = 8 - SHIFT_BELOW;
 
     // wake-up classes
     typedef enum logic [1:0] {
@@ -120,6 +122,8 @@ module ctrl #(
     logic                  settled;
     logic                  boosting;
     logic [2:0]            window;
+    logic                  below_run;
+    logic [SHARE_BITS-1:0] run_share;
     class_t                charge_class;
 
     // next state
@@ -136,8 +140,8 @@ module ctrl #(
     logic [STEP_BITS-1:0]  class_step;
 
     // clock gates
-    logic gclk, core_clk, control_clk, test_clk;
-    logic control_on, test_on;
+    logic gclk, core_clk, control_clk, test_clk, share_clk;
+    logic control_on, test_on, step_up;
 
     assign control_on = (state != TRACK) || !settled || test_sync[1] || (window != '0) || bleed;
     assign test_on = test || test_sync[0] || test_sync[1];
@@ -153,6 +157,8 @@ module ctrl #(
     // it gates.
     clock_gate control_gate (.clk(core_clk), .gate(control_on), .gclk(control_clk));
     clock_gate test_gate    (.clk(core_clk), .gate(test_on),    .gclk(test_clk));
+    // run_share loads only at a step up from below the window
+    clock_gate share_gate   (.clk(core_clk), .gate(step_up),    .gclk(share_clk));
 
     // The class that CHARGE would give if it ended at this clock, and the
     // search step that goes with it. A time-out is always SLOW.
@@ -176,13 +182,21 @@ module ctrl #(
     assign {above_far, below_far, below_deep} = window;
     assign restart = (state == TRACK) && settled && below_deep;
     assign coarse = (state == TRACK) && settled && !below_deep && (above_far || below_far);
-    // The share above is the smaller, against the cycle of R21 at the supply
-    // crossings. It moves the accumulator by at least FLOOR_ABOVE, so that a
-    // released load drains it in a few clocks, but the floor does not lead
-    // the code, which would leave the accumulator stale above code 0.
+    assign step_up = coarse && below_far;
+    // Below the window the share is taken of the code at the first step of a
+    // run of steps up and held through the run, so that the step does not
+    // grow with the code it raises (R21): compounded, it overshot the load
+    // by the two clocks that VOUT lags the flag. The share above is the
+    // smaller, against the cycle of R21 at the supply crossings. It moves the
+    // accumulator by at least FLOOR_ABOVE, so that a released load drains it
+    // in a few clocks, but the floor does not lead the code, which would
+    // leave the accumulator stale above code 0.
     always_comb
         if (below_far) begin
-            share = (acc >> SHIFT_BELOW) == 0 ? 8'd1 : acc >> SHIFT_BELOW;
+            if (below_run)
+                share = 8'(run_share);
+            else
+                share = (acc >> SHIFT_BELOW) == 0 ? 8'd1 : acc >> SHIFT_BELOW;
             lead_share = share;
         end else begin
             share = (acc >> SHIFT_ABOVE) < 8'(FLOOR_ABOVE) ? 8'(FLOOR_ABOVE) : acc >> SHIFT_ABOVE;
@@ -306,18 +320,22 @@ module ctrl #(
     assign bleed_next = running_next && !dec
                         && (bleed || ((above_far || !settled_next) && code_next == 0));
 
-    // accumulator, code and decision
+    // accumulator, code and decision, and whether this clock stepped up from
+    // below the window (on the ungated clock, so that a run ends when the flag
+    // drops)
     always_ff @(posedge core_clk or negedge en)
         if (!en) begin
             acc <= '0;
             code <= '0;
             half <= 1'b0;
             last <= 1'b0;
+            below_run <= 1'b0;
         end else begin
             acc <= acc_next;
             code <= code_next;
             half <= half_next;
             last <= (state_next == SEARCH || state_next == TRACK) ? dec : 1'b0;
+            below_run <= step_up;
         end
 
     // sequence and outputs
@@ -355,6 +373,13 @@ module ctrl #(
             boost <= bleed_next && (above_far || (!settled_next && class_next == STRONG
                                                   && state_next == SEARCH));
         end
+
+    // the share of a run of steps up from below the window
+    always_ff @(posedge share_clk or negedge en)
+        if (!en)
+            run_share <= '0;
+        else
+            run_share <= share[SHARE_BITS-1:0];
 
     // window flags, sampled on the latch's edge
     always_ff @(posedge gclk or negedge en)

@@ -29,7 +29,8 @@ module ctrl_tb;
     localparam int BOOST_KICK = 16;
 
     // the share of a code-set step: a quarter of the accumulator below the
-    // window, at least 1, and an eighth above it, at least FLOOR_ABOVE
+    // window, at least 1, and an eighth above it, at least FLOOR_ABOVE; below
+    // the window the share of a run's first step holds through the run
     function automatic int coarse_share(input int from, input bit up);
         if (up) return from >> SHIFT_BELOW > 1 ? from >> SHIFT_BELOW : 1;
         return from >> SHIFT_ABOVE > FLOOR_ABOVE ? from >> SHIFT_ABOVE : FLOOR_ABOVE;
@@ -257,6 +258,8 @@ module ctrl_tb;
 
     int       m_state, m_count, m_class, m_step, m_acc, m_half, m_code;
     bit       m_last, m_settled, m_boosting, m_ready, m_bleed, m_boost, m_pd, m_latch_en;
+    bit       m_below_run;
+    int       m_run_share;
     bit [1:0] m_en_sync, m_test_sync;
     bit [2:0] m_window;
     bit       gate_open = 1'b0;
@@ -286,6 +289,8 @@ module ctrl_tb;
         m_en_sync = '0;
         m_test_sync = '0;
         m_window = '0;
+        m_below_run = 0;
+        m_run_share = 0;
     endtask
 
     initial model_reset();
@@ -310,6 +315,7 @@ module ctrl_tb;
         m_clocked = 1'b1;
         restart = m_state == TRACK && m_settled && deep;
         coarse = m_state == TRACK && m_settled && !deep && (above || below);
+        share = below && m_below_run ? m_run_share : coarse_share(m_acc, below);
 
         if (m_test_sync[1] && m_en_sync[1]) begin
             next_state = FORCED;
@@ -364,7 +370,6 @@ module ctrl_tb;
                         next_acc = clamp(m_acc + BOOST_STEP, 0, 255);
                         next_code = clamp(next_acc + BOOST_KICK, 0, 255);
                     end else if (coarse) begin
-                        share = coarse_share(m_acc, below);
                         next_acc = clamp(m_acc + (below ? share : -share), 0, 255);
                         next_code = clamp(next_acc + (below ? 2 * share + P : -(2 * (m_acc >> SHIFT_ABOVE) + P)), 0, 255);
                     end else if (m_class == STRONG) begin
@@ -394,6 +399,8 @@ module ctrl_tb;
         m_latch_en = next_state != OFF;
         m_last = running ? d : 1'b0;
         m_settled = next_settled;
+        if (coarse && below) m_run_share = share;
+        m_below_run = coarse && below;
         m_state = next_state;
         m_count = next_count;
         m_class = next_class;
@@ -418,8 +425,8 @@ module ctrl_tb;
     int mismatches = 0;
 
     // controller state before the edge, read while it is stable
-    int pre_state, pre_acc, pre_half, pre_class, pre_step, pre_code;
-    bit pre_settled, pre_boosting, pre_forced, pre_bleed;
+    int pre_state, pre_acc, pre_half, pre_class, pre_step, pre_code, pre_run_share;
+    bit pre_settled, pre_boosting, pre_forced, pre_bleed, pre_below_run;
     bit [2:0] pre_window;
     always @(posedge clk) begin
         pre_state = int'(dut.state);
@@ -432,6 +439,8 @@ module ctrl_tb;
         pre_boosting = dut.boosting;
         pre_forced = dut.test_sync[1];
         pre_bleed = bleed;
+        pre_below_run = dut.below_run;
+        pre_run_share = int'(dut.run_share);
     end
 
     // rising edges of the gated control clock, counted up to each check
@@ -453,6 +462,7 @@ module ctrl_tb;
             if (int'(dut.acc) != m_acc) diff = {diff, $sformatf(" acc %0d (model %0d)", dut.acc, m_acc)};
             if (int'(dut.half) != m_half) diff = {diff, $sformatf(" half %0d (model %0d)", dut.half, m_half)};
             if (dut.settled != m_settled) diff = {diff, $sformatf(" settled %b", dut.settled)};
+            if (dut.below_run != m_below_run) diff = {diff, $sformatf(" below_run %b", dut.below_run)};
             if (int'(dut.charge_class) != m_class)
                 diff = {diff, $sformatf(" class %s (model %s)", class_name(int'(dut.charge_class)), class_name(m_class))};
         end
@@ -527,11 +537,12 @@ module ctrl_tb;
 
     // The accumulator moves by its share toward the reference, and the code
     // leads it by twice that share plus P, above the window without the floor.
+    // A step up after a step up keeps the share of the run's first.
     task automatic check_coarse();
         bit    up = pre_window[1];
         string direction = up ? "up" : "down";
         int    share, expect_acc, expect_code;
-        share = coarse_share(pre_acc, up);
+        share = up && pre_below_run ? pre_run_share : coarse_share(pre_acc, up);
         expect_acc = clamp(pre_acc + (up ? share : -share), 0, 255);
         expect_code = clamp(expect_acc + (up ? 2 * share + P : -(2 * (pre_acc >> SHIFT_ABOVE) + P)), 0, 255);
         if (int'(dut.state) != TRACK || int'(dut.acc) != expect_acc || int'(dut.half) != 0
