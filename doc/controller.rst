@@ -55,8 +55,9 @@ sat() clamps to 0..255.
        "above" to "below"): acc = sat(acc +/- 1), code = sat(acc +/- P) in
        the direction of dec; in the STRONG class {acc, half} moves by one
        instead, half an LSB, clamped to 0..511. Once settled, with far_below
-       and share = max(1, acc >> SHIFT_BELOW): acc = sat(acc + share) and
-       code = sat(acc + 2 share + P); with far_above: acc = sat(acc -
+       and share = max(1, acc >> SHIFT_BELOW), or run_share if the clock
+       before also stepped up from below: acc = sat(acc + share) and
+       code = sat(acc + 2 share + P), and run_share = share; with far_above: acc = sat(acc -
        max(FLOOR_ABOVE, acc >> SHIFT_ABOVE)) and code = sat(acc - (2 (acc >>
        SHIFT_ABOVE) + P)), the shift taken of acc before the update. With
        deep_below the state goes back to SEARCH with
@@ -78,10 +79,10 @@ is 1 for the clock after a falling edge at which the next code is 0 and dec is
 After that, "far above" at code 0 arms it. Once set it holds until the next
 "below". It switches an NMOS of 0.2 mA on VOUT. The boost output switches a
 second NMOS of twice the width beside it while the bleed is on and VOUT is far
-above, and in the STRONG class's search. In a settled TRACK with no
-window flag and the bleed off only acc, code, the decision flip-flop and the
-three window samples are clocked, and the rest sit behind kit clock gates to
-save quiescent current.
+above, and in the STRONG class's search. In a settled TRACK with no window
+flag and the bleed off only acc, code, the decision flip-flop, below_run and
+the three window samples are clocked, and the rest sit behind kit clock gates
+to save quiescent current.
 
 Registers and parameters
 ------------------------
@@ -128,7 +129,12 @@ Registers and parameters
        gated clock
    * - settled
      - 1
-     - TRACK has seen its first "below" since CHARGE
+     - TRACK has turned from "above" to "below" since CHARGE
+   * - below_run, run_share
+     - 1 + 6
+     - the last clock stepped up from below the window, and the share of that
+       run's first step (run_share on a clock gate of its own that opens
+       only at such a step)
    * - boosting
      - 1
      - the search was restarted from TRACK and halves its step at every clock
@@ -584,11 +590,11 @@ search from the charge-time classes still reaches the band sooner than any
 search steered by the flags, and the flags act only once TRACK has seen its
 first "below".
 
-Outside the inner edges the accumulator moves by a share of itself each
-clock, so the step is a fixed share of the load current and never grows with
-time, which design review R21 asks for. Below the window the share is a
-quarter (at least one code) and the code leads the accumulator by twice the
-share plus P; above it the share is an eighth, at least 4 codes, and the code
+Outside the inner edges the accumulator moves by a share of itself, so the
+step is a fixed share of the load current and never grows with time, which
+design review R21 asks for. Below the window the share is a quarter of the
+code at the first step of a run of steps up (at least one code), held through
+the run, and the code leads the accumulator by twice the share plus P; above it the share is an eighth, at least 4 codes, and the code
 leads by twice the eighth plus P, without the floor. Re-entering the window
 takes the lead back at once. The smaller share above keeps the loop out of
 the R21 cycle at the high supply (see "Supply crossings" below), and its
@@ -752,6 +758,16 @@ loads and give the same figures as before, except typ with no load at
 on its worst stair (28.2 mV before), below slow_cold's 40.9 mV, which still
 sets the ripple row.
 
+Load step. The first sign-off also settled the 0.5 to 1 mA step into 2 nF in
+1.7876 us at slow_cold, against 1.591 us in the third revision, because the
+code-set steps up compounded a quarter of the present code at every clock
+while VOUT lagged the flag (design notes, load step settling after the
+window). The share of a run of steps up is now held at its first step's. In
+the loop model the worst load-step settling over the corners, supplies and
+edge spreads fell from 2.14 to 1.66 us, and on transistors slow_cold settles
+in 1.3026 us (signoff sim signoff/dldo.toml loadstep at each corner, on the
+tree of ea3b218).
+
 Ripple. Trials in the loop model on the same corners, each scored by the
 worst stair of the error bench (41.5 mV in the model at slow_cold and 1.2 V
 as built), none of them taken:
@@ -812,5 +828,5 @@ times the routed design with OpenSTA at one corner at a time. Inputs are
 budgeted from the CLK pin: ``dec`` arrives within 5 ns of the rising edge,
 TEST and CODE within 15 ns, EN within 15 ns of the falling edge, and every
 output must settle 5 ns before the next rising edge. The flow's netlist
-(478 cells) is its own synthesis, not the 414-cell netlist of the current
-benches.
+(644 cells in its synthesis report, on the tree of ea3b218) is its own
+synthesis, not the 542-cell netlist of the current benches.

@@ -717,6 +717,30 @@ revision"). On transistors the wake-up at 2 mA is 1.0303 us at fast_hot and
 the slowest corner is typ again at 1.1214 us (signoff sim signoff/dldo.toml
 wakeup at each corner, on the tree of e6d5f0c).
 
+Load step settling after the window
+-----------------------------------
+
+Failure. The first sign-off of the fourth revision (dc12f09) settled the
+0.5 to 1 mA step into 2 nF in 1.7876 us at slow_cold, against 1.591 us in the
+third revision (40% margin against 47%).
+
+Cause. The dip crosses the far-below edge, and the code-set steps up took a
+quarter of the present code at every clock, so four steps compounded from
+code 28 to about 68 while VOUT lagged the flag by two clocks, where the load
+needs about 52. VOUT then overshot to 940 mV, inside the far-above edge of
+90 mV, and the one-LSB walk took a microsecond to bring it back within 25 mV.
+
+Fix. The share of a run of steps up is taken at its first step and held
+through the run (run_share in the controller description), which is what
+design review R21 asks of a step that must not grow with time. In the loop
+model on the corners of make model-records at every supply, the worst
+settling of the load step with the inner edges at both ends of their spread
+fell from 2.14 to 1.66 us and no other window case grew by more than 0.13 us
+(slow_cold at 1.32 V, 0.2 to 4 mA: 1.54 to 1.67 us). On transistors the step
+settles in 1.3026 us at slow_cold (signoff sim signoff/dldo.toml loadstep
+at each corner, on the tree of ea3b218), with the same undershoot. The
+controller grew from 503 to 542 kit cells.
+
 CI cost of the fourth revision
 ------------------------------
 

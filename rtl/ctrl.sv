@@ -5,9 +5,9 @@
 // clocks that CHARGE took sort the wake-up into a class, which sets where the
 // search starts, its step and its kick, and the fastest class walks half an
 // LSB. Once settled, the window detector's flags take over outside its inner
-// edges: the code then moves by a share of itself each clock, below the
-// window the share of the first clock of the run, and below the deep edge the
-// search restarts upward. "Far above" at code 0 arms the bleed
+// edges: the code then moves by a share of itself each clock (below the
+// window the share taken at the first clock of the run), and below the deep
+// edge the search restarts upward. "Far above" at code 0 arms the bleed
 // until the next "below". TRACK is settled at its first turn from "above" to
 // "below". Registers update on the falling edge of the clock
 // gated by EN; in a settled TRACK inside the window only the accumulator, the

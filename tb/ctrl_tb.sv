@@ -1038,38 +1038,35 @@ module ctrl_tb;
         reset_window_record();
     endtask
 
-    // A load step that takes VOUT past an inner edge and back. The code-set
-    // steps must bring it inside again, with no flag while it is judged.
+    // One leg of window_step: the load steps to the given value, VOUT must
+    // cross the inner edge on that side, and the code-set steps must bring it
+    // inside again, with no flag while it is judged.
+    task automatic window_leg(input string name, input real load, input bit up, output int clocks, output int steps);
+        int from = coarse_edges[up];
+        reset_window_record();
+        step_load(load, 80, 1'b1);
+        steps = coarse_edges[up] - from;
+        clocks = flags_seen[up ? 1 : 2];
+        listed_key = {name, up ? ":step_up" : ":step_back"};
+        case_ran[listed_key] = 1'b1;
+        check(clocks > 0 && steps > 0,
+              $sformatf("the %s to %.2f mA gave %0d clocks far %s and %0d code-set steps %s",
+                        up ? "step" : "step back", load * 1e3, clocks, up ? "below" : "above", steps,
+                        up ? "up" : "down"));
+        listed_key = "";
+        if (up) check(flags_seen[0] == 0, $sformatf("the step to %.2f mA reached the deep edge", load * 1e3));
+        check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step %s",
+                                           flags_judged, up ? "up" : "down"));
+    endtask
+
+    // A load step that takes VOUT past an inner edge and back.
     task automatic window_step(input string name, input int plant_id, input real low, input real high);
-        int up_from, down_from, up_steps, down_steps, above_clocks, below_clocks;
+        int up_steps, down_steps, above_clocks, below_clocks;
 
         settle(name, plant_id, low);
         $display("%s: %s plant, %.2f mA, a step to %.2f mA and back", name, plant_name[plant_id], low * 1e3, high * 1e3);
-        up_from = coarse_edges[1];
-        step_load(high, 80, 1'b1);
-        up_steps = coarse_edges[1] - up_from;
-        below_clocks = flags_seen[1];
-        listed_key = {name, ":step_up"};
-        case_ran[listed_key] = 1'b1;
-        check(below_clocks > 0 && up_steps > 0,
-              $sformatf("the step to %.2f mA gave %0d clocks far below and %0d code-set steps up",
-                        high * 1e3, below_clocks, up_steps));
-        listed_key = "";
-        check(flags_seen[0] == 0, $sformatf("the step to %.2f mA reached the deep edge", high * 1e3));
-        check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step up", flags_judged));
-
-        reset_window_record();
-        down_from = coarse_edges[0];
-        step_load(low, 80, 1'b1);
-        down_steps = coarse_edges[0] - down_from;
-        above_clocks = flags_seen[2];
-        listed_key = {name, ":step_back"};
-        case_ran[listed_key] = 1'b1;
-        check(above_clocks > 0 && down_steps > 0,
-              $sformatf("the step back to %.2f mA gave %0d clocks far above and %0d code-set steps down",
-                        low * 1e3, above_clocks, down_steps));
-        listed_key = "";
-        check(flags_judged == 0, $sformatf("%0d flagged clocks while judged after the step down", flags_judged));
+        window_leg(name, high, 1'b1, below_clocks, up_steps);
+        window_leg(name, low, 1'b0, above_clocks, down_steps);
         $display("  %0d clocks far below with %0d code-set steps up, %0d clocks far above with %0d steps down",
                  below_clocks, up_steps, above_clocks, down_steps);
     endtask
