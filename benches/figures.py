@@ -198,11 +198,13 @@ def charge_end(time, code, t_enable):
     return time[shown[0] + left[0]]
 
 
-# Each stair lasts 4 us, 4.5 us for the first, which also holds the wake-up.
-# The loop model settles every step within 2 us at every corner, and the last
-# 2 us are measured.
+# The first stair lasts 4.5 us and also holds the wake-up, and each later one
+# 3.5 us, of which the last 2 us are measured, 1.5 us after the step. With
+# 4 us stairs (the sign-off run of 8ffc497) the windows 1.5 us after each step
+# gave no ripple or error above that run's worst, which the first stair sets;
+# the shorter stairs keep the error bench inside CI's CPU budget.
 STAIRS_MA = (0.2, 0.5, 1.0, 2.0, 4.0)
-STAIR_ENDS = (4.5e-6, 8.5e-6, 12.5e-6, 16.5e-6, 20.5e-6)
+STAIR_ENDS = (4.5e-6, 8e-6, 11.5e-6, 15e-6, 18.5e-6)
 
 
 def error(wave, vdd, measured=2e-6):

@@ -10,8 +10,8 @@ ren ens en 50
 .param iload = 1m
 
 * Wake-ups from 0.1 to 4 mA are over by 1.65 us at every corner (controller
-* description), so the step comes at 3 us. The 5 us after it hold the 3 us of
-* the row and 2 us of stay.
+* description), so the step comes at 3 us. The 4 us after it hold the 3 us of
+* the row and 1 us of stay.
 vprofile profile 0 pwl(0 1 3u 1 3.01u 0)
 bload vout 0 i = {iload} * v(profile) * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 1n
@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
 * 1 ns maximum step, because long steps up to a clock edge ended in 'Timestep too small'
-tran 5n 8u 0 1n
+tran 5n 7u 0 1n
 wrdata wave.txt vout dout xdut.sw0 xdut.sw1 xdut.sw2 xdut.sw3 xdut.sw4 xdut.sw5 xdut.sw6 xdut.sw7
 .endc
 .end

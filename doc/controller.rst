@@ -693,8 +693,9 @@ Supply crossings
 The first cut's shares (a quarter both ways, the code leading by one share
 plus P) were chosen on each corner at its own supply, and the first CI run
 cycled at slow_cold and 1.32 V (design notes). The loop model now runs the
-error bench's stairs (0.2, 0.5, 1, 2 and 4 mA, 4 us each after a wake-up at
-0.2 mA into 1 nF) as one case, and the records (``make model-records``) hold
+error bench's stairs (0.2, 0.5, 1, 2 and 4 mA after a wake-up at 0.2 mA into
+1 nF, 4 us each when these trials were run and 3.5 us since the CI budget
+note of the design notes) as one case, and the records (``make model-records``) hold
 its ripple on every stair at every corner and supply. Trials of the shares,
 run on the corners of the model bench runs of the sign-off of 076f5bf with
 the unit and pull-down tables of ``make model-records`` at each supply,

@@ -756,3 +756,34 @@ to spare, so the same decks on a slower day can cross it. The error bench is
 the lever: its first stair holds the wake-up and is 4.5 us, and each later
 stair 4 us, of which the ripple is read over the last 2 us; the forced
 bench's code sweep is the next.
+
+CI over its CPU budget
+----------------------
+
+Failure. The clean CI run of 8ffc497 (empty HOME, 8 cores) passed, but took
+29.4 minutes and 216.2 CPU minutes (12903 s user, 70 s system), over the
+200 CPU minute budget and within 35 s of the 30 minute one. By the run
+folders' first and last file times the benches took: error 80.1 CPU
+minutes, forced 27.4, bigstep 21.5, wakeup 15.1, powerdown 14.6, loadstep
+12.5, release 8.8, regulate 8.0, model 6.3, quiescent 6.1, window 5.2, flow
+2.4, logic 0.6, the offset samples 0.6, and the drawn blocks'
+configurations 2.5.
+
+Cause. The decks were those of the run of dc12f09 (196.5 CPU minutes) but
+for the controller's 39 more cells, and nearly every bench took about a
+tenth longer, so the machine's speed on the day moved the total past the
+bound that the last run met with under 2% to spare.
+
+Fix. The error bench's later stairs are 3.5 us (18.5 us in all, from
+20.5 us), measured over their last 2 us as before, 1.5 us after the step.
+On the waves of the 8ffc497 run the 2 us windows that begin 1.5 us after
+each step give at most 38.0 mV of ripple (slow_cold at 1.2 V, 0.5 mA) and
+4.9 mV of error, against that run's worst of 40.9 and 5.2 mV, so the rows'
+worst figures do not move; single stairs at the slow corners read up to
+5.3 mV more than at 2 us after the step. The bigstep runs end at 8 us and the
+release runs at 7 us, 4.5 and 4 us after the step. Cut at those times, the
+8ffc497 waves give the same settling, dip and peak at every corner. A
+larger maximum time step is no lever: the error deck at typ and 1.2 V with
+2 ns or 4 ns in place of 1 ns stopped with "Timestep too small" at 2.72 and
+4.92 us. The wakeup, loadstep, regulate and forced runs keep their lengths.
+

@@ -136,7 +136,8 @@ measured from 8 to 10 us, with the trip noise drawn from seed 1, so the ripple
 is an estimate. Every case draws its noise from a stream of its own, keyed by
 the seed, its corner and its load, so a load gives the same figures in the
 bench's 20-load run and in the records' 41-load run. The error bench's stairs
-(0.2, 0.5, 1, 2 and 4 mA, 4 us each after a wake-up at 0.2 mA) also run as
+(0.2, 0.5, 1, 2 and 4 mA, 3.5 us each after a first stair of 4.5 us that
+holds the wake-up at 0.2 mA) also run as
 one case at every corner and supply, measured over the last 2 us of each
 stair as the bench measures them; the first cut of the fourth revision
 cycled there at slow_cold and 1.32 V, which the corners' own supplies had not

@@ -38,7 +38,7 @@ NOISE_SEED = 1
 # the error bench's stairs: woken at the first load with EN at 110 ns, each
 # load held until its end, ripple and error taken over the last 2 us of each
 STAIR_LOADS = (0.2e-3, 0.5e-3, 1e-3, 2e-3, 4e-3)
-STAIR_ENDS = (4.5e-6, 8.5e-6, 12.5e-6, 16.5e-6, 20.5e-6)
+STAIR_ENDS = (4.5e-6, 8e-6, 11.5e-6, 15e-6, 18.5e-6)
 STAIR_MEASURED = 2e-6
 
 ROOT = Path(__file__).resolve().parents[1]
