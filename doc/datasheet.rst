@@ -10,7 +10,7 @@ powered from the output. A StrongARM latch samples the comparator once per
 20 MHz clock, three more skewed inverters on the comparator's reference node
 flag an output far from the reference, and a small synthesised controller
 moves the code of a 255-unit binary-weighted PMOS pass array. The macro has no amplifier and no bias
-circuit of its own, so it draws about 10 uA while it regulates with no load.
+circuit of its own, so it draws about 13 uA while it regulates with no load.
 
 .. code-block:: text
 
@@ -137,8 +137,9 @@ Each clock the latch samples the comparator, and the controller samples the
 window detector's three flags, on the rising edge of CLK, and the new code
 reaches the array half a clock later. Inside the window (VOUT within about
 50 to 100 mV of the reference) a load change is followed at one LSB per
-clock. Below it the code moves up by a quarter of itself each clock, above it
-down by an eighth (at least 4 codes), and more than about 130 to 200 mV below
+clock. Below it the code moves up each clock by a quarter of the code it had
+when VOUT left the window, above it down by an eighth of itself (at least
+4 codes), and more than about 130 to 200 mV below
 the reference the search restarts upward from the present code, so a 0.2 to
 4 mA step into 2 nF is back within 25 mV in at most 1.9 us and the step back
 in at most 2.4 us. When VOUT is far above the reference with the array off,
@@ -150,7 +151,7 @@ Electrical characteristics
 --------------------------
 
 The table gives every row of the sign-off run that ``.ci/run`` made on a clean
-clone of commit dc12f09, as signoff printed it. The "From" column says what was simulated:
+clone of commit 1963100, as signoff printed it. The "From" column says what was simulated:
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +175,7 @@ clone of commit dc12f09, as signoff printed it. The "From" column says what was 
 
 .. results-table begin
 
-Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit dc12f09 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 1963100 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
 
 .. list-table::
    :header-rows: 1
@@ -186,27 +187,27 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Regulated output error at 1 mA into 1 nF, typical corner
      - at most 25 mV
      - mixed
-     - met: 1.977 mV (at most 25) at typ
+     - met: 1.974 mV (at most 25) at typ
    * - Regulated output error at 1 mA into 1 nF
      - at most 25 mV
      - mixed
-     - met: 4.434 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.434
+     - met: 4.034 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.034
    * - Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF
      - at most 2 us
      - mixed
-     - met: 1.2715 us (at most 2) at fast_hot; 5 values from 0.8297 to 1.2715
+     - met: 1.1214 us (at most 2) at typ; 5 values from 0.8267 to 1.1214
    * - Wake-up time, stretch goal (stretch)
      - at most 1 us
      - mixed
-     - missed on the schematic: 1.2715 us (at most 1) at fast_hot; 5 values from 0.8297 to 1.2715, 3 outside
+     - missed on the schematic: 1.1214 us (at most 1) at typ; 5 values from 0.8267 to 1.1214, 3 outside
    * - Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V
      - at most 25 mV
      - mixed
-     - met: 5.863 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.127 to 5.863
+     - met: 4.72 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.159 to 4.72
    * - Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V
      - at most 50 mV
      - mixed
-     - met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.872 to 40.882
+     - met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.892 to 40.882
    * - Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF
      - at most 150 mV
      - mixed
@@ -214,7 +215,7 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Time until the output is back and stays within 25 mV of 0.9 V after the step
      - at most 3 us
      - mixed
-     - met: 1.7876 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.7876
+     - met: 1.3026 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.3026
    * - Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed
      - at most 8 mV
      - extracted core
@@ -222,11 +223,11 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Quiescent current, no load, supply and reference pins together
      - at most 30 uA
      - mixed, kit cells
-     - met: 13.403 uA (at most 30) at typ
+     - met: 14.194 uA (at most 30) at typ
    * - Power-down current at 27 C, supply and reference pins together (stretch)
      - at most 1 uA
      - mixed, kit cells
-     - missed on the schematic: 1.062079 uA (at most 1) at fast_cold temp=27; 5 values from 0.2083 to 1.0621, 2 outside
+     - missed on the schematic: 1.110998 uA (at most 1) at fast_cold temp=27; 5 values from 0.20932 to 1.111, 2 outside
    * - Smallest output step between neighbouring forced codes into 450 ohm
      - at least 0 mV
      - mixed
@@ -254,11 +255,11 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Worst setup or hold slack of the routed controller, slow corner, 5% derate
      - at least 0 ns
      - routed controller
-     - met: 0.2946 ns (at least 0) at typ
+     - met: 0.2703 ns (at least 0) at typ
    * - Worst setup or hold slack of the routed controller, fast corner, 5% derate
      - at least 0 ns
      - routed controller
-     - met: 0.12 ns (at least 0) at typ
+     - met: 0.1147 ns (at least 0) at typ
    * - Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF
      - at most 3 us
      - mixed
@@ -266,7 +267,7 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch)
      - at most 300 mV
      - mixed
-     - missed on the schematic: 454.926 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 454.93, 4 outside
+     - missed on the schematic: 461.1 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 461.1, 4 outside
    * - Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF
      - at most 3 us
      - mixed
@@ -274,23 +275,23 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF
      - at most 3 us
      - mixed
-     - met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.4629 to 1.3179
+     - met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.3141 to 1.3179
    * - Wake-up time as wakeup_time, 4 mA into 1 nF
      - at most 2 us
      - mixed
-     - met: 1.5714 us (at most 2) at typ iload=4m; 5 values from 1.0537 to 1.5714
+     - met: 1.5714 us (at most 2) at typ iload=4m; 5 values from 1.0238 to 1.5714
    * - Wake-up time as wakeup_time, no load (stretch)
      - at most 2 us
      - mixed
-     - missed on the schematic: 2.8473 us (at most 2) at fast_hot iload=0; 5 values from 1.1992 to 2.8473, 2 outside
+     - missed on the schematic: 2.1885 us (at most 2) at fast_hot iload=0; 5 values from 1.3363 to 2.1885, 2 outside
    * - Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1
      - at most 50 mV
      - model
-     - met: 38 mV (at most 50) at fast_cold; 5 values from 20.2 to 38
+     - met: 37.26 mV (at most 50) at fast_cold; 5 values from 20.2 to 37.26
    * - Model against transistors on wake-up time, 2 mA into 1 nF, at every corner
      - at most 15 %
      - model
-     - met: 0.45 % (at most 15) at fast_hot; 5 values from 0.07 to 0.45
+     - met: 0.22 % (at most 15) at slow_cold; 5 values from 0.07 to 0.22
    * - Window edge far above the lttc's trip point, every one of 30 fixed-seed samples
      - at most 120 mV
      - mixed
@@ -326,7 +327,7 @@ Curves
 ------
 
 The transistor curves are drawn by ``doc/datasheet_plots.py`` from the run
-folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit dc12f09), at typ,
+folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit 1963100), at typ,
 with the comparator core and latch extracted and the other blocks as
 schematics. The error and ripple curves are the loop model's, drawn by
 ``model/records.py`` (``make model-records``) from the model bench's block
@@ -337,8 +338,8 @@ runs.
    Wake-up from EN into 1 nF at no load, 2 mA and 4 mA. The no-load run
    starts near the supply because the bench's operating point is solved
    before the controller asserts PD, and the pull-down clears it before EN.
-   At typ the wake-up with no load holds the band from 1.2 us; at the fast
-   corners it takes 2.1 to 2.9 us (signoff/pending).
+   At typ the wake-up with no load holds the band from 1.34 us; at the fast
+   corners it takes 2.17 and 2.19 us (signoff/pending).
 
 .. figure:: loadstep.png
 
@@ -480,22 +481,22 @@ Known limitations
 These are the weaknesses of this revision that the benches show. Each stands
 on the project's pending list with its figures.
 
-* A wake-up with no load leaves VOUT 21 to 47 mV above the band once the
-  bleed stops, and only the 1 uA of the sense inverter brings it down. At typ
-  the band is held from 5.4 us, at the slow corners from 2.0 us and at the
-  fast corners only from 30 to 37 us (runs of 40 us at each corner). A load
-  removed faster than the one-LSB walk can follow leaves VOUT high in the same
-  way for about 100 us.
-* Large load steps recover slowly. A 0.2 to 4 mA step with 10 ns edges into
-  2 nF dips by 810 to 853 mV and is back within 25 mV after 3.9 to 10.3 us,
-  and the 4 to 0.2 mA step after 5.6 to 11.9 us. The controller walks one LSB
-  per clock, or half an LSB when the wake-up was fast, so after a wake-up at
-  light load at typ a 2 to 4 mA step dips to 0.23 V.
+* A wake-up with no load can leave VOUT resting 15 to 25 mV above the
+  reference once the bleed's last "below" comes at code 0, where only the
+  1 uA of the sense inverter brings it down. typ and the slow corners hold the
+  band from 1.34 to 1.58 us, the fast corners only from 2.17 and 2.19 us,
+  over the project's 2 us stretch row.
+* The 0.2 to 4 mA step with 10 ns edges into 2 nF dips by 258 to 461 mV,
+  over the project's 300 mV stretch row at every corner but fast_hot, though
+  it is back within 25 mV within 1.91 us.
+* The steady ripple reaches 40.9 mV at slow_cold and 1.2 V at 0.2 mA, 18%
+  inside the 50 mV row, where the loop's delay of about two clocks meets a
+  one-LSB walk on an array with almost no conductance at light load.
 * The wake-up is not yet within the 1 us stretch goal: 0.83 to 1.12 us at
-  2 mA over the corners, and up to 1.65 us at 0.3 mA.
-* The power-down current at 27 C is within its 1 uA stretch goal with almost
-  no margin at the fast corner, because the controller's cells leak with the
-  supply on.
+  2 mA over the corners, and up to 1.64 us at 4 mA at the supply crossings.
+* The power-down current at 27 C is 1.111 uA at the fast corners, over its
+  1 uA stretch goal, because the controller's 542 cells leak with the supply
+  on; a gated controller supply is planned.
 * The comparator's decision delay at 5 mV of overdrive is 26 ns at typ and
   42 ns at slow_cold, over the 15 ns that the loop was first planned with,
   and its systematic offset reaches 4.1 mV at the slow process, 1.32 V and

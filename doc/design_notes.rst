@@ -787,3 +787,14 @@ larger maximum time step is no lever: the error deck at typ and 1.2 V with
 2 ns or 4 ns in place of 1 ns stopped with "Timestep too small" at 2.72 and
 4.92 us. The wakeup, loadstep, regulate and forced runs keep their lengths.
 
+
+The clean CI run of 1963100 with these lengths (empty HOME, 8 cores) took
+25.6 minutes and 187.4 CPU minutes (11183 s user, 62 s system): error 62.3
+CPU minutes, forced 26.6, bigstep 18.1, wakeup 14.2, powerdown 14.0,
+loadstep 10.6, regulate 7.7, release 7.6, quiescent 5.8, model 5.7, window
+5.0, flow 2.3, and 7.5 for the rest (the unit tests, the builds, the logic
+bench, the offset samples and the drawn blocks' configurations). Every bench
+took less than in the run of 8ffc497, the ones not shortened by 3 to 15%, so
+the machine also ran faster during this run; the bound holds with 6% to
+spare, and the forced bench's code sweep and the error bench stay the
+levers.

@@ -46,8 +46,8 @@ figures and curves of the sign-off run and the test-mode procedure.
 ## Results
 
 The table is written by `doc/datasheet_tables.py` from the sign-off run that
-`.ci/run` made on a clean clone of commit dc12f09 with an empty HOME
-(26.5 minutes on 8 cores, 196.5 CPU minutes). It ended SIGNOFF PASS on
+`.ci/run` made on a clean clone of commit 1963100 with an empty HOME
+(25.6 minutes on 8 cores, 187.4 CPU minutes). It ended SIGNOFF PASS on
 `signoff/dldo.toml`, `signoff/lttc.toml` and `signoff/sa_latch.toml`. In every
 whole-regulator figure ("mixed") the comparator core (`lttc`) and the latch
 (`sa_latch`) are the drawn layouts, extracted with capacitance only, and the
@@ -62,37 +62,37 @@ from the drawn blocks' own configurations.
 
 <!-- results-table begin -->
 
-Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit dc12f09 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 1963100 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
 
 | Row | Limit | From | Result |
 |---|---|---|---|
-| Regulated output error at 1 mA into 1 nF, typical corner | at most 25 mV | mixed | met: 1.977 mV (at most 25) at typ |
-| Regulated output error at 1 mA into 1 nF | at most 25 mV | mixed | met: 4.434 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.434 |
-| Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF | at most 2 us | mixed | met: 1.2715 us (at most 2) at fast_hot; 5 values from 0.8297 to 1.2715 |
-| Wake-up time, stretch goal (stretch) | at most 1 us | mixed | missed on the schematic: 1.2715 us (at most 1) at fast_hot; 5 values from 0.8297 to 1.2715, 3 outside |
-| Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V | at most 25 mV | mixed | met: 5.863 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.127 to 5.863 |
-| Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V | at most 50 mV | mixed | met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.872 to 40.882 |
+| Regulated output error at 1 mA into 1 nF, typical corner | at most 25 mV | mixed | met: 1.974 mV (at most 25) at typ |
+| Regulated output error at 1 mA into 1 nF | at most 25 mV | mixed | met: 4.034 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.034 |
+| Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF | at most 2 us | mixed | met: 1.1214 us (at most 2) at typ; 5 values from 0.8267 to 1.1214 |
+| Wake-up time, stretch goal (stretch) | at most 1 us | mixed | missed on the schematic: 1.1214 us (at most 1) at typ; 5 values from 0.8267 to 1.1214, 3 outside |
+| Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V | at most 25 mV | mixed | met: 4.72 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.159 to 4.72 |
+| Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V | at most 50 mV | mixed | met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.892 to 40.882 |
 | Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF | at most 150 mV | mixed | met: 82.565 mV (at most 150) at slow_hot; 5 values from 45.996 to 82.565 |
-| Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 us | mixed | met: 1.7876 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.7876 |
+| Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 us | mixed | met: 1.3026 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.3026 |
 | Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed | at most 8 mV | extracted core | met: 5.092556 mV (at most 8) at typ, sigma of 30 samples |
-| Quiescent current, no load, supply and reference pins together | at most 30 uA | mixed, kit cells | met: 13.403 uA (at most 30) at typ |
-| Power-down current at 27 C, supply and reference pins together (stretch) | at most 1 uA | mixed, kit cells | missed on the schematic: 1.062079 uA (at most 1) at fast_cold temp=27; 5 values from 0.2083 to 1.0621, 2 outside |
+| Quiescent current, no load, supply and reference pins together | at most 30 uA | mixed, kit cells | met: 14.194 uA (at most 30) at typ |
+| Power-down current at 27 C, supply and reference pins together (stretch) | at most 1 uA | mixed, kit cells | missed on the schematic: 1.110998 uA (at most 1) at fast_cold temp=27; 5 values from 0.20932 to 1.111, 2 outside |
 | Smallest output step between neighbouring forced codes into 450 ohm | at least 0 mV | mixed | met: 0.1678 mV (at least 0) at fast_cold; 5 values from 0.1678 to 0.3214 |
 | Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference | at most 0 codes | mixed | met: 0 codes (at most 0) at typ; 5 values from 0 to 0 |
 | Model against transistors on wake-up time | at most 15 % | model | met: 0.07 % (at most 15) at typ |
 | Failed checks of the self-checking controller bench | at most 0 checks | RTL | met: 0 checks (at most 0) at typ |
 | Controller outputs unknown after reset in Icarus | at most 0 outputs | RTL | met: 0 outputs (at most 0) at typ |
 | Routing and design-rule violations of the routed controller | at most 0 violations | routed controller | met: 0 violations (at most 0) at typ |
-| Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 ns | routed controller | met: 0.2946 ns (at least 0) at typ |
-| Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 ns | routed controller | met: 0.12 ns (at least 0) at typ |
+| Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 ns | routed controller | met: 0.2703 ns (at least 0) at typ |
+| Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 ns | routed controller | met: 0.1147 ns (at least 0) at typ |
 | Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF | at most 3 us | mixed | met: 1.9143 us (at most 3) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 0.6503 to 1.9143 |
-| Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch) | at most 300 mV | mixed | missed on the schematic: 454.926 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 454.93, 4 outside |
+| Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch) | at most 300 mV | mixed | missed on the schematic: 461.1 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 461.1, 4 outside |
 | Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF | at most 3 us | mixed | met: 2.4261 us (at most 3) at slow_cold iload_from=4m iload_to=0.2m; 5 values from 1.116 to 2.4261 |
-| Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF | at most 3 us | mixed | met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.4629 to 1.3179 |
-| Wake-up time as wakeup_time, 4 mA into 1 nF | at most 2 us | mixed | met: 1.5714 us (at most 2) at typ iload=4m; 5 values from 1.0537 to 1.5714 |
-| Wake-up time as wakeup_time, no load (stretch) | at most 2 us | mixed | missed on the schematic: 2.8473 us (at most 2) at fast_hot iload=0; 5 values from 1.1992 to 2.8473, 2 outside |
-| Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1 | at most 50 mV | model | met: 38 mV (at most 50) at fast_cold; 5 values from 20.2 to 38 |
-| Model against transistors on wake-up time, 2 mA into 1 nF, at every corner | at most 15 % | model | met: 0.45 % (at most 15) at fast_hot; 5 values from 0.07 to 0.45 |
+| Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF | at most 3 us | mixed | met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.3141 to 1.3179 |
+| Wake-up time as wakeup_time, 4 mA into 1 nF | at most 2 us | mixed | met: 1.5714 us (at most 2) at typ iload=4m; 5 values from 1.0238 to 1.5714 |
+| Wake-up time as wakeup_time, no load (stretch) | at most 2 us | mixed | missed on the schematic: 2.1885 us (at most 2) at fast_hot iload=0; 5 values from 1.3363 to 2.1885, 2 outside |
+| Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1 | at most 50 mV | model | met: 37.26 mV (at most 50) at fast_cold; 5 values from 20.2 to 37.26 |
+| Model against transistors on wake-up time, 2 mA into 1 nF, at every corner | at most 15 % | model | met: 0.22 % (at most 15) at slow_cold; 5 values from 0.07 to 0.22 |
 | Window edge far above the lttc's trip point, every one of 30 fixed-seed samples | at most 120 mV | mixed | met: 55.087 mV (at least 40, at most 120) at fast_hot kick=0 sample 3; 150 values from 55.087 to 100.17 |
 | Window edge far below the lttc's trip point, every one of 30 fixed-seed samples | at most 120 mV | mixed | met: 50.5 mV (at least 40, at most 120) at slow_cold kick=0 sample 22; 150 values from 50.5 to 82.45 |
 | Window boost edge deep below the lttc's trip point, every one of 30 fixed-seed samples | at most 220 mV | mixed | met: 133.25 mV (at least 120, at most 220) at slow_cold kick=0 sample 22; 150 values from 133.25 to 201.03 |
@@ -105,9 +105,9 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
 
 The big load steps into 2 nF settle within 3 us at every corner (the
 project's rows), and the dip of the 0.2 to 4 mA step has a stretch row of
-300 mV. In the same run that step dips by 258 to 455 mV (worst at
+300 mV. In the same run that step dips by 258 to 461 mV (worst at
 slow_cold), and the 4 to 0.2 mA step overshoots by 155 to 292 mV (worst at
-fast_cold). A 1 mA load released to zero is back within 25 mV in 0.46 to
+fast_cold). A 1 mA load released to zero is back within 25 mV in 0.31 to
 1.32 us.
 
 The drawn blocks on their own: `lttc` is 287 um2 with no DRC error and an LVS
@@ -115,43 +115,47 @@ match, and `sa_latch` is 268 um2, clean, and makes no wrong decision at any
 corner on its latch bench. The comparator offset with 300 samples is in
 `doc/blocks.rst` (4.54 mV sigma at typ, 5.04 mV at slow_cold, extracted).
 
-Margins. Wake-up at 2 mA has 36% to spare (1.27 us at fast_hot) and at
-4 mA 21%. Over loads of 0 to 4 mA at the supply crossings the wakeup bench
-stays within 1.96 us, only 2% to spare, at slow_cold and 1.32 V and 3 mA
-(`doc/blocks.rst`), where the class starts chosen on the own-supply unit
-tables are the lever. The ripple row has 18% to spare (40.9 mV at slow_cold
-and 1.2 V, the 0.2 mA stair just after the wake-up), and the loop model's
-ripple estimate 24% (38.0 mV at fast_cold); the model's stairs reach 41.5 mV
-at the same point (`doc/model_records.rst`). The light-load walk after the
-wake-up is the lever there: a faster walk or a smaller kick P at light load.
-The model agrees with the transistors on wake-up within 0.45% at every
-corner. The unit current at slow_hot has 10% to spare, against the
-fast-corner ripple that a wider unit would raise. The big steps settle with
-19% to spare (2.43 us at slow_cold, 4 to 0.2 mA). The fast-corner hold slack
-of the routed controller is 0.12 ns, and HOLD_SLACK_MARGIN is the lever
-there. The quiescent current, 13.4 uA, includes the charge that the array
-returns in its kicks (C times VOUT's slope over the window). The power-down
-stretch row is missed (1.062 uA at fast_cold), because the controller's
-leakage grew with its 503 cells; the gated controller supply of the plan is
-the fix.
+Margins. Wake-up at 2 mA has 44% to spare (1.12 us at typ, as in the third
+revision) and at 4 mA 21% (1.57 us at typ). Over loads of 0 to 4 mA at the
+supply crossings the wakeup bench stays within 1.64 us (18%), at fast_hot
+and 1.08 V and 4 mA (`doc/blocks.rst`). The load step settles with 57% to
+spare (1.30 us at slow_cold) and dips with 45% (82.6 mV at slow_hot). The
+ripple row has 18% to spare (40.9 mV at slow_cold and 1.2 V, the 0.2 mA stair
+just after the wake-up), against 33% in the third revision; the trials that
+did not close that gap are in `doc/controller.rst` ("Margins against the
+third revision"), and the levers left are a faster comparator at the slow
+corners and a walk whose speed follows the decisions. The regulation row at
+1 mA has 84% (4.03 mV at fast_cold, 3.49 mV in the third revision). The
+loop model's ripple estimate has 25% (37.3 mV at fast_cold), and it agrees
+with the transistors on wake-up within 0.22% at every corner. The unit
+current at slow_hot has 10% to spare, against the fast-corner ripple that a
+wider unit would raise. The big steps settle with 19% to spare (2.43 us at
+slow_cold, 4 to 0.2 mA). The fast-corner hold slack of the routed controller
+is 0.11 ns, and HOLD_SLACK_MARGIN is the lever there. The quiescent current,
+14.2 uA, includes the charge that the array returns in its kicks (C times
+VOUT's slope over the window). The power-down stretch row is missed
+(1.111 uA at the fast corners), because the controller's leakage grew with
+its 542 cells; the gated controller supply of the plan is the fix.
 
-CI took 26.5 minutes on 8 cores and 196.5 CPU minutes in that run, inside its
-30 minute and 200 CPU minute bounds, but with under 2% of the CPU bound to
-spare. The machine's speed moves these totals by up to a third (the error
-bench has taken 62 to 88 CPU minutes with the same decks), so a slow day can
-cross the bound. By the run folders' times the error bench (15 runs of
-20.5 us) took about 70 CPU minutes and the forced bench about 25; they are
-the levers, and the costs are in `doc/design_notes.rst`.
+CI took 25.6 minutes on 8 cores and 187.4 CPU minutes in that run (11183 s
+user, 62 s system), inside its 30 minute and 200 CPU minute bounds. The run
+before it, of 8ffc497 with longer error, bigstep and release runs, took
+216.2 CPU minutes; the machine's speed moves these totals by a tenth or
+more, so the error bench's later stairs were shortened to 3.5 us and the
+bigstep and release runs lost their unused tails (`doc/design_notes.rst`,
+"CI over its CPU budget"). By the run folders' times the error bench (15 runs
+of 18.5 us) took about 62 CPU minutes and the forced bench about 27; they
+remain the levers.
 
-![Wake-up at 2 mA into 1 nF at typ, sign-off run of dc12f09](doc/wakeup_typ.png)
+![Wake-up at 2 mA into 1 nF at typ, sign-off run of 1963100](doc/wakeup_typ.png)
 
-![Load stairs into 1 nF at typ, sign-off run of dc12f09](doc/stairs_typ.png)
+![Load stairs into 1 nF at typ, sign-off run of 1963100](doc/stairs_typ.png)
 
 The load stairs step by up to 2 mA with 10 ns edges, far beyond the
 specification's 0.5 mA step. This run woke at 0.2 mA, which at typ falls into
 the fastest wake-up class, so TRACK walks half an LSB per clock inside the
 window. On the 2 to 4 mA stair the window's code-set steps hold the dip to
-0.743 V, below 0.88 V for 0.21 us (the third revision dipped to 0.23 V and
+0.743 V, below 0.88 V for 0.25 us (the third revision dipped to 0.23 V and
 stayed below 0.88 V for 4.7 us).
 
 ![Comparator core layout](doc/lttc_layout.png)
