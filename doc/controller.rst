@@ -712,11 +712,12 @@ point:
   slow_cold and 1.2 V on the 0.2 mA stair, just after the wake-up, and 53 mV
   with every comparator and window delay scaled by 1.5.
 
-The model records of the revision as built give 41.5 mV there (17% margin
-on the 50 mV row), and the transistors 40.9 mV (signoff sim
-signoff/dldo.toml error --corner slow_cold --at vdd=1.2). That stair is
-measured from 2.4 to 4.4 us, while the light-load wake-up's half-LSB walk is
-still ringing; the levers are a faster walk at light load or a smaller kick
+The model records of the revision as first built gave 41.5 mV there (17%
+margin on the 50 mV row), and those of the revision with the STRONG start
+and the held share below the window (make model-records on 1963100) give
+43.2 mV; the transistors give 40.9 mV in both sign-off runs (dc12f09 and
+1963100). That stair is measured from 2.5 to 4.5 us after the bench's
+start, while the light-load wake-up's one-LSB walk still cycles; the levers are a faster walk at light load or a smaller kick
 P there. Two trials in the loop model on the corners of ``make
 model-records`` (scratch runs, not committed): P = 1 everywhere raised the
 worst stair ripple to 83.4 mV and left a wake-up at 2 nF that never held the
@@ -771,7 +772,7 @@ tree of ea3b218).
 
 Ripple. Trials in the loop model on the same corners, each scored by the
 worst stair of the error bench (41.5 mV in the model at slow_cold and 1.2 V
-as built), none of them taken:
+before the share below the window was held), none of them taken:
 
 - P = 1 everywhere: 83.4 mV, and a wake-up at 2 nF that never held the band;
   P = 3 everywhere: 46.4 mV (recorded above);

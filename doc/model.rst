@@ -143,12 +143,12 @@ stair as the bench measures them; the first cut of the fourth revision
 cycled there at slow_cold and 1.32 V, which the corners' own supplies had not
 shown (design notes).
 
-With the fourth revision as built (records written at e13df45 from the runs
-of ca28240), from 0.2 to 4 mA the worst mean error is 6.7 mV (slow_cold at
-1.32 V, 3.9 mA) and the worst ripple estimate of a single load 38.0 mV
-(fast_cold at 1.32 V, 0.4 mA); on the stairs the worst ripple is 41.5 mV
-(slow_cold at 1.2 V, the 0.2 mA stair, 17% margin) and the worst mean error
-5.3 mV. No point misses the specification's 25 mV error or 50 mV ripple. At
+With the fourth revision as built (records of make model-records on the
+runs of 1963100), from 0.2 to 4 mA the worst mean error is 6.7 mV (slow_cold
+at 1.32 V, 3.9 mA) and the worst ripple estimate of a single load 37.9 mV
+(fast_cold at 1.32 V, 0.3 mA); on the stairs the worst ripple is 43.2 mV
+(slow_cold at 1.2 V, the 0.2 mA stair, 14% margin, against 40.9 mV on
+transistors) and the worst mean error 5.3 mV. No point misses the specification's 25 mV error or 50 mV ripple. At
 light load the settled code is only a few LSB, and each decision that comes
 one clock late moves VOUT by a whole unit, so the comparator delay and P are
 the levers.
