@@ -57,10 +57,10 @@ sat() clamps to 0..255.
        instead, half an LSB, clamped to 0..511. Once settled, with far_below
        and share = max(1, acc >> SHIFT_BELOW), or run_share if the clock
        before also stepped up from below: acc = sat(acc + share) and
-       code = sat(acc + 2 share + P), and run_share = share; with far_above: acc = sat(acc -
-       max(FLOOR_ABOVE, acc >> SHIFT_ABOVE)) and code = sat(acc - (2 (acc >>
-       SHIFT_ABOVE) + P)), the shift taken of acc before the update. With
-       deep_below the state goes back to SEARCH with
+       code = sat(acc + 2 share + P), and run_share = share; with
+       far_above: acc = sat(acc - max(FLOOR_ABOVE, acc >> SHIFT_ABOVE)) and
+       code = sat(acc - (2 (acc >> SHIFT_ABOVE) + P)), the shift taken of acc
+       before the update. With deep_below the state goes back to SEARCH with
        acc = sat(acc + BOOST_STEP), code = sat(acc + BOOST_KICK), step
        BOOST_STEP, and that search halves its step at every clock. ready is 1
        from the first TRACK edge and holds through such a search until EN
@@ -594,16 +594,18 @@ Outside the inner edges the accumulator moves by a share of itself, so the
 step is a fixed share of the load current and never grows with time, which
 design review R21 asks for. Below the window the share is a quarter of the
 code at the first step of a run of steps up (at least one code), held through
-the run, and the code leads the accumulator by twice the share plus P; above it the share is an eighth, at least 4 codes, and the code
-leads by twice the eighth plus P, without the floor. Re-entering the window
-takes the lead back at once. The smaller share above keeps the loop out of
-the R21 cycle at the high supply (see "Supply crossings" below), and its
-floor drains the accumulator of a released load in a few clocks. From a light load a quarter of the code is too slow (R28):
-from code 11 at slow_hot it takes about 25 clocks to reach the 4 mA code, and
-2 nF empties meanwhile. Below the deep edge the search therefore restarts
-upward from the present code with a step of 48 and a kick of 16, halving its
-step at every clock so that its whole travel is bounded (48 + 24 + ... + 1
-codes), and hands back to TRACK at step 1. READY stays high through it.
+the run, and the code leads the accumulator by twice the share plus P; above
+it the share is an eighth, at least 4 codes, and the code leads by twice the
+eighth plus P, without the floor. Re-entering the window takes the lead back
+at once. The smaller share above keeps the loop out of the R21 cycle at the
+high supply (see "Supply crossings" below), and its floor drains the
+accumulator of a released load in a few clocks. From a light load a quarter of
+the code is too slow (R28), and held through the run slower still: from code 11 at slow_hot it takes about 25 clocks
+to reach the 4 mA code, and 2 nF empties meanwhile. Below the deep edge the
+search therefore restarts upward from the present code with a step of 48 and a
+kick of 16, halving its step at every clock so that its whole travel is
+bounded (48 + 24 + ... + 1 codes), and hands back to TRACK at step 1. READY
+stays high through it.
 
 TRACK counts as settled at its first turn from "above" to "below". Until
 then the bleed runs at code 0 while VOUT is above, as in the third revision;
@@ -695,7 +697,8 @@ plus P) were chosen on each corner at its own supply, and the first CI run
 cycled at slow_cold and 1.32 V (design notes). The loop model now runs the
 error bench's stairs (0.2, 0.5, 1, 2 and 4 mA after a wake-up at 0.2 mA into
 1 nF, 4 us each when these trials were run and 3.5 us since the CI budget
-note of the design notes) as one case, and the records (``make model-records``) hold
+note of the design notes) as one case, and the records (``make
+model-records``) hold
 its ripple on every stair at every corner and supply. Trials of the shares,
 run on the corners of the model bench runs of the sign-off of 076f5bf with
 the unit and pull-down tables of ``make model-records`` at each supply,
@@ -713,16 +716,17 @@ point:
   with every comparator and window delay scaled by 1.5.
 
 The model records of the revision as first built gave 41.5 mV there (17%
-margin on the 50 mV row), and those of the revision with the STRONG start
-and the held share below the window (make model-records on 1963100) give
-43.2 mV; the transistors give 40.9 mV in both sign-off runs (dc12f09 and
-1963100). That stair is measured from 2.5 to 4.5 us after the bench's
-start, while the light-load wake-up's one-LSB walk still cycles; the levers are a faster walk at light load or a smaller kick
-P there. Two trials in the loop model on the corners of ``make
-model-records`` (scratch runs, not committed): P = 1 everywhere raised the
-worst stair ripple to 83.4 mV and left a wake-up at 2 nF that never held the
-band; P = 3 brought slow_cold at 1.2 V to 36.9 mV but fast_cold at 1.32 V to
-40.0 mV and the worst stair to 46.4 mV. Neither was taken.
+margin on the 50 mV row), and those of the revision with the STRONG start and
+the held share below the window (make model-records on 1963100) give 43.2 mV;
+the transistors give 40.9 mV in both sign-off runs (dc12f09 and 1963100). That
+stair is measured from 2.5 to 4.5 us after the bench's start, while the
+light-load wake-up's one-LSB walk still cycles; the levers are a faster walk
+at light load or a smaller kick P there. Two trials in the loop model on the
+corners of ``make model-records`` (scratch runs, not committed): P = 1
+everywhere raised the worst stair ripple to 83.4 mV and left a wake-up at 2 nF
+that never held the band; P = 3 brought slow_cold at 1.2 V to 36.9 mV but
+fast_cold at 1.32 V to 40.0 mV and the worst stair to 46.4 mV. Neither was
+taken.
 
 Margins against the third revision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -754,8 +758,8 @@ On transistors (signoff sim signoff/dldo.toml wakeup at each corner, on the
 tree of e6d5f0c) the wake-up at 2 mA is 1.0303 us at fast_hot (1.2715 before)
 and 0.8267 us at fast_cold (0.8702). At 4 mA it is 1.0238 and 1.083 us there
 (1.4996 and 1.3177), and with no load 2.1885 and 2.1661 us (2.8473 and
-2.1379). typ and the slow corners do not wake in the STRONG class at these
-loads and give the same figures as before, except typ with no load at
+2.1379). typ at 2 and 4 mA and the slow corners do not wake in the STRONG
+class and give the same figures as before; typ with no load does, at
 1.3363 us (1.1992). The error bench at fast_cold and 1.32 V gives 36.96 mV
 on its worst stair (28.2 mV before), below slow_cold's 40.9 mV, which still
 sets the ripple row.
