@@ -600,12 +600,13 @@ eighth plus P, without the floor. Re-entering the window takes the lead back
 at once. The smaller share above keeps the loop out of the R21 cycle at the
 high supply (see "Supply crossings" below), and its floor drains the
 accumulator of a released load in a few clocks. From a light load a quarter of
-the code is too slow (R28), and held through the run slower still: from code 11 at slow_hot it takes about 25 clocks
-to reach the 4 mA code, and 2 nF empties meanwhile. Below the deep edge the
-search therefore restarts upward from the present code with a step of 48 and a
-kick of 16, halving its step at every clock so that its whole travel is
-bounded (48 + 24 + ... + 1 codes), and hands back to TRACK at step 1. READY
-stays high through it.
+the code is too slow (R28): compounded at every clock it took about 25 clocks
+from code 11 at slow_hot to reach the 4 mA code, held it would take longer
+still, and 2 nF empties meanwhile. Below the deep edge the search therefore
+restarts upward from the present code with a step of 48 and a kick of 16,
+halving its step at every clock so that its whole travel is bounded (48 + 24 +
+... + 1 codes), and hands back to TRACK at step 1. READY stays high through
+it.
 
 TRACK counts as settled at its first turn from "above" to "below". Until
 then the bleed runs at code 0 while VOUT is above, as in the third revision;
