@@ -232,11 +232,13 @@ controller supply, which is not built yet, so they have no test here.
        adds 8 and 16 codes where 6 were needed, and the loop cycles between
        the edges.
      - serious
-     - Outside the inner edges the step is a share of the present code (a
-       quarter below, an eighth but at least 4 above) and never grows with
-       time, and the code's lead of twice the share is taken back on
-       re-entry. The first cut's quarter both ways still cycled at slow_cold
-       and 1.32 V (design notes).
+     - Outside the inner edges the step is a share of the code (a quarter
+       below, taken at the first step of a run and held through it, an
+       eighth but at least 4 above) and never grows with time, and the
+       code's lead of twice the share is taken back on re-entry. The first
+       cut's quarter both ways still cycled at slow_cold and 1.32 V, and a
+       quarter of the present code at every clock compounded into an
+       overshoot after the 0.5 to 1 mA step (design notes).
      - loadstep rows at every corner; loop_stability at every corner and
        supply; the model's load step with the inner edges at both ends of
        their spread (controller description, model cases) and its error
