@@ -85,33 +85,29 @@ def wakeup_wave(time, vout, code, vdd=1.2):
     return columns
 
 
-def test_wakeup_extremes_are_taken_after_charge_ends(capsys):
-    # CHARGE from 0.25 to 0.45 us peaks at 1.10 V, after it VOUT spans 0.85 to 0.95 V
-    time = np.array([0, 0.1e-6, 0.25e-6, 0.45e-6, 0.5e-6, 0.7e-6, 1.0e-6, 2.0e-6, 4.0e-6])
-    vout = np.array([0, 0, 0.3, 1.10, 0.95, 0.85, 0.9, 0.9, 0.9])
-    code = [0, 0, 170, 146, 120, 60, 58, 58, 58]
-    figures.wakeup(wakeup_wave(time, vout, code), 1.2)
+# Two wake-ups: CHARGE from 0.25 to 0.45 us peaks at 1.10 V and is still the
+# highest point after it ends; and a CHARGE peak at 1.20 V that ends with the
+# code at 0.45 us, so that the extremes after CHARGE leave it out.
+@pytest.mark.parametrize("time, vout, code, peak, highest, lowest", [
+    ([0, 0.1e-6, 0.25e-6, 0.45e-6, 0.5e-6, 0.7e-6, 1.0e-6, 2.0e-6, 4.0e-6],
+     [0, 0, 0.3, 1.10, 0.95, 0.85, 0.9, 0.9, 0.9],
+     [0, 0, 170, 146, 120, 60, 58, 58, 58], 1.10, 1.10, 0.85),
+    ([0, 0.25e-6, 0.4e-6, 0.45e-6, 0.7e-6, 1.0e-6, 4.0e-6],
+     [0, 0.3, 1.20, 0.93, 0.88, 0.9, 0.9],
+     [0, 170, 170, 146, 60, 58, 58], 1.20, 0.93, 0.88),
+], ids=["peak_after_charge", "peak_in_charge"])
+def test_wakeup_extremes_after_charge(capsys, time, vout, code, peak, highest, lowest):
+    figures.wakeup(wakeup_wave(np.array(time), np.array(vout), code), 1.2)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["vout_peak_v"]) == pytest.approx(1.10)
-    assert float(printed["vout_max_after_charge_v"]) == pytest.approx(1.10)
-    assert float(printed["vout_min_after_charge_v"]) == pytest.approx(0.85)
+    assert float(printed["vout_peak_v"]) == pytest.approx(peak)
+    assert float(printed["vout_max_after_charge_v"]) == pytest.approx(highest)
+    assert float(printed["vout_min_after_charge_v"]) == pytest.approx(lowest)
 
 
 def test_charge_end_ignores_the_code_before_enable():
     time = np.array([0, 0.05e-6, 0.2e-6, 0.3e-6, 0.6e-6, 1e-6])
     code = np.array([3, 0, 170, 170, 146, 50])
     assert figures.charge_end(time, code, 0.11e-6) == pytest.approx(0.6e-6)
-
-
-def test_wakeup_extremes_exclude_the_charge_peak(capsys):
-    time = np.array([0, 0.25e-6, 0.4e-6, 0.45e-6, 0.7e-6, 1.0e-6, 4.0e-6])
-    vout = np.array([0, 0.3, 1.20, 0.93, 0.88, 0.9, 0.9])
-    code = [0, 170, 170, 146, 60, 58, 58]
-    figures.wakeup(wakeup_wave(time, vout, code), 1.2)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["vout_peak_v"]) == pytest.approx(1.20)
-    assert float(printed["vout_max_after_charge_v"]) == pytest.approx(0.93)
-    assert float(printed["vout_min_after_charge_v"]) == pytest.approx(0.88)
 
 
 def test_wakeup_with_the_code_held_at_charge_fails():
