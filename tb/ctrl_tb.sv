@@ -30,8 +30,9 @@ module ctrl_tb;
 
     // the share of a code-set step: a quarter of the accumulator below the
     // window, at least 1, and an eighth above it, at least FLOOR_ABOVE; below
-    // the window the share of a run's first step holds through the run
-    function automatic int coarse_share(input int from, input bit up);
+    // the window a step that follows a step up keeps the share it was given
+    function automatic int coarse_share(input int from, input bit up, input bit in_run, input int held);
+        if (up && in_run) return held;
         if (up) return from >> SHIFT_BELOW > 1 ? from >> SHIFT_BELOW : 1;
         return from >> SHIFT_ABOVE > FLOOR_ABOVE ? from >> SHIFT_ABOVE : FLOOR_ABOVE;
     endfunction
@@ -315,7 +316,7 @@ module ctrl_tb;
         m_clocked = 1'b1;
         restart = m_state == TRACK && m_settled && deep;
         coarse = m_state == TRACK && m_settled && !deep && (above || below);
-        share = below && m_below_run ? m_run_share : coarse_share(m_acc, below);
+        share = coarse_share(m_acc, below, m_below_run, m_run_share);
 
         if (m_test_sync[1] && m_en_sync[1]) begin
             next_state = FORCED;
@@ -542,7 +543,7 @@ module ctrl_tb;
         bit    up = pre_window[1];
         string direction = up ? "up" : "down";
         int    share, expect_acc, expect_code;
-        share = up && pre_below_run ? pre_run_share : coarse_share(pre_acc, up);
+        share = coarse_share(pre_acc, up, pre_below_run, pre_run_share);
         expect_acc = clamp(pre_acc + (up ? share : -share), 0, 255);
         expect_code = clamp(expect_acc + (up ? 2 * share + P : -(2 * (pre_acc >> SHIFT_ABOVE) + P)), 0, 255);
         if (int'(dut.state) != TRACK || int'(dut.acc) != expect_acc || int'(dut.half) != 0
