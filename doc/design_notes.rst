@@ -797,4 +797,7 @@ bench, the offset samples and the drawn blocks' configurations). Every bench
 took less than in the run of 8ffc497, the ones not shortened by 3 to 15%, so
 the machine also ran faster during this run; the bound holds with 6% to
 spare, and the forced bench's code sweep and the error bench stay the
-levers.
+levers. The clean CI run of f0c25e3 (the same decks and controller, the
+logic bench refactored) gave the same row figures in 26.3 minutes and
+193.8 CPU minutes (11566 s user, 64 s system), 3% inside the bound, so the
+machine's speed still moves the total by about as much as the margin.

@@ -145,7 +145,8 @@ more, so the error bench's later stairs were shortened to 3.5 us and the
 bigstep and release runs lost their unused tails (`doc/design_notes.rst`,
 "CI over its CPU budget"). By the run folders' times the error bench (15 runs
 of 18.5 us) took about 62 CPU minutes and the forced bench about 27; they
-remain the levers.
+remain the levers. A later clean run of f0c25e3 gave the same row figures in
+26.3 minutes and 193.8 CPU minutes, only 3% inside the bound.
 
 ![Wake-up at 2 mA into 1 nF at typ, sign-off run of 1963100](doc/wakeup_typ.png)
 
