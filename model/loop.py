@@ -214,7 +214,6 @@ def simulate(cases, duration, timing=Timing(), seed=None):
     below_run = np.zeros(count, dtype=bool)
     run_share = np.zeros(count, dtype=np.int64)
     boosting = np.zeros(count, dtype=bool)
-    ready = np.zeros(count, dtype=bool)
     bleed = np.zeros(count, dtype=bool)
     boost = np.zeros(count, dtype=bool)
     latch = np.ones(count, dtype=bool)
@@ -400,15 +399,15 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             last = np.where(track, dec, last)
             boosting = (state == SEARCH) & (boosting | restart)
 
-            # READY rises at the first TRACK and holds through a restarted
-            # search. TRACK is settled at its first turn from "above" to
-            # "below". Until then the bleed runs at code 0 while VOUT is
+            # TRACK is settled at its first turn from "above" to "below", which
+            # arms the window's rules and raises READY; both hold through a
+            # restarted search. Until then the bleed runs at code 0 while VOUT is
             # above; after that "far above" at code 0 arms it. It holds until
             # the next "below". The boost device adds to it while VOUT is far
             # above, and in the STRONG class's search before settling.
             running = (state == SEARCH) | (state == TRACK)
-            ready = running & (ready | (state == TRACK))
             settled = running & (settled | (track & dec & ~last_track))
+            ready = settled
             bleed = running & ~dec & (bleed | ((far_above | ~settled) & (code == 0)))
             boost = bleed & (far_above | (~settled & (wake_class == STRONG) & (state == SEARCH)))
 

@@ -4,12 +4,12 @@
 // tracks the load one LSB per clock with a proportional kick of P LSB. The
 // clocks that CHARGE took sort the wake-up into a class, which sets where the
 // search starts, its step and its kick, and the fastest class walks half an
-// LSB. Once settled, the window detector's flags take over outside its inner
-// edges: the code then moves by a share of itself each clock (below the
+// LSB. TRACK is settled, and READY rises, at its first turn from "above" to
+// "below". From then on the window detector's flags take over outside its
+// inner edges: the code moves by a share of itself each clock (below the
 // window the share taken at the first clock of the run), and below the deep
 // edge the search restarts upward. "Far above" at code 0 arms the bleed
-// until the next "below". TRACK is settled at its first turn from "above" to
-// "below". Registers update on the falling edge of the clock
+// until the next "below". Registers update on the falling edge of the clock
 // gated by EN; in a settled TRACK inside the window only the accumulator, the
 // code, the decision, the run flag and the window samples are clocked.
 
@@ -347,7 +347,6 @@ module ctrl #(
             step <= '0;
             pd <= 1'b1;
             latch_en <= 1'b0;
-            ready <= 1'b0;
             bleed <= 1'b0;
             boost <= 1'b0;
             settled <= 1'b0;
@@ -361,7 +360,6 @@ module ctrl #(
             charge_class <= class_next;
             pd <= (state_next == OFF);
             latch_en <= (state_next != OFF);
-            ready <= (state_next == TRACK) || (ready && state_next == SEARCH);
             settled <= settled_next;
             boosting <= (state_next == SEARCH) && (boosting || restart);
             // The control clock stops in a settled TRACK only with bleed low
@@ -395,6 +393,9 @@ module ctrl #(
         else
             test_sync <= {test_sync[0], test};
 
+    // READY is never high while the window's rules are disarmed (R29), so a
+    // load may step at its first clock. It holds through a restarted search.
     assign sw = code;
+    assign ready = settled;
 
 endmodule

@@ -394,7 +394,7 @@ module ctrl_tb;
         next_bleed = running && !d && (m_bleed || ((above || !next_settled) && next_code == 0));
         m_bleed = next_bleed;
         m_boost = next_bleed && (above || (!next_settled && next_class == STRONG && next_state == SEARCH));
-        m_ready = next_state == TRACK || (m_ready && next_state == SEARCH);
+        m_ready = next_settled;
         m_boosting = next_state == SEARCH && (m_boosting || restart);
         m_pd = next_state == OFF;
         m_latch_en = next_state != OFF;
@@ -641,7 +641,7 @@ module ctrl_tb;
             exit_class = int'(dut.charge_class);
             exit_code = int'(sw);
         end
-        if (ready && entry_code < 0) begin
+        if (int'(dut.state) == TRACK && entry_code < 0) begin
             entry_code = int'(sw);
             entry_ns = $realtime - t_ref;
         end
@@ -654,10 +654,11 @@ module ctrl_tb;
     endtask
 
     // window record of a case: flagged edges, [2] far above, [1] far below
-    // and [0] deep below, those in the judged window, and READY low after TRACK
+    // and [0] deep below, those in the judged window, and the clocks on which
+    // READY differed from the window's rules being armed
     int  flags_seen[3] = '{0, 0, 0};
     int  flags_judged = 0;
-    int  ready_low = 0;
+    int  ready_wrong = 0;
 
     // "above" decisions at code 0 in a settled TRACK, and how many of those
     // inside the window had the control clock stopped
@@ -669,7 +670,7 @@ module ctrl_tb;
     task automatic reset_window_record();
         flags_seen = '{0, 0, 0};
         flags_judged = 0;
-        ready_low = 0;
+        ready_wrong = 0;
         rest_edges = 0;
         rest_inside = 0;
         rest_gated = 0;
@@ -681,7 +682,7 @@ module ctrl_tb;
         foreach (pre_window[k]) if (pre_window[k]) flags_seen[k]++;
         if (pre_window != '0 && $realtime - t_ref >= window_from && $realtime - t_ref < window_to)
             flags_judged++;
-        if (entry_code >= 0 && !ready) ready_low++;
+        if (ready != dut.settled) ready_wrong++;
         if (pre_state == TRACK && pre_settled && pre_code == 0 && !dec) begin
             rest_edges++;
             if (bleed) rest_bleed++;
@@ -1105,10 +1106,10 @@ module ctrl_tb;
         check(restarts > restarts_from && restarts_completed - completed_from == restarts - restarts_from,
               $sformatf("%0d restarts, %0d of them back in TRACK", restarts - restarts_from,
                         restarts_completed - completed_from));
-        check(ready_low == 0, $sformatf("READY low on %0d clocks after the first TRACK", ready_low));
+        check(ready_wrong == 0, $sformatf("READY apart from the armed window on %0d clocks", ready_wrong));
         check(dut.settled, "settled cleared by the restart");
-        $display("  %0d clocks deep below, restarts %0d, READY low on %0d clocks",
-                 flags_seen[0], restarts - restarts_from, ready_low);
+        $display("  %0d clocks deep below, restarts %0d, READY apart from the armed window on %0d clocks",
+                 flags_seen[0], restarts - restarts_from, ready_wrong);
     endtask
 
     // "Far above" at code 0 arms the bleed, and the first "below" releases it.
