@@ -9,6 +9,10 @@ SIGNOFF_CORNER and SIGNOFF_VDD set). It prints:
     ripple_estimate_mv   worst steady-state ripple of the model, 0.2 to 4 mA
                          into 1 nF, with the trip noise as a seeded random term
     error_estimate_mv    worst mean error of the same runs
+    sweep_wake_us        worst wake-up from 0.2 to 4 mA into 1 to 2 nF (at the
+    sweep_settle_us      corner's own supply only), the slowest settling and
+    sweep_brownouts      the count of brown-outs after load steps that follow
+                         READY (python3 -m model.sweep)
 
 and the block figures behind them. The parameters go to model_parameters.json
 in the run folder, for the long records (python3 -m model.records).
@@ -22,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, figures, loop, params
+from . import blocks, figures, loop, params, sweep
 
 WAKE_LOAD = 2e-3
 WAKE_CAPACITANCE = 1e-9
@@ -229,6 +233,9 @@ def main():
             print("model: a wake-up never held the band, so no wakeup_error_pct", file=sys.stderr)
         else:
             print(f"wakeup_error_pct = {abs(model - transistors) / transistors * 100:.2f}")
+
+        # the sweep over capacitance, load and step time, noiseless
+        sweep.report(sweep.run_corner(corner))
     else:
         print(f"model: no wake-up comparison at {setup.supply:g} V, off the corner's own supply")
     record(setup, corner, gain, extra)
