@@ -251,6 +251,55 @@ def bigstep(wave, vdd, t_step=3.5e-6):
     print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
 
 
+def rising_crossing(time, values, level, after):
+    """First upward crossing of level after the given time, interpolated."""
+    above = values > level
+    rises = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if len(rises) == 0:
+        return None
+    index = rises[0]
+    v0, v1 = values[index], values[index + 1]
+    fraction = (level - v0) / (v1 - v0)
+    return max(time[index] + fraction * (time[index + 1] - time[index]), after)
+
+
+def time_below(time, values, level):
+    """Total time that the straight lines between samples spend below level."""
+    t0, t1, v0, v1 = time[:-1], time[1:], values[:-1], values[1:]
+    below0, below1 = v0 < level, v1 < level
+    total = np.sum(np.where(below0 & below1, t1 - t0, 0.0))
+    crossed = below0 != below1
+    if crossed.any():
+        t0, t1, v0, v1, below0 = t0[crossed], t1[crossed], v0[crossed], v1[crossed], below0[crossed]
+        at = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+        total += np.sum(np.where(below0, at - t0, t1 - at))
+    return float(total)
+
+
+# The deck halts 3.5 us after the first time point past READY, and the halt
+# time goes through the control language as a six-digit number, so we allow
+# the run to end up to 1 ns (one maximum step) short of it.
+READY_RUN_AFTER = 3.5e-6
+READY_RUN_SLACK = 1e-9
+
+
+def ready_load(wave, vdd, t_enable=110e-9, after=READY_RUN_AFTER, floor=0.6):
+    """The load rises as READY rises: the dip, the time below the floor and the settling, from READY."""
+    time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
+    t_ready = rising_crossing(time, dout, vdd / 2, t_enable)
+    if t_ready is None:
+        raise WaveError("READY never rose after EN")
+    if time[-1] < t_ready + after - READY_RUN_SLACK:
+        raise WaveError(f"the run ended {(time[-1] - t_ready) * 1e6:.4f} us after READY, "
+                        f"short of {after * 1e6:g} us")
+
+    times, samples = window(time, vout, t_ready, time[-1])
+    print(f"t_ready_us = {(t_ready - t_enable) * 1e6:.4f}")
+    print(f"vout_min_v = {samples.min():.4f}")
+    print(f"t_below_0v6_us = {time_below(times, samples, floor) * 1e6:.4f}")
+    print(f"t_settle_us = {settle_time(times, samples, t_ready) * 1e6:.4f}")
+
+
 # cload of benches/quiescent.inc and benches/quiescent_steady.inc
 QUIESCENT_HARNESS_CLOAD = 1e-9
 
@@ -315,7 +364,8 @@ def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
 
 BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
            "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent,
-           "quiescent_steady": quiescent_steady, "release": release, "forced": forced}
+           "quiescent_steady": quiescent_steady, "release": release, "forced": forced,
+           "ready_load": ready_load}
 
 
 def main(argv):

@@ -190,6 +190,111 @@ def test_settle_outside_at_end_fails():
         figures.settle_time(time, np.array([0.9, 0.9, 0.8]), 6e-6)
 
 
+# load rising with READY
+
+READY_AT = 1.41e-6
+READY_END = READY_AT + 3.5e-6
+DOUT_POINTS = ([0, 0.2e-6, 0.21e-6, 1.40e-6, 1.42e-6, READY_END], [1.2, 1.2, 0, 0, 1.2, 1.2])
+
+
+def ready_wave(vout_points, dout_points=DOUT_POINTS, end=READY_END):
+    """Piecewise-linear VOUT and DOUT on a 1 ns grid that holds every corner."""
+    time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    return {"time": time, "vout": np.interp(time, *vout_points), "dout": np.interp(time, *dout_points)}
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# DOUT falls at 0.205 us and rises through 0.6 V at 1.41 us. VOUT ramps up
+# from 0 V, dips to 0.5 V before READY, and after READY falls to 0.3 V at
+# 1.61 us and climbs back to 0.9 V at 2.41 us. From READY it is below 0.6 V
+# from 1.51 to 2.01 us and back at 0.875 V at 2.3767 us. Counted from EN or
+# from the falling edge, the minimum, the time below and the settling all grow.
+def test_ready_load_counts_from_the_rise_of_ready(capsys):
+    vout = ([0, 0.5e-6, 0.8e-6, 1.0e-6, 1.2e-6, READY_AT, 1.61e-6, 2.41e-6, READY_END],
+            [0, 0.9, 0.9, 0.5, 0.9, 0.9, 0.3, 0.9, 0.9])
+    figures.ready_load(ready_wave(vout), 1.2)
+    printed = printed_figures(capsys)
+    assert printed["t_ready_us"] == pytest.approx(1.30, abs=1e-4)
+    assert printed["vout_min_v"] == pytest.approx(0.3, abs=1e-4)
+    assert printed["t_below_0v6_us"] == pytest.approx(0.5, abs=1e-4)
+    settled = 1.61 + (0.875 - 0.3) / 0.75 - 1.41
+    assert printed["t_settle_us"] == pytest.approx(settled, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.45), (0.45, 0.3)])
+def test_ready_load_takes_the_lowest_dip_in_either_order(capsys, first, second):
+    vout = ([0, READY_AT, 1.61e-6, 1.81e-6, 2.01e-6, 2.21e-6, READY_END],
+            [0.9, 0.9, first, 0.9, second, 0.9, 0.9])
+    figures.ready_load(ready_wave(vout), 1.2)
+    printed = printed_figures(capsys)
+    assert printed["vout_min_v"] == pytest.approx(0.3, abs=1e-4)
+    below = sum(0.4 * (0.6 - low) / (0.9 - low) for low in (first, second))
+    assert printed["t_below_0v6_us"] == pytest.approx(below, abs=1e-4)
+    entry = 2.01 + (0.875 - second) / (0.9 - second) * 0.2 - 1.41
+    assert printed["t_settle_us"] == pytest.approx(entry, abs=1e-4)
+
+
+def test_ready_load_never_settling_fails(capsys):
+    vout = ([0, READY_AT, 1.8e-6, READY_END], [0.9, 0.9, 0.1, 0.56])
+    with pytest.raises(figures.WaveError, match="outside the band"):
+        figures.ready_load(ready_wave(vout), 1.2)
+    assert "t_settle_us" not in capsys.readouterr().out
+
+
+def test_ready_load_settling_late_reads_over_three_us(capsys):
+    # back in the band only 3.3 us after READY, for the last 0.2 us of the run
+    vout = ([0, READY_AT, 1.8e-6, READY_AT + 3.3e-6, READY_END], [0.9, 0.9, 0.1, 0.875, 0.9])
+    figures.ready_load(ready_wave(vout), 1.2)
+    assert printed_figures(capsys)["t_settle_us"] == pytest.approx(3.3, abs=1e-4)
+
+
+def test_ready_load_run_short_of_three_and_a_half_us_fails():
+    vout = ([0, READY_AT, 1.5e-6, 2.0e-6], [0.9, 0.9, 0.9, 0.9])
+    dout = ([0, 1.40e-6, 1.42e-6, 3.41e-6], [0, 0, 1.2, 1.2])
+    with pytest.raises(figures.WaveError, match="short"):
+        figures.ready_load(ready_wave(vout, dout, end=READY_AT + 2e-6), 1.2)
+
+
+@pytest.mark.parametrize("dout", [
+    ([0, 5e-6], [0, 0]),
+    ([0, 5e-6], [1.2, 1.2]),
+    ([0, 0.05e-6, 0.06e-6, 5e-6], [0, 0, 1.2, 1.2]),
+], ids=["low", "high", "rise_before_enable"])
+def test_ready_load_without_a_rise_of_ready_fails(dout):
+    vout = ([0, 5e-6], [0.9, 0.9])
+    with pytest.raises(figures.WaveError, match="READY never rose"):
+        figures.ready_load(ready_wave(vout, dout, end=5e-6), 1.2)
+
+
+def test_ready_load_from_a_garbled_wave_fails(tmp_path, monkeypatch, capsys):
+    with open(os.path.join(CASES, "figures_garbled_wave.txt")) as source:
+        (tmp_path / "wave.txt").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert figures.main(["figures.py", "ready_load"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_ready_load_without_ready_exits_non_zero(tmp_path, monkeypatch, capsys):
+    wave = ready_wave(([0, 5e-6], [0.9, 0.9]), ([0, 5e-6], [0, 0]), end=5e-6)
+    write_wave(tmp_path, wave)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert figures.main(["figures.py", "ready_load"]) == 1
+    assert "READY never rose" in capsys.readouterr().err
+
+
+def test_ready_load_deck_runs_as_long_as_the_figures_expect():
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "ready_load.sp")
+    with open(path) as handle:
+        values = [line.split("=")[1].strip() for line in handle if line.startswith(".csparam after_ready")]
+    assert values == ["3.5u"] and figures.READY_RUN_AFTER == 3.5e-6
+
+
 # code and current
 
 def test_codes_bit_order(tmp_path):
