@@ -394,6 +394,155 @@ present window the code is 0 and TRACK has seen its first "below", so only
 the accumulator, code, half-LSB and decision flip-flops and the clock gates
 are clocked, and no array kick falls in it (see the design notes).
 
+Load starting on READY
+----------------------
+
+A load domain can take READY (DOUT with TEST low) as its own enable, so that
+its load arrives just as the controller enters TRACK after a wake-up. The
+ready_load bench (``benches/ready_load.sp``) wakes the regulator from EN at
+110 ns with 0.2 mA, folded back below 0.2 V as in the other benches, into the
+capacitor ``cl`` (2 nF unless the run sets ``--at cl=1n``). A bench source
+outside the macro watches DOUT, and when DOUT crosses half the supply the load
+ramps to 3 mA in 10 ns (a comparator and an XSPICE slew block). Every figure
+is counted from the rise of READY:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - t_ready_us
+     - READY's rise through half the supply, from EN's rise
+   * - vout_min_v
+     - lowest VOUT from READY to the end of the run
+   * - t_below_0v6_us
+     - total time below 0.6 V from READY to the end of the run
+   * - t_settle_us
+     - time from READY until VOUT is back within 25 mV of 0.9 V and stays
+       there to the end of the run
+
+The rows ready_load_floor (at least 0.6 V) and ready_load_settle (at most
+3 us) hold these at every corner into 1 and 2 nF, both as stretch rows for
+now. The run ends 3.5 us after READY, whenever READY comes. The deck halts the
+transient with ngspice's ``stop when`` at the first time point past READY,
+sets a second halt 3.5 us later and resumes. A settling time within the row's
+3 us therefore leaves VOUT in the band for at least the last 0.5 us. A run
+that ends outside the band gives no settling time and its post fails, as does
+a run without a rise of READY or one that ends short of READY plus 3.5 us.
+
+A run takes 90 to 124 s of CPU time, and the ten runs of the two rows took
+17.3 CPU minutes (1037 s user, two runs at a time). That is more than the
+6 CPU minutes that the clean CI run of f0c25e3 left inside the 200 minute
+bound (design notes, "CI over its CPU budget").
+
+The fourth revision of the controller cannot carry this load at most corners.
+The table gives every run of ``signoff sim signoff/dldo.toml ready_load
+--corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at cl=1n,2n -j 2`` on the
+tree of 6d4bfa4, with the drawn core and latch extracted. The runs marked none
+ended outside the band, so signoff printed no figure for them, and their other
+figures are taken from each run's post.log. The last column is the time from
+the first to the last file of each run folder, which for one ngspice thread
+is its CPU time (1054 s in all against 1037 s user for the command).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cl (nF)
+     - t_ready_us
+     - vout_min_v
+     - t_below_0v6_us
+     - t_settle_us
+     - VOUT at the end (V)
+     - CPU (s)
+   * - typ
+     - 1
+     - 0.9410
+     - 0.5291
+     - 0.0893
+     - 1.0188
+     - 0.898
+     - 105
+   * - typ
+     - 2
+     - 1.3410
+     - 0.0874
+     - 3.2714
+     - none
+     - 0.562
+     - 108
+   * - slow_cold
+     - 1
+     - 1.1413
+     - 0.0459
+     - 3.3849
+     - none
+     - 0.180
+     - 101
+   * - slow_cold
+     - 2
+     - 2.4413
+     - 0.0668
+     - 3.2787
+     - none
+     - 0.177
+     - 124
+   * - slow_hot
+     - 1
+     - 1.0913
+     - 0.0445
+     - 3.3879
+     - none
+     - 0.175
+     - 90
+   * - slow_hot
+     - 2
+     - 2.3413
+     - 0.0724
+     - 3.2726
+     - none
+     - 0.179
+     - 118
+   * - fast_cold
+     - 1
+     - 0.9909
+     - 0.5530
+     - 0.0316
+     - 0.7366
+     - 0.901
+     - 115
+   * - fast_cold
+     - 2
+     - 1.0909
+     - 0.6342
+     - 0
+     - 1.0750
+     - 0.901
+     - 109
+   * - fast_hot
+     - 1
+     - 0.9909
+     - 0.5399
+     - 0.0433
+     - 0.6416
+     - 0.894
+     - 91
+   * - fast_hot
+     - 2
+     - 1.5909
+     - 0.1408
+     - 2.0961
+     - none
+     - 0.935
+     - 93
+
+Only fast_cold into 2 nF stays above 0.6 V. Into 1 nF typ and the fast
+corners dip to 0.53 to 0.55 V and settle within 1.02 us. At the slow corners
+VOUT falls to 0.04 to 0.07 V into either capacitor and is still near 0.18 V
+at the end of the run. At typ and fast_hot into 2 nF it falls to 0.09 and
+0.14 V, and at the end it is climbing through 0.56 V at typ and has overshot
+to 0.935 V at fast_hot.
+
 Corner crossings
 ----------------
 
