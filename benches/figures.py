@@ -300,6 +300,25 @@ def ready_load(wave, vdd, t_enable=110e-9, after=READY_RUN_AFTER, floor=0.6):
     print(f"t_settle_us = {settle_time(times, samples, t_ready) * 1e6:.4f}")
 
 
+def ready_step(wave, vdd, t_enable=110e-9):
+    """A point of the model's sweep: dip and peak from READY, settling from the load's step."""
+    time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
+    t_ready = rising_crossing(time, dout, vdd / 2, t_enable)
+    if t_ready is None:
+        raise WaveError("READY never rose after EN")
+    t_step = rising_crossing(time, column(wave, "load_on"), 0.5, t_ready)
+    if t_step is None:
+        raise WaveError("the load never stepped after READY")
+
+    times, samples = window(time, vout, t_ready, time[-1])
+    print(f"t_ready_us = {(t_ready - t_enable) * 1e6:.4f}")
+    print(f"t_step_us = {(t_step - t_ready) * 1e6:.4f}")
+    print(f"vout_min_v = {samples.min():.4f}")
+    print(f"vout_max_v = {samples.max():.4f}")
+    print(f"t_below_0v6_us = {time_below(times, samples, 0.6) * 1e6:.4f}")
+    print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
+
+
 # cload of benches/quiescent.inc and benches/quiescent_steady.inc
 QUIESCENT_HARNESS_CLOAD = 1e-9
 
@@ -365,6 +384,7 @@ def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
 BENCHES = {"regulate": regulate, "wakeup": wakeup, "error": error,
            "loadstep": loadstep, "bigstep": bigstep, "quiescent": quiescent,
            "quiescent_steady": quiescent_steady, "release": release, "forced": forced,
+           "ready_step": ready_step,
            "ready_load": ready_load}
 
 

@@ -8,10 +8,10 @@ charges the output with a fixed code until the first "above" or for at most
 tracks the load one LSB per clock with a proportional kick. The number of
 clocks that the charge took sorts the wake-up into one of four classes, which
 set where the search starts, its step and its kick, and in the fastest class a
-half-LSB walk in TRACK. Once TRACK has seen its first "below", the window
-takes over whenever VOUT leaves it: outside the inner edges the code moves by
-a quarter of itself each clock, and below the deep edge the search restarts
-upward from the present code. The StrongARM latch samples the comparator, and
+half-LSB walk in TRACK. Once TRACK has turned from "above" to "below" for
+the first time, READY rises and the window takes over whenever VOUT leaves
+it: outside the inner edges the code moves by a quarter of itself each clock,
+and below the deep edge the search restarts upward from the present code. The StrongARM latch samples the comparator, and
 the controller samples the flags, on the rising edge of CLK, and every
 controller register updates on the next falling edge, so a new code reaches
 the array half a clock (25 ns at 20 MHz) after the sample.
@@ -62,9 +62,10 @@ sat() clamps to 0..255.
        code = sat(acc - (2 (acc >> SHIFT_ABOVE) + P)), the shift taken of acc
        before the update. With deep_below the state goes back to SEARCH with
        acc = sat(acc + BOOST_STEP), code = sat(acc + BOOST_KICK), step
-       BOOST_STEP, and that search halves its step at every clock. ready is 1
-       from the first TRACK edge and holds through such a search until EN
-       falls, TEST rises or CHARGE restarts
+       BOOST_STEP, and that search halves its step at every clock. ready is
+       settled itself: 1 from TRACK's first turn from "above" to "below", and
+       held through such a search until EN falls, TEST rises or CHARGE
+       restarts
    * - illegal codes 5 to 7
      - never in operation
      - next state OFF, code 0
@@ -806,6 +807,129 @@ lttc's delay budget on the pending list) and a walk whose speed follows the
 decisions, once the loop model shows that it cannot overshoot after a
 release.
 
+READY armed, fifth revision
+---------------------------
+
+In the fourth revision READY rose at the first TRACK clock, but the window's
+code-set steps and the restarted search waited for TRACK's first turn from
+"above" to "below". A TRACK entered on a "below" with VOUT still creeping up
+then met a load that started with READY with a walk of one LSB a clock. With
+0.2 mA rising to 3 mA as READY rose into 2 nF, VOUT fell to 0.07 V at
+slow_cold on transistors (block descriptions, "Load starting on READY").
+
+READY is now the settled flag itself. It rises at TRACK's first turn from
+"above" to "below", which is also where the window's rules arm, and it holds
+through a restarted search, so READY is never high while those rules are
+disarmed. The plan asked for the rules to act from the first TRACK clock
+instead. In the loop model that made the code-set steps fire on the wake-up's
+own transient: at fast_cold, 4 mA into 1 nF, TRACK was entered with VOUT far
+above, the code moved by a quarter of itself and its lead of twice that, and
+the loop cycled between the edges for the rest of the run (the fourth
+revision had met the same at 2 mA). Arming the restarted search alone at
+the first TRACK clock changed no case of the sweep, because no wake-up enters
+TRACK below the deep edge, so it was left out.
+
+The sweep
+~~~~~~~~~
+
+``python3 -m model.sweep`` (also part of the model bench at each corner's own
+supply) wakes the loop model at 1, 1.25, 1.5, 1.75 and 2 nF and at 0, 0.2,
+0.5, 1, 2, 3 and 4 mA, and steps the load to 0, 0.5, 1, 2, 3 or 4 mA with a
+10 ns edge at READY and 2, 5, 10, 20 and 40 clocks after it, each at two
+phases (at READY's falling edge and 27 ns later, just after the latch's
+sample). That is 2,520 steps a corner, noiseless, and each run lasts 5 us
+after its step. It takes about 75 s of one core a corner. The rows
+``sweep_wake`` (at most 2 us), ``sweep_settle`` (at most 3 us) and
+``sweep_brownouts`` (no step below 0.5 V) are stretch rows for now.
+
+The table gives the sweep on the corners of the model bench runs of the
+fourth revision's sign-off tree (``signoff sim signoff/dldo.toml model`` at
+every corner on 6d4bfa4), with the fourth revision's controller and with
+this one.
+
+=====================================  ===========  ===========  ===========  ===========  ===========
+Figure (fourth revision / fifth)       typ          slow_cold    slow_hot     fast_cold    fast_hot
+=====================================  ===========  ===========  ===========  ===========  ===========
+Steps below 0.5 V                      228 / 51     408 / 148    387 / 169    24 / 22      65 / 37
+Steps below 0.6 V                      409 / 264    519 / 295    513 / 335    193 / 190    267 / 223
+Lowest VOUT after READY (V)            0.039 / 0.344  0.020 / 0.187  0.019 / 0.181  0.409 / 0.452  0.085 / 0.374
+Steps not back within 25 mV in 4 us    35 / 43      224 / 45     252 / 40     46 / 52      29 / 33
+Highest VOUT after READY (V)           1.200 / 1.199  1.080 / 1.080  1.080 / 1.080  1.320 / 1.307  1.320 / 1.305
+0.2 to 3 mA at READY, 1 nF: lowest     0.529 / 0.507  0.046 / 0.483  0.045 / 0.477  0.553 / 0.610  0.513 / 0.515
+0.2 to 3 mA at READY, 2 nF: lowest     0.087 / 0.619  0.067 / 0.612  0.065 / 0.599  0.635 / 0.639  0.141 / 0.637
+Worst wake-up, 0.2 to 4 mA (us)        1.90         2.62         2.26         1.65         1.61
+=====================================  ===========  ===========  ===========  ===========  ===========
+
+The model's ready_load cases of the fourth revision agree with the
+transistors to the millivolt (0.0874 against 0.0874 V at typ into 2 nF,
+0.0459 against 0.0459 V at slow_cold into 1 nF). Every remaining brown-out
+is a step of 3 or 4 mA into 1 to 1.5 nF, most of them after a wake-up with
+no load or 0.2 mA, which no clocked rule can catch (design review R30); the
+unclocked deep path is the fix. Most steps that do not settle are a light
+load released to zero: the code walks down to 0 and VOUT rests 25 to 90 mV
+above the reference, inside the upper window edge, where the bleed is not
+armed (the no-load wake-up on the pending list has the same cause). The
+wake-up row is missed at the slow corners, at 0.5 to 1 mA into 1.5 to 2 nF:
+CHARGE takes 6 or 7 clocks there, the SLOW class starts the search at
+code 134, and the search walks down 12 codes a clock for 11 clocks before
+its first reversal (R32).
+
+Trials toward the wake-up row and the restarted search, in the loop model
+and not taken (the first two on the same corners as the table):
+
+- a search whose step doubles after two or three equal decisions: VOUT lags
+  the code by about two clocks, so each reversal came with a repeat, the
+  step never reached 1, and 17 to 30 of the 30 loaded points a corner never
+  held the band;
+- a SLOW class step of 24: 3.47 us at slow_hot (0.5 mA, 2 nF), and the
+  2 mA wake-up into 1 nF at slow_cold slowed from 1.05 to 1.41 us;
+- a SLOW class step of 32 from code 128 with a kick of 16: 2.41 us at
+  slow_cold (1 mA, 2 nF) and 2.07 us at slow_hot, and 1.55 us for 2 mA into
+  1 nF at slow_cold;
+- a corner measure, taken as a class of the unit current at 0.9 V (below
+  30, 30 to 55 and above 55 uA), that sets the restarted search's step and
+  kick (48 and 16, 32 and 12, 16 and 8, or 64, 32 and 12) and the half-LSB
+  walk of the strong class: the fast corners' steps that do not settle fell
+  from 116 and 109 to 28 to 94, but their brown-outs rose from 13 and 39 to
+  57 to 198, and the typical corner's from 36 to 72 or 82; a restarted
+  search that keeps its step while the deep flag stays up raised the slow
+  corners' lowest VOUT from 0.18 to 0.22 V but took the ready_load case at
+  slow_hot into 2 nF from 0.78 to 3.4 us. These runs were on the typed-in tables of
+  ``model/params.py``. So the classes stay, and the corner measure waits for
+  the replica and a search start that uses it.
+
+On transistors
+~~~~~~~~~~~~~~
+
+The ready_load bench on the fifth revision, ``signoff sim signoff/dldo.toml
+ready_load --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at
+cl=1n,2n`` on the tree of 34776ba (10 runs, 1,076 CPU seconds):
+
+==========  ====  ===============  ==============  ====================  ===============
+Corner      CL    READY after EN   lowest VOUT     time below 0.6 V      back within
+                  (us)             (V)             (us)                  25 mV (us)
+==========  ====  ===============  ==============  ====================  ===============
+typ         1 nF  1.19             0.507           0.109                 1.07
+typ         2 nF  1.54             0.619           0                     1.61
+slow_cold   1 nF  1.74             0.486           0.301                 1.66
+slow_cold   2 nF  3.44             0.557           0.262                 2.07
+slow_hot    1 nF  1.99             0.478           0.340                 0.90
+slow_hot    2 nF  3.09             0.614           0                     0.76
+fast_cold   1 nF  1.24             0.495           0.074                 0.73
+fast_cold   2 nF  1.39             0.638           0                     0.98
+fast_hot    1 nF  1.14             0.514           0.065                 0.75
+fast_hot    2 nF  1.79             0.635           0                     1.43
+==========  ====  ===============  ==============  ====================  ===============
+
+Every run is back within 25 mV within 2.07 us of READY (31% inside the
+3 us row), against six of ten that never came back in the fourth revision.
+The floor of 0.6 V is held into 2 nF except at slow_cold and is missed into
+1 nF at every corner, as R30 predicts. READY comes later than before, at
+1.1 to 3.4 us after EN at 0.2 mA, because it now waits for the first turn;
+at slow_cold into 2 nF the turn comes 3.4 us after EN, while in the loop
+model VOUT holds the wake-up band from 1.75 us. VOUT approaches the reference
+from below there, and the turn waits for the walk to carry it above once.
+
 Logic bench and flow
 --------------------
 
@@ -815,7 +939,12 @@ unit tables of slow_hot, typ and fast_cold at 0.2 to 4 mA, and a flat plant of
 description runs beside the RTL and is compared at every falling edge. The
 bench covers wake-up from 0 V in every class, the CHARGE time-out, the walk's
 runs, reversals and saturation at both ends, EN falling in each state, and
-TEST entry and exit. ``scripts/logic_bench.py`` builds and runs it and the
+TEST entry and exit. The reference model holds READY to the settled flag at
+every edge, and three cases step the load from 0.2 to 3 mA at the clock READY
+rises (typ, slow_hot and fast_cold plants), each back within 25 mV and
+cycling within 8 codes of its target 80 clocks later. From code 0 at the
+slow_hot plant a load of code 200 (3.42 mA) is reached in 12 clocks, through
+the restarted searches. ``scripts/logic_bench.py`` builds and runs it and the
 Icarus reset test (``tb/ctrl_reset_tb.sv``, every output bit counted while X
 or Z), and prints ``failures``, ``reset_unknowns`` and ``listed_misses``.
 

@@ -129,9 +129,10 @@ waits two clocks in its synchroniser and then drives a high charge code until
 the comparator first reads "above", or for at most 14 clocks. A search whose
 step halves at each reversal then finds the code for the load, and from then
 on the controller tracks the load one LSB per clock with a proportional kick
-of two LSB. DOUT (READY) goes high at the first tracking clock. The output
-settles as a limit cycle of a few codes around the load's code, which is the
-ripple in the table below.
+of two LSB. DOUT (READY) goes high the first time tracking turns from
+"above" to "below", which is when the window's corrections below arm. The
+output settles as a limit cycle of a few codes around the load's code, which
+is the ripple in the table below.
 
 Each clock the latch samples the comparator, and the controller samples the
 window detector's three flags, on the rising edge of CLK, and the new code
@@ -146,6 +147,21 @@ in at most 2.4 us. When VOUT is far above the reference with the array off,
 the pull-down bleeds 0.6 mA from VOUT until the comparator reads "below", so
 a load released to zero is back in regulation within 1.3 us. READY stays
 high through these corrections.
+
+READY tells the load domain that the corrections are armed. With 0.2 mA at
+wake-up it rises 1.1 to 3.4 us after EN (later with the larger capacitor and
+at the slow corners), and a load that then rises to 3 mA at once is back
+within 25 mV of 0.9 V within 2.1 us at every corner into 1 or 2 nF. The first
+clocks after such a step are not yet covered. VOUT dips to 0.48 to 0.51 V
+into 1 nF and to 0.56 to 0.64 V into 2 nF, because no clocked correction acts
+within the 150 to 200 ns that 1 nF takes to empty (block descriptions, "Load
+starting on READY"). In the loop model's sweep over 1 to 2 nF, a step of up
+to 1 mA at any clock after READY keeps VOUT above 0.64 V and a step to 2 mA
+above 0.53 V, while a step to 3 or 4 mA into 1 nF can take it below 0.5 V
+(controller description, "READY armed, fifth revision"). A domain that starts
+on READY should therefore bring its load up in steps of about 1 mA, until the
+unclocked deep path of the next revision lands. With it, READY will mean that
+a load of up to 4 mA may start at any clock after it with VOUT above 0.6 V.
 
 Electrical characteristics
 --------------------------

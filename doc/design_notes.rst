@@ -801,3 +801,39 @@ levers. The clean CI run of f0c25e3 (the same decks and controller, the
 logic bench refactored) gave the same row figures in 26.3 minutes and
 193.8 CPU minutes (11566 s user, 64 s system), 3% inside the bound, so the
 machine's speed still moves the total by about as much as the margin.
+
+READY before the window's rules armed
+-------------------------------------
+
+Failure. A load that rose from 0.2 to 3 mA as READY rose, on the fourth
+revision (ready_load bench on 6d4bfa4), took VOUT to 0.087 V at typ, 0.067 V
+at slow_cold and 0.141 V at fast_hot into 2 nF, and to 0.046 V at slow_cold
+into 1 nF. Six of the ten runs were not back within 25 mV 3.5 us after READY.
+
+Cause. READY rose at the first TRACK clock, and the window's code-set steps
+and restarted search armed only at TRACK's first turn from "above" to
+"below". The wake-ups at 0.2 mA entered TRACK on a "below" with VOUT still
+rising, so the load met a walk of one LSB a clock with both lower flags up.
+
+Fix. READY is the settled flag, so it rises at that turn. On the fifth
+revision every ready_load run is back within 2.07 us of READY (slow_cold into
+2 nF), and VOUT stays above 0.48 V. The loop model reproduced the fourth
+revision's dips to the millivolt before the RTL changed.
+
+Window armed at the first TRACK clock
+-------------------------------------
+
+Failure. The first model trial of the fifth revision armed the window's rules
+at the first TRACK clock and left READY there. The wake-up at fast_cold, 4 mA
+into 1 nF, then never held the band: TRACK was entered with VOUT far above,
+and the code-set steps down and up, each a share of the code with a lead of
+twice the share, drove the loop round the edges for the whole run (codes 33
+to 92, VOUT 0.83 to 1.04 V).
+
+Cause. Outside the window the step is sized for a load step, which changes the
+code by a large share. At TRACK entry VOUT is far from the reference because
+of the search's own transient, while the code is close to the load's.
+
+Fix. Not taken. READY waits for the first turn instead, which arms the rules
+only once the transient is over. The fourth revision had met the same cycle
+at 2 mA (controller description, "Model cases").

@@ -304,3 +304,77 @@ controller supply, which is not built yet, so they have no test here.
      - bigstep rows and the bigstep dip stretch row at every corner;
        loadstep rows.
      - yes
+   * - R29
+     - A load that rises from 0.2 to 3 mA with READY into 2 nF took VOUT to
+       0.07 to 0.14 V at typ, the slow corners and fast_hot, because READY
+       rose at the first TRACK clock while the window's rules waited for
+       TRACK's first turn from "above" to "below".
+     - serious
+     - READY rises at that turn, where the rules arm, and holds through a
+       restarted search. Arming the rules at the first TRACK clock instead
+       made a code-set cycle in the loop model (fast_cold, 4 mA into 1 nF,
+       never settled), so that half of the plan's fix was not taken.
+     - ready_load rows at 1 and 2 nF at every corner; the model's sweep
+       (sweep_brownouts, sweep_settle); the logic bench's reference model,
+       which holds READY to the armed window at every clock.
+     - yes
+   * - R30
+     - 0.2 to 3 mA into 1 nF at READY: no clocked rule acts before VOUT is
+       near 0.5 V (0.36 V at slow_cold).
+     - serious
+     - An unclocked path from the deep flag to a bank of upper units.
+     - not built; the window bench's deep ramps and the sweep at several
+       clock phases (the phases are in the sweep now).
+     - no
+   * - R31
+     - A 128 group 1% low fails the monotonic forced row at the carry code.
+     - serious
+     - Group matching stated in units at the carry codes, extracted with
+       resistance.
+     - not built, with the drawn pass array.
+     - no
+   * - R32
+     - The wake-up classes read a larger capacitor as a heavier load (0.5 mA
+       into 1.5 nF at slow_cold overshoots to 1.035 V).
+     - serious
+     - A corner measure from a replica of the pass unit.
+     - the sweep's sweep_wake; the replica's own bench. The measure is not
+       wired to the controller yet, and the classes stay.
+     - partly
+   * - R33
+     - A header sized for the average current droops 0.15 to 0.4 V at each
+       clock edge.
+     - serious
+     - Size the controller supply from the edge charge.
+     - not built, with the gated supply.
+     - no
+   * - R34
+     - The clock-gate cell on VDD draws 0.27 uA in power-down with the clock
+       running.
+     - minor
+     - CLK and EN meet in a NAND ahead of it.
+     - not built, with the gated supply.
+     - no
+   * - R35
+     - Ten more whole-regulator runs for the READY rows cost about
+       12 CPU minutes.
+     - minor
+     - The ready_load runs stop 3.5 us after READY, and time is won back
+       elsewhere before they land.
+     - the per-bench CPU times of the CI run (design notes).
+     - yes
+   * - R36
+     - The controller's cells alone need about 18,200 um2 at 40% use.
+     - minor
+     - Size the macro from the sum of its blocks.
+     - not built, with the drawn macro.
+     - no
+   * - R37
+     - 0 to 4 mA into 1 nF after a no-load wake falls to 0.19 V at slow_cold,
+       because the restarted search travels at most 94 codes.
+     - serious
+     - The restarted search's first step from the corner measure.
+     - the sweep's late steps (sweep_brownouts, sweep_dip_v). Not built; a
+       search that holds its step while the deep flag stays up was tried in
+       the model (controller description).
+     - no

@@ -1112,6 +1112,46 @@ module ctrl_tb;
                  flags_seen[0], restarts - restarts_from, ready_wrong);
     endtask
 
+    // A load that steps up at the clock READY rises: the window's rules must
+    // be armed at that clock and READY must hold from then on.
+    task automatic ready_step(input string name, input int plant_id, input real low, input real high);
+        int limit = 200;
+        bit armed;
+
+        begin_case(name, plant_id, low, 1'b0, 0.0, 1'b0);
+        while (!ready && limit > 0) begin
+            clocks(1);
+            limit--;
+        end
+        check(ready, "READY never rose");
+        armed = dut.settled;
+        check(armed, "READY high with the window's rules disarmed");
+        reset_window_record();
+        $display("%s: %s plant, %.2f mA, READY after %0.0f clocks, a step to %.2f mA at once", name,
+                 plant_name[plant_id], low * 1e3, ($realtime - t_ref) / CLOCK_NS, high * 1e3);
+        step_load(high, 80, 1'b1);
+        check(ready_wrong == 0, $sformatf("READY apart from the armed window on %0d clocks", ready_wrong));
+        $display("  %0d clocks far below, %0d deep below after the step", flags_seen[1], flags_seen[0]);
+    endtask
+
+    // From code 0 a load of code 200 at the weakest plant: the clocks until
+    // the code first reaches 200, through restarted searches.
+    task automatic deep_from_zero(input string name, input int plant_id);
+        int count = 0;
+
+        settle(name, plant_id, 0.0);
+        load_amps = load_of_code(plant_id, 200);
+        while (int'(sw) < 200 && count < 200) begin
+            clocks(1);
+            count++;
+        end
+        $display("%s: %s plant, no load, a step to code 200 (%.2f mA): the code reached 200 after %0d clocks",
+                 name, plant_name[plant_id], load_amps * 1e3, count);
+        check(int'(sw) >= 200, "the code never reached 200 within 200 clocks");
+        check(ready_wrong == 0, $sformatf("READY apart from the armed window on %0d clocks", ready_wrong));
+        step_load(load_amps, 200, 1'b1);
+    endtask
+
     // "Far above" at code 0 arms the bleed, and the first "below" releases it.
     task automatic bleed_release(input string name, input int plant_id, input real load);
         int armed_from, released_from;
@@ -1238,6 +1278,10 @@ module ctrl_tb;
         code_set("typ_code_set");
         deep_restart("typ_deep_0p2ma_4ma", TYPICAL, 0.2e-3, 4e-3);
         deep_restart("slow_hot_deep_0p2ma_4ma", SLOW_HOT, 0.2e-3, 4e-3);
+        ready_step("typ_ready_0p2ma_3ma", TYPICAL, 0.2e-3, 3e-3);
+        ready_step("slow_hot_ready_0p2ma_3ma", SLOW_HOT, 0.2e-3, 3e-3);
+        ready_step("fast_cold_ready_0p2ma_3ma", FAST_COLD, 0.2e-3, 3e-3);
+        deep_from_zero("slow_hot_deep_from_code0", SLOW_HOT);
         bleed_release("typ_release_1ma", TYPICAL, 1e-3);
         bleed_release("fast_cold_release_1ma", FAST_COLD, 1e-3);
         rest_at_zero("typ_rest_at_code0", TYPICAL, 0.2e-3);

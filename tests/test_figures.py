@@ -297,6 +297,31 @@ def test_ready_load_deck_runs_as_long_as_the_figures_expect():
 
 # code and current
 
+# a point of the model's sweep: the load steps at 2.41 us, 1 us after READY,
+# VOUT falls to 0.4 V at 2.61 us and is back at 0.875 V at 3.0267 us. It also
+# rises to 1.0 V at 1.8 us, after READY and before the step, which the peak
+# must read and the settling, counted from the step, must not.
+def test_ready_step_counts_the_settling_from_the_step(capsys):
+    end = 7.41e-6
+    wave = ready_wave(([0, 0.5e-6, READY_AT, 1.8e-6, 2.0e-6, 2.41e-6, 2.61e-6, 3.11e-6, end],
+                       [0, 0.9, 0.9, 1.0, 0.9, 0.9, 0.4, 0.9, 0.9]),
+                      (DOUT_POINTS[0][:-1] + [end], DOUT_POINTS[1]), end=end)
+    wave["load_on"] = np.interp(wave["time"], [0, 2.40e-6, 2.42e-6, end], [0, 0, 1, 1])
+    figures.ready_step(wave, 1.2)
+    printed = printed_figures(capsys)
+    assert printed["t_step_us"] == pytest.approx(1.0, abs=1e-3)
+    assert printed["vout_min_v"] == pytest.approx(0.4, abs=1e-4)
+    assert printed["vout_max_v"] == pytest.approx(1.0, abs=1e-4)
+    assert printed["t_settle_us"] == pytest.approx(2.61 + (0.875 - 0.4) / 1.0 - 2.41, abs=2e-3)
+
+
+def test_ready_step_without_a_step_fails():
+    wave = ready_wave(([0, READY_AT, READY_END], [0, 0.9, 0.9]))
+    wave["load_on"] = np.zeros_like(wave["time"])
+    with pytest.raises(figures.WaveError):
+        figures.ready_step(wave, 1.2)
+
+
 def test_codes_bit_order(tmp_path):
     columns = {"time": np.array([0.0, 1e-9])}
     for bit in range(8):
