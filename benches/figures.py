@@ -177,7 +177,7 @@ def wakeup(wave, vdd, t_enable=110e-9):
         raise WaveError("READY never rose")
     print(f"t_wake_us = {wake_time(time, vout, t_enable) * 1e6:.4f}")
     print(f"t_ready_us = {(time[ready[0]] - t_enable) * 1e6:.4f}")
-    print(f"code_search_end = {code[ready[0]]}")
+    print(f"code_at_ready = {code[ready[0]]}")
     last = time >= time[-1] - 1e-6
     print(f"code_settled = {np.mean(code[last]):.1f}")
     print(f"vout_peak_v = {vout.max():.4f}")

@@ -10,10 +10,11 @@ ren ens en 50
 * load folds back below 0.2 V
 .param iload = 2m
 
-* The run lasts t_stop. With no load VOUT comes into the band only as the
-* sense inverter drains it, which a longer run by hand measures (controller
-* description); the sign-off runs keep 4 us.
-.param t_stop = 4u
+* The run lasts t_stop. Loaded wake-ups enter the band by 1.6 us at the
+* latest, so 3 us holds the 500 ns and leaves 0.8 us to spare. With no load VOUT
+* comes into the band only as the sense inverter drains it, so that row runs
+* 4 us, and a longer run by hand measures it (controller description).
+.param t_stop = 3u
 .csparam wakeup_stop = {t_stop}
 bload vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.2)
 cload vout 0 1n

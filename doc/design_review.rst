@@ -25,7 +25,7 @@ project that covers it. "Exists" says whether that test is in the project now.
      - CHARGE at a high code until the first "above", then a search whose
        step halves on each reversal, with a kick. Values chosen with the loop
        model at all corners.
-     - wakeup bench (prints the code at the end of SEARCH and the settled
+     - wakeup bench (prints the code at READY and the settled
        code); regulate rows; logic bench cases from 0 V, 0.6 V and the supply
        for target codes 3, 31, 56, 123 and 250.
      - wakeup and regulate yes; logic bench written, not gating yet
@@ -145,7 +145,8 @@ project that covers it. "Exists" says whether that test is in the project now.
      - Mended by the wake-up classes of the third revision (controller
        description): the wakeup bench at 2 mA takes 0.83 to 1.12 us over the
        corners, and at most 1.65 us over loads of 0.1 to 4 mA.
-     - wakeup bench at every corner, printing code_search_end and
+     - wakeup bench at every corner, printing the code at READY (the end
+       of SEARCH until the fifth revision, TRACK's first turn since) and
        code_settled, and by hand at nine loads.
      - yes
    * - R14

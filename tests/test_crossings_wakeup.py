@@ -8,7 +8,7 @@ import crossings_wakeup  # noqa: E402
 
 COMMAND = ("signoff sim signoff/dldo.toml wakeup -j 2 --corner slow_cold,slow_hot --at vdd=1.32 "
            "--at iload=0,4m --out build/blocks/wakeup/vdd_1v32")
-FIGURES = ("t_wake_us={wake}, t_ready_us=0.9, code_search_end=27, code_settled=11.1, vout_peak_v=1.17, "
+FIGURES = ("t_wake_us={wake}, t_ready_us=0.9, code_at_ready=27, code_settled=11.1, vout_peak_v=1.17, "
            "vout_max_after_charge_v={high}, vout_min_after_charge_v={low}")
 NO_FIGURE = ("the post of bench wakeup exited with 1: figures.py wakeup: VOUT never stayed within 20 mV "
              "for 500 ns; see build/blocks/wakeup/vdd_1v32/spec/wakeup/slow_cold_iload_0_vdd_1.32/post.log")
