@@ -30,6 +30,9 @@ STEP_EDGE = 10e-9
 STOP = 12e-6
 AFTER_STEP = 5e-6
 
+# cases whose figures are taken at once
+FIGURE_BLOCK = 256
+
 # READY reaches DOUT through the mux a few ns after the controller's edge
 READY_DELAY = 2e-9
 
@@ -112,10 +115,10 @@ def run_corner(corner, controller=params.DESIGN, capacitances=CAPACITANCES, wake
     ready = ready_times(run).reshape(shape)
     del run
 
-    # steps after READY, one capacitance at a time to bound the memory
-    labels, dip, peak, settle, below = [], [], [], [], []
+    # every step after READY in one run, since the loop's cost is mostly per
+    # time step and not per case
+    cases, labels, starts, steps = [], [], [], []
     for i, capacitance in enumerate(capacitances):
-        cases, starts, steps, batch = [], [], [], []
         for j, load in enumerate(wake_loads):
             if np.isnan(ready[i, j]):
                 continue
@@ -125,25 +128,23 @@ def run_corner(corner, controller=params.DESIGN, capacitances=CAPACITANCES, wake
                         at = ready[i, j] + clocks * timing.clock_period + phase
                         cases.append(loop.Case(corner, controller, capacitance, load, step_load=step_load,
                                                step_time=at, step_edge=STEP_EDGE))
+                        labels.append((capacitance, load, step_load, clocks, phase))
                         starts.append(ready[i, j])
                         steps.append(at)
-                        batch.append((capacitance, load, step_load, clocks, phase))
-        if not cases:
-            continue
-        length = np.ceil((max(steps) + AFTER_STEP) / 1e-6) * 1e-6
-        run = loop.simulate(cases, length, timing)
-        low, high, time_below = extremes_from(run.time, run.vout, np.array(starts))
-        labels += batch
-        dip.append(low)
-        peak.append(high)
-        below.append(time_below)
-        settle.append(settle_from(run.time, run.vout, np.array(steps)))
-        del run
+    if not cases:
+        empty = np.zeros(0)
+        return Result(corner.name, wake, ready, [], empty, empty, empty, empty)
+    length = np.ceil((max(steps) + AFTER_STEP) / 1e-6) * 1e-6
+    run = loop.simulate(cases, length, timing)
 
-    def joined(parts):
-        return np.concatenate(parts) if parts else np.zeros(0)
-
-    return Result(corner.name, wake, ready, labels, joined(dip), joined(peak), joined(settle), joined(below))
+    # figures a block of cases at a time, to bound the memory
+    starts, steps = np.array(starts), np.array(steps)
+    dip, peak, settle, below = (np.empty(len(cases)) for _ in range(4))
+    for first in range(0, len(cases), FIGURE_BLOCK):
+        part = slice(first, first + FIGURE_BLOCK)
+        dip[part], peak[part], below[part] = extremes_from(run.time, run.vout[part], starts[part])
+        settle[part] = settle_from(run.time, run.vout[part], steps[part])
+    return Result(corner.name, wake, ready, labels, dip, peak, settle, below)
 
 
 def describe(label):
