@@ -289,9 +289,20 @@ def release(wave, vdd, t_step=3e-6):
     bigstep(wave, vdd, t_step)
 
 
-def forced(wave, vdd, t_first=1e-6, hold=100e-9, count=256, margin=15e-9):
+# The forced bench's controller takes code k at the falling CLK edge at
+# FORCED_START + k clocks. VOUT and DOUT are read FORCED_READ after that edge,
+# 20 ns after the latch edge and 5 ns before the next code is taken.
+FORCED_START = 0.5e-6
+FORCED_READ = 45e-9
+
+
+def forced_instants(count=256):
+    return FORCED_START + np.arange(count) * CLOCK_PERIOD + FORCED_READ
+
+
+def forced(wave, vdd, count=256):
     time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
-    instants = t_first + (np.arange(count) + 1) * hold - margin
+    instants = forced_instants(count)
     level = sample(time, vout, instants)
     pin = sample(time, dout, instants) > vdd / 2
     steps = np.diff(level)

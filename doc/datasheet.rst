@@ -405,14 +405,23 @@ a code's decision:
 
 1. Change CODE at least 10 ns before a falling CLK edge.
 2. Wait for VOUT to settle, five time constants of the load and at least
-   two clocks.
+   one clock.
 3. Read DOUT after a rising CLK edge, once it has had 10 ns to settle. A 1
    means VOUT is below VREF.
 
-The test bench of this macro uses 450 ohm and 20 pF, holds each code for
-100 ns and reads DOUT 95 ns after the code changes. There the decision is
-right at every code whose VOUT lies between 0.45 V and VDD and more than
-30 mV from VREF, at every corner.
+The test bench of this macro uses 450 ohm and 20 pF, which with the array
+give a time constant of about 9 ns. It holds each code for one clock and
+reads VOUT and DOUT 45 ns after the falling edge that takes the code, 5 ns
+before the next code is taken, so the latch has sampled the comparator 25 ns
+after VOUT began to move. There the decision is right at every code whose
+VOUT lies between 0.45 V and VDD and more than 30 mV from VREF, at every
+corner.
+
+A code only a few millivolts past the comparator's trip point needs longer,
+because the comparator decides slowly at a small overdrive (see its decision
+delay under Known limitations). Such a code can still read 1 at the first
+rising edge after it is taken and read 0 only at the second, so the codes
+next to the trip point are held for two clocks.
 
 Finding the trip code
 ~~~~~~~~~~~~~~~~~~~~~
@@ -420,12 +429,17 @@ Finding the trip code
 The trip code at a load is the lowest code at which DOUT reads 0, which is the
 code where the array's current first carries the load at 0.9 V. Step CODE
 upward from 0 (or search it bit by bit from the MSB, since VOUT rises
-monotonically with the code) and note the first code at which DOUT falls. The
-load current divided by the trip code estimates the unit current at 0.9 V,
-and the VOUT measured on either side of the trip code brackets the
-comparator's trip point. With 450 ohm to ground (2 mA at 0.9 V) a tester
-should find these figures, which the forced bench of the same sign-off run
-printed (450 ohm and 20 pF on VOUT, each code held 100 ns):
+monotonically with the code) and note the first code at which DOUT falls.
+Then step back down one code at a time, holding each for two clocks, until
+DOUT reads 1. The lowest code that read 0 is the trip code. The load current divided by the trip code estimates the
+unit current at 0.9 V, and the VOUT measured on either side of the trip code
+brackets the comparator's trip point.
+
+With 450 ohm to ground (2 mA at 0.9 V) a tester should find these figures,
+which the forced bench of the same sign-off run printed (450 ohm and 20 pF
+on VOUT). The bench steps every code for one clock and leaves out the second
+look, so its trip code can be one above the tester's where the first code
+past the trip point lies within a few millivolts of it.
 
 .. test-table begin
 

@@ -293,7 +293,7 @@ def test_gated_mean_with_nothing_kept_fails():
 
 # forced codes
 
-def forced_wave(levels, pins, hold=100e-9, t_first=1e-6):
+def forced_wave(levels, pins, hold=50e-9, t_first=0.5e-6):
     time, vout, dout = [0.0], [levels[0]], [pins[0]]
     for index, (level, pin) in enumerate(zip(levels, pins)):
         start = t_first + index * hold
@@ -301,6 +301,85 @@ def forced_wave(levels, pins, hold=100e-9, t_first=1e-6):
         vout += [level, level]
         dout += [pin, pin]
     return {"time": np.array(time), "vout": np.array(vout), "dout": np.array(dout)}
+
+
+def settling_wave(levels, tau=9e-9, latch=27e-9, vdd=1.2):
+    """VOUT moves at each falling edge with a time constant, DOUT at the latch edge after it."""
+    time = np.arange(0, figures.FORCED_START + 256 * 50e-9 + 10e-9, 0.25e-9)
+    taken = np.clip(np.floor((time - figures.FORCED_START) / 50e-9).astype(int), -1, 255)
+    settled = np.where(taken < 0, levels[0], levels[np.maximum(taken, 0)])
+    before = np.where(taken < 1, levels[0], levels[np.maximum(taken - 1, 0)])
+    since = time - (figures.FORCED_START + taken * 50e-9)
+    vout = np.where(taken < 0, levels[0], settled + (before - settled) * np.exp(-since / tau))
+    decided = np.where(since >= latch, settled, before)
+    return {"time": time, "vout": vout, "dout": np.where(decided < 0.9, vdd, 0.0)}
+
+
+def test_forced_reads_each_code_after_its_latch_edge(capsys):
+    # VOUT jumps across the trip point between codes 100 and 101, and DOUT
+    # shows the new side only from the rising edge 25 ns into code 101
+    levels = np.concatenate((np.linspace(0.0, 0.85, 101), np.linspace(0.95, 1.15, 155)))
+    figures.forced(settling_wave(levels), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["trip_code"]) == 101
+    assert int(printed["decision_errors"]) == 0
+    # 45 ns is five time constants, so 0.7% of the 100 mV jump is still to come
+    assert float(printed["vout_trip_v"]) == pytest.approx(0.95 - 0.1 * np.exp(-5), abs=1e-4)
+    assert float(printed["min_step_mv"]) == pytest.approx(1e3 * 0.2 / 154, rel=0.01)
+
+
+def test_forced_counts_a_decision_the_latch_edge_missed(capsys):
+    levels = np.concatenate((np.linspace(0.0, 0.85, 101), np.linspace(0.95, 1.15, 155)))
+    figures.forced(settling_wave(levels, latch=47e-9), 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["decision_errors"]) == 1
+    assert int(printed["trip_code"]) == 102
+
+
+def pulse_level(spec, time):
+    """Level of an ngspice pulse(low high delay rise fall width period) source."""
+    low, high, delay, rise, fall, width, period = spec
+    phase = (time - delay) % period
+    if time < delay or phase >= rise + width + fall:
+        return low
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase < rise + width:
+        return high
+    return high - (high - low) * (phase - rise - width) / fall
+
+
+def deck_value(word):
+    scale = {"n": 1e-9, "u": 1e-6}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+def test_forced_reads_follow_the_decks_code_pins():
+    # every code must reach the pins at least 9 ns before the falling edge that
+    # takes it, and be read after the next rising edge and before the next code
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "forced.sp")
+    sources, stop = {}, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.replace("(", " ").replace(")", " ").split()
+            if words and words[0].startswith("vcode"):
+                values = [1.0 if word == "{vdd}" else deck_value(word) for word in words[4:]]
+                sources[int(words[0][5:])] = values
+            elif words[:1] == ["tran"]:
+                stop = deck_value(words[2])
+    assert sorted(sources) == list(range(8))
+
+    def code(time):
+        return sum(int(pulse_level(sources[bit], time) > 0.5) << bit for bit in range(8))
+
+    instants = figures.forced_instants()
+    for number, instant in enumerate(instants):
+        edge = figures.FORCED_START + number * figures.CLOCK_PERIOD
+        clocks = (edge - figures.FIRST_RISE) / figures.CLOCK_PERIOD - 0.5
+        assert clocks == pytest.approx(round(clocks), abs=1e-6)
+        assert code(edge - 9e-9) == number and code(edge + 1e-9) == number
+        assert edge + figures.FIRST_RISE + 10e-9 <= instant < edge + figures.CLOCK_PERIOD
+    assert stop >= instants[-1]
 
 
 def test_forced_counts_a_wrong_pin_and_finds_the_smallest_step(capsys):
