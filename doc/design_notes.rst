@@ -801,3 +801,95 @@ levers. The clean CI run of f0c25e3 (the same decks and controller, the
 logic bench refactored) gave the same row figures in 26.3 minutes and
 193.8 CPU minutes (11566 s user, 64 s system), 3% inside the bound, so the
 machine's speed still moves the total by about as much as the margin.
+
+Forced bench at two clocks a code
+---------------------------------
+
+Failure. The forced bench took 26.6 CPU minutes of the clean CI run of
+1963100 (five runs of 26.6 us), and the rows about to be added need about 15
+to 20 CPU minutes of the 200 minute bound won back first.
+
+Cause. The bench held each code for two clocks, and most of a run's time
+points sit on the clock edges. In the run at typ 82% of the 99,000 time
+points fall within 5 ns of an edge, about 186 a clock in all, and only 20%
+of the steps are at the 1 ns maximum. The cost follows the number of clocks,
+so a larger maximum step can save little.
+
+Fix. Each code is now held for one clock, the first from 0.5 us rather than
+1 us, and VOUT and DOUT are read 45 ns after the falling edge that takes the
+code, 5 ns before the next one is taken. With the array, 450 ohm and 20 pF
+settle with a time constant of about 9 ns, so 0.7% of a step is still to come
+at 45 ns, which is most at code 1 (0.11 to 0.36 mV over the corners). Every
+corner's smallest step is the last one (254 to 255), where the array is in
+triode and VOUT settles within a few nanoseconds. There and at the carries
+into codes 128, 192, 224 and 240 (0.19 to 1.4 mV) the one-clock runs read
+the same steps as the two-clock runs to within 0.1 uV, and every step to
+within 0.72% of itself. The latch now samples the comparator 25 ns after
+VOUT begins to move, against 75 ns before, and every judged code still reads
+right.
+
+We ran ``signoff sim signoff/dldo.toml forced --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` on the tree of 6d4bfa4 (two
+clocks) and of 0d61907 (one clock). VOUT at codes 0 and 255, the smallest
+step and its code (254), the judged codes and the decision errors (0) were
+the same at every corner. The CPU times are those of the run folders, on a
+machine shared with other work, so they are about 1.5 times those of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest step (mV)
+     - Judged codes
+     - Trip code, two clocks / one clock
+     - VOUT at the trip code (V)
+     - CPU time (s)
+   * - typ
+     - 0.2339
+     - 228
+     - 52 / 53
+     - 0.9017 / 0.9075
+     - 482 / 234
+   * - slow_cold
+     - 0.2892
+     - 192
+     - 109 / 110
+     - 0.9035 / 0.9053
+     - 501 / 252
+   * - slow_hot
+     - 0.3214
+     - 186
+     - 118 / 118
+     - 0.9014 / 0.9014
+     - 489 / 232
+   * - fast_cold
+     - 0.1678
+     - 243
+     - 26 / 27
+     - 0.9030 / 0.9180
+     - 521 / 251
+   * - fast_hot
+     - 0.1941
+     - 241
+     - 30 / 30
+     - 0.9120 / 0.9120
+     - 434 / 228
+
+The five runs took 1197 s against 2426 s, 49%, so the bench should cost about
+13 CPU minutes in CI. The trip code moved up by one at typ, slow_cold and
+fast_cold. There the first code past the trip point lies 1.7 to 3.5 mV above
+0.9 V, and the comparator took longer than 25 ns to decide it. The datasheet's
+procedure now steps back down with two clocks a code to find the trip code,
+and says that the bench's trip code can be one above a tester's.
+
+Three other ways were tried and dropped. Reading code k's decision one clock
+later, while code k + 1 is applied, shows the latch edge 25 ns after code
+k + 1 is taken, which is the same edge that the one-clock bench reads for code
+k + 1. That read gives trip codes of 52, 109, 117, 26 and 29, one below the
+two-clock ones at slow_hot and fast_hot, and near 0.9 V neighbouring codes
+differ by up to 18.4 mV (fast_cold), so a judged code would be judged by its
+neighbour's decision. A 2 ns maximum step stopped with "Timestep too small"
+at slow_cold (7.52 us) and slow_hot (0.32 us), each about 1.7 ns before a
+rising clock edge, and at typ it gave the same figures with 7% fewer time
+points and 2% less CPU time. A clock with edges of about 3 ns in place of
+1 ns, tried at typ alone, gave the same figures in 236 s.
