@@ -154,8 +154,8 @@ at the slow corners), and a load that then rises to 3 mA at once is back
 within 25 mV of 0.9 V within 2.1 us at every corner into 1 or 2 nF. The first
 clocks after such a step are not yet covered. VOUT dips to 0.48 to 0.51 V
 into 1 nF and to 0.56 to 0.64 V into 2 nF, because no clocked correction acts
-within the 150 to 200 ns that 1 nF takes to empty (block descriptions, "Load
-starting on READY"). In the loop model's sweep over 1 to 2 nF, a step of up
+sooner than 150 to 200 ns after the step (block descriptions, "Load starting
+on READY"). In the loop model's sweep over 1 to 2 nF, a step of up
 to 1 mA at any clock after READY keeps VOUT above 0.64 V and a step to 2 mA
 above 0.53 V, while a step to 3 or 4 mA into 1 nF can take it below 0.5 V
 (controller description, "READY armed, fifth revision"). A domain that starts
@@ -447,9 +447,10 @@ code where the array's current first carries the load at 0.9 V. Step CODE
 upward from 0 (or search it bit by bit from the MSB, since VOUT rises
 monotonically with the code) and note the first code at which DOUT falls.
 Then step back down one code at a time, holding each for two clocks, until
-DOUT reads 1. The lowest code that read 0 is the trip code. The load current divided by the trip code estimates the
-unit current at 0.9 V, and the VOUT measured on either side of the trip code
-brackets the comparator's trip point.
+DOUT reads 1. The lowest code that read 0 is the trip code. The load current
+divided by the trip code estimates the unit current at 0.9 V, and the VOUT
+measured on either side of the trip code brackets the comparator's trip
+point.
 
 With 450 ohm to ground (2 mA at 0.9 V) a tester should find these figures,
 which the forced bench of the same sign-off run printed (450 ohm and 20 pF
