@@ -422,8 +422,10 @@ is counted from the rise of READY:
        there to the end of the run
 
 The rows ready_load_floor (at least 0.6 V) and ready_load_settle (at most
-3 us) hold these at every corner into 1 and 2 nF, both as stretch rows for
-now. The run ends 3.5 us after READY, whenever READY comes. The deck halts the
+3 us) hold these at every corner into 1 and 2 nF. ready_load_settle gates
+since the fifth revision of the controller met it, and ready_load_floor is a
+stretch row until the unclocked deep path lands. The fifth revision's runs
+are in the controller description ("READY armed, fifth revision"). The run ends 3.5 us after READY, whenever READY comes. The deck halts the
 transient with ngspice's ``stop when`` at the first time point past READY,
 sets a second halt 3.5 us later and resumes. A settling time within the row's
 3 us therefore leaves VOUT in the band for at least the last 0.5 us. A run
@@ -433,7 +435,8 @@ a run without a rise of READY or one that ends short of READY plus 3.5 us.
 A run takes 90 to 124 s of CPU time, and the ten runs of the two rows took
 17.3 CPU minutes (1037 s user, two runs at a time). That is more than the
 6 CPU minutes that the clean CI run of f0c25e3 left inside the 200 minute
-bound (design notes, "CI over its CPU budget").
+bound, so the forced bench's hold per code and the loaded wake-up runs were
+shortened first (design notes, "Forced bench at two clocks a code").
 
 The fourth revision of the controller cannot carry this load at most corners.
 The table gives every run of ``signoff sim signoff/dldo.toml ready_load
