@@ -383,7 +383,7 @@ signoff/dldo.toml BENCH --corner typ`` on the drawn core and latch.
      - 0.9096 to 0.9099
    * - standard-cell controller, by difference
      - 8.87
-     - (no VOUT of its own)
+     - -
 
 The second revision (318 cells, woken with 0.5 mA) read 10.84, 2.39 and
 8.45 uA. The controller's share grew by the half-LSB flip-flop, which is

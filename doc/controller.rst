@@ -847,18 +847,18 @@ fourth revision's sign-off tree (``signoff sim signoff/dldo.toml model`` at
 every corner on 6d4bfa4), with the fourth revision's controller and with
 this one.
 
-=====================================  ===========  ===========  ===========  ===========  ===========
-Figure (fourth revision / fifth)       typ          slow_cold    slow_hot     fast_cold    fast_hot
-=====================================  ===========  ===========  ===========  ===========  ===========
-Steps below 0.5 V                      228 / 51     408 / 148    387 / 169    24 / 22      65 / 37
-Steps below 0.6 V                      409 / 264    519 / 295    513 / 335    193 / 190    267 / 223
-Lowest VOUT after READY (V)            0.039 / 0.344  0.020 / 0.187  0.019 / 0.181  0.409 / 0.452  0.085 / 0.374
-Steps not back within 25 mV in 4 us    35 / 43      224 / 45     252 / 40     46 / 52      29 / 33
-Highest VOUT after READY (V)           1.200 / 1.199  1.080 / 1.080  1.080 / 1.080  1.320 / 1.307  1.320 / 1.305
-0.2 to 3 mA at READY, 1 nF: lowest     0.529 / 0.507  0.046 / 0.483  0.045 / 0.477  0.553 / 0.610  0.513 / 0.515
-0.2 to 3 mA at READY, 2 nF: lowest     0.087 / 0.619  0.067 / 0.612  0.065 / 0.599  0.635 / 0.639  0.141 / 0.637
-Worst wake-up, 0.2 to 4 mA (us)        1.90         2.62         2.26         1.65         1.61
-=====================================  ===========  ===========  ===========  ===========  ===========
+===================================  =============  =============  =============  =============  =============
+Figure (fourth revision / fifth)     typ            slow_cold      slow_hot       fast_cold      fast_hot
+===================================  =============  =============  =============  =============  =============
+Steps below 0.5 V                    228 / 51       408 / 148      387 / 169      24 / 22        65 / 37
+Steps below 0.6 V                    409 / 264      519 / 295      513 / 335      193 / 190      267 / 223
+Lowest VOUT after READY (V)          0.039 / 0.344  0.020 / 0.187  0.019 / 0.181  0.409 / 0.452  0.085 / 0.374
+Steps not back within 25 mV in 4 us  35 / 43        224 / 45       252 / 40       46 / 52        29 / 33
+Highest VOUT after READY (V)         1.200 / 1.199  1.080 / 1.080  1.080 / 1.080  1.320 / 1.307  1.320 / 1.305
+0.2 to 3 mA at READY, 1 nF: lowest   0.529 / 0.507  0.046 / 0.483  0.045 / 0.477  0.553 / 0.610  0.513 / 0.515
+0.2 to 3 mA at READY, 2 nF: lowest   0.087 / 0.619  0.067 / 0.612  0.065 / 0.599  0.635 / 0.639  0.141 / 0.637
+Worst wake-up, 0.2 to 4 mA (us)      1.90           2.62           2.26           1.65           1.61
+===================================  =============  =============  =============  =============  =============
 
 The model's ready_load cases of the fourth revision agree with the
 transistors to the millivolt (0.0874 against 0.0874 V at typ into 2 nF,
