@@ -52,7 +52,7 @@ xr32 rd rg r31 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as xr1
 * drain-source voltage at VOUT = 0.9 V while the capacitor charges from 0 V.
 xcas ramp vrefp rd vdd sg13_lv_pmos w=1u l=0.5u ng=2 $ as the lttc's M1, whose current is near the stack's
 
-xcap ramp vss cap_cmim w=11.8u l=11.8u $ 210 fF, 8 clocks at slow_hot
+xcap ramp vss cap_cmim w=10.6u l=10.6u $ 170 fF, which centres the strong edge of the count between the MIM corners
 xrst ramp rg vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ empties the capacitor over some 50 ns, which spreads the kick on V_REF'
 
 * sense PMOS powered from the capacitor, into VX
