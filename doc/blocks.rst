@@ -349,6 +349,483 @@ set by the 14 nA of its pull-down, and its clear time by the 10 mV of
 overdrive on the way back. The window adds 0.75 uA at typ, within the 3 uA
 budget.
 
+Replica of the pass unit
+------------------------
+
+The replica block (``spice/replica.spice``, schematic only) gives the
+controller a measure of the pass unit's strength that depends neither on the
+load nor on the output capacitor. When ``run`` rises, a copy of the pass unit
+charges a MIM capacitor of its own from 0 V, and ``done`` rises when the
+capacitor reaches a level near VREF. The controller counts the 50 ns clocks
+from run to done, so a weak array gives a long count. After done the block
+stops and empties its capacitor, and it draws only leakage until the next
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vrefp
+     - in
+     - V_REF' of the lttc, gates only (0.75 um2 of gate)
+   * - run
+     - in
+     - high to measure, low holds the capacitor at 0 V
+   * - done
+     - out
+     - high once the capacitor has reached the trip point, held until run falls
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+The copy is a stack of 32 pass units in series (each 0.3/0.13 um, n-well on
+VDD), with their gates on a common line that is at 0 V while measuring. The
+pass unit at VOUT = 0.9 V has only VDD - 0.9 V across it (0.18 to 0.42 V), so
+its current depends on the supply far more than that of the same device
+charging a capacitor from 0 V. Its current at a drain of 0.4 V is 0.49 to 0.76
+of the current at 0.9 V, mostly set by VDD. We therefore put a cascode PMOS
+between the stack and the capacitor, with its gate on V_REF' and sized as the
+lttc's M1. It holds the stack's drain where the lttc's reference inverter
+holds VREF, and the stack charges the capacitor with the unit's operating
+point for the whole ramp. In dc sweeps of the stack against its drain voltage,
+with the charge time integrated from the swept current, a stack that charges
+the capacitor directly gave a spread of 1.5 in count times unit current over
+the five corners and the four supply crossings, against 1.1 to 1.2 with the
+cascode. At the same drain voltage the ratio of the 32-unit stack's current
+to the unit's moved by 4% over those nine points, and that of a single
+0.3/4 um device by 1.8 times, because a long channel follows temperature and
+process differently.
+
+The sense PMOS is powered from the capacitor and has its gate on V_REF', as
+the lttc's sense inverter is powered from VOUT. Its drain VX has no pull-down
+while measuring. Once the capacitor nears the cascode's source, the sense
+PMOS charges VX, and the starved first stage flips when VX reaches its
+threshold. The current at that point follows the ramp's slope, so the trip
+sits 50 to 100 mV below the cascode's source, at 0.83 to 0.94 V. The first
+stage is latched by done. Done raises the stack's gate line, which stops the
+stack and empties the capacitor through a 4 um long NMOS over 20 to 70 ns.
+VX follows the capacitor down through the sense PMOS and is emptied only when
+run falls, when the sense PMOS is already off.
+
+A pull-down on VX in the lttc's way did not work here. A 0.15/32 um NMOS on
+V_REF' moved 3 to 5 fC into V_REF' as VX rose (9 mV at slow_hot). A short
+NMOS over a 40 um footer switched by run dumped the footer's channel charge
+into VX, which gave up to 11 mV and a false done at fast_hot and 1.08 V. With
+the footer's gate held at VDD instead, its 6 um2 of gate leak 17 nA at
+fast_cold while run is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Why
+   * - stack, xr1 to xr32
+     - 32 x 0.3/0.13 in series
+     - the pass unit itself, so the threshold and its spread are the unit's.
+       In series, 32 carry 0.57 to 2.6 uA, which keeps the capacitor small.
+   * - cascode, xcas
+     - 1/0.5, two fingers
+     - as the lttc's M1, so its source sits at VREF when the stack carries
+       the lttc's reference current
+   * - capacitor, xcap
+     - MIM 10.6 x 10.6 (170 fF)
+     - sets the count (see the bins below)
+   * - reset, xrst
+     - 0.15/4
+     - empties the capacitor over 20 to 70 ns, which spreads the kick on V_REF'
+   * - sense PMOS, xsp
+     - 0.5/0.5
+     - one finger of the cascode, so that the trip stays a fixed number of
+       kT/q below the cascode's source
+   * - VX reset, xsr
+     - 0.15/0.13
+     - holds VX low while run is low
+   * - first stage
+     - as the lttc's, header and footer 0.15/1
+     - limits the current near the trip point. The header opens at done, and
+       an NMOS on done holds S1 low.
+   * - gate line NAND of run and S1
+     - 0.15/1
+     - takes the 32 gates to 0 V within a few ns
+
+The capacitor takes 112 um2. The other 50 devices add an estimated 40 um2 if
+they are placed beside it.
+
+The replica bench (``benches/replica.sp``) instantiates the lttc with VREF =
+0.9 V through 2 kohm, EN high and VOUT held at 0.9 V, so that V_REF' is that of
+a regulating lttc (the drawn core, extracted). The window is not on V_REF' in
+this bench, so the kicks below are without its gate capacitance. Run rises at
+200 ns through 50 ohm with a 1 ns edge and falls after 16 clocks, and the run
+fails if done is not high by then. The bench prints the time from run to done
+(``t_done_ns``) and the same in clocks (``count_clocks``), the largest
+excursion of V_REF' from its value before run (``vrefp_kick_mv``) and the
+largest in each of three windows (the first 50 ns, from there until run falls,
+and after run falls), the replica's supply current averaged from run to done
+(``iq_on_ua``) and from 300 to 500 ns after run falls (``iq_off_na``), and the
+current of one real pass unit at VOUT = 0.9 V from a separate pass array in the
+same deck (``i_unit_0v9_ua``). A replica that tracks the unit gives the same
+count times unit current everywhere.
+
+The table is from these commands on the tree of commit 2a61021, the first at
+the locked corners and the next two at the supply crossings::
+
+   signoff sim signoff/dldo.toml replica --corner typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2 --out build/replica
+   signoff sim signoff/dldo.toml replica --corner slow_cold,slow_hot --at vdd=1.32 -j 2 --out build/replica_ss_1v32
+   signoff sim signoff/dldo.toml replica --corner fast_cold,fast_hot --at vdd=1.08 -j 2 --out build/replica_ff_1v08
+
+The MIM capacitor follows the corner's passives (wcs at the slow corners, bcs
+at the fast ones, 1.1 and 0.9 times typical), so the passive crossings were
+run as well, with the corners that ``make crossings`` writes to
+build/blocks/crossings.toml, alone and at the supply crossings::
+
+   signoff sim build/blocks/crossings.toml replica --corner slow_cold_bcs,slow_hot_bcs,fast_cold_wcs,fast_hot_wcs -j 2 --out build/replica_passives
+   signoff sim build/blocks/crossings.toml replica --corner slow_cold_bcs,slow_hot_bcs --at vdd=1.32 -j 2 --out build/replica_ss_bcs_1v32
+   signoff sim build/blocks/crossings.toml replica --corner fast_cold_wcs,fast_hot_wcs --at vdd=1.08 -j 2 --out build/replica_ff_wcs_1v08
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - MIM
+     - count (clocks)
+     - unit at 0.9 V (uA)
+     - count x unit (uA clocks)
+     - against typ
+   * - typ
+     - 1.20
+     - typ
+     - 2.936
+     - 38.71
+     - 113.6
+     - 1.00
+   * - slow_cold
+     - 1.08
+     - wcs
+     - 7.012
+     - 18.67
+     - 130.9
+     - 1.15
+   * - slow_hot
+     - 1.08
+     - wcs
+     - 6.593
+     - 17.08
+     - 112.6
+     - 0.99
+   * - fast_cold
+     - 1.32
+     - bcs
+     - 1.383
+     - 77.58
+     - 107.2
+     - 0.94
+   * - fast_hot
+     - 1.32
+     - bcs
+     - 1.485
+     - 69.05
+     - 102.6
+     - 0.90
+   * - slow_cold
+     - 1.32
+     - wcs
+     - 2.691
+     - 51.76
+     - 139.3
+     - 1.23
+   * - slow_hot
+     - 1.32
+     - wcs
+     - 2.797
+     - 45.24
+     - 126.5
+     - 1.11
+   * - fast_cold
+     - 1.08
+     - bcs
+     - 3.103
+     - 30.00
+     - 93.1
+     - 0.82
+   * - fast_hot
+     - 1.08
+     - bcs
+     - 3.192
+     - 27.55
+     - 87.9
+     - 0.77
+   * - slow_cold
+     - 1.08
+     - bcs
+     - 5.878
+     - 18.67
+     - 109.8
+     - 0.97
+   * - slow_hot
+     - 1.08
+     - bcs
+     - 5.523
+     - 17.08
+     - 94.3
+     - 0.83
+   * - fast_cold
+     - 1.32
+     - wcs
+     - 1.636
+     - 77.58
+     - 126.9
+     - 1.12
+   * - fast_hot
+     - 1.32
+     - wcs
+     - 1.761
+     - 69.05
+     - 121.6
+     - 1.07
+   * - slow_cold
+     - 1.32
+     - bcs
+     - 2.272
+     - 51.76
+     - 117.6
+     - 1.04
+   * - slow_hot
+     - 1.32
+     - bcs
+     - 2.356
+     - 45.24
+     - 106.6
+     - 0.94
+   * - fast_cold
+     - 1.08
+     - wcs
+     - 3.698
+     - 30.00
+     - 111.0
+     - 0.98
+   * - fast_hot
+     - 1.08
+     - wcs
+     - 3.807
+     - 27.55
+     - 104.9
+     - 0.92
+
+The unit current spans 4.5 times, and count times unit current stays within
+0.90 to 1.15 of typ at the locked corners and within 0.77 to 1.23 over every
+crossing. Two things set most of what is left. The MIM capacitor's 10% moves
+the count alone, as slow_hot with bcs passives shows (5.52 against 6.59). The
+cascode's source sits 0 to 90 mV above VREF (0.90 V at ff and 1.08 V, 0.99 V
+at ss, 1.32 V and -40 C), because its current is the stack's while M1's is the
+lttc's reference current (about 0.2 to 0.95 uA), and the two follow process,
+supply and temperature differently. At ss and 1.32 V the stack then sees
+about 0.33 V instead of the unit's 0.42 V and the count is high, and at ff and
+1.08 V the reverse. The trip follows the cascode's source, which adds to both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - MIM
+     - kick (mV)
+     - start / to run's fall / after (mV)
+     - measuring (uA)
+     - after run falls (nA)
+   * - typ
+     - 1.20
+     - typ
+     - 3.8
+     - 3.8 / 3.3 / 1.5
+     - 1.27
+     - 1.19
+   * - slow_cold
+     - 1.08
+     - wcs
+     - 3.3
+     - 3.3 / 2.0 / 1.7
+     - 0.57
+     - 0.42
+   * - slow_hot
+     - 1.08
+     - wcs
+     - 3.1
+     - 1.9 / 3.1 / 1.4
+     - 0.57
+     - 0.70
+   * - fast_cold
+     - 1.32
+     - bcs
+     - 4.8
+     - 4.8 / 4.6 / 1.8
+     - 2.61
+     - 2.74
+   * - fast_hot
+     - 1.32
+     - bcs
+     - 5.0
+     - 4.0 / 5.0 / 1.1
+     - 2.38
+     - 16.91
+   * - slow_cold
+     - 1.32
+     - wcs
+     - 5.0
+     - 5.0 / 3.9 / 1.7
+     - 1.59
+     - 0.52
+   * - slow_hot
+     - 1.32
+     - wcs
+     - 3.2
+     - 3.2 / 3.2 / 1.4
+     - 1.44
+     - 0.99
+   * - fast_cold
+     - 1.08
+     - bcs
+     - 3.0
+     - 3.0 / 2.7 / 1.8
+     - 1.06
+     - 1.23
+   * - fast_hot
+     - 1.08
+     - bcs
+     - 2.3
+     - 2.3 / 2.3 / 1.2
+     - 1.02
+     - 12.09
+
+The passive crossings give kicks of 2.1 to 5.8 mV, the largest at ss, 1.32 V,
+-40 C with bcs passives, and the same currents. The kick in the first 50 ns
+comes from the stack's drain rising to the cascode's source within a few ns.
+It falls at the start of CHARGE, while VOUT is still far below the reference.
+The kick before run falls comes from the sense PMOS as it turns on and from
+the capacitor being emptied, and the kick after run falls from VX being
+emptied. At the locked corners and supply crossings the start kick peaks 6 to
+20 ns after run and is below 1.5 mV 40 ns after run, and V_REF' then stays
+within about 1 mV until the sense PMOS turns on. It is back within 0.5 mV
+90 ns after done and 40 ns after run falls. The current while measuring is
+mostly the stack's, and after run falls only leakage is left.
+
+With 10 mismatch samples at typ (``signoff sim signoff/dldo.toml replica
+--corner typ --samples 10 -j 2 --out build/replica_samples``, seeds 1 to 10),
+the count was 2.888 to 2.965 clocks (sigma 0.027) and the kick 3.65 to
+4.07 mV. The single real unit of each sample carried 37.1 to 40.2 uA
+(sigma 1.03 uA), so count times unit current (109.0 to 118.5) follows that one
+unit's mismatch, which the array averages over its many units.
+
+Bins
+~~~~
+
+We propose three bins with edges at 2 and 5 clocks (done within 100 ns and
+within 250 ns of run). With a counter that sees done at the first clock edge
+after it, the edges are counts of 2 and 5, after the synchronizer's fixed
+latency is taken off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bin
+     - Count (clocks)
+     - Seen at
+     - Unit at 0.9 V (uA)
+   * - strong
+     - 2 or less
+     - fast corners
+     - 69 to 78
+   * - typical
+     - over 2, up to 5
+     - typ, ss at 1.32 V, ff at 1.08 V
+     - 27.5 to 52
+   * - weak
+     - over 5
+     - slow corners
+     - 17 to 19
+
+The capacitor is sized for these edges rather than for a count of 8 at
+slow_hot. The strong edge has to fall between the fast corners with wcs
+passives (1.76 clocks at fast_hot) and ss at 1.32 V with bcs passives
+(2.27 at -40 C), whose units differ by only 1.3 times, and 170 fF puts it near
+the middle. At slow_hot the count is then 6.6 clocks (5.5 with bcs passives). The
+margins to the nearest edge, in clocks, are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - MIM own / crossed
+     - Bin
+     - Margin own / crossed (clocks)
+   * - typ
+     - 1.20
+     - typ
+     - typical
+     - 0.94
+   * - slow_cold
+     - 1.08
+     - wcs / bcs
+     - weak
+     - 2.01 / 0.88
+   * - slow_hot
+     - 1.08
+     - wcs / bcs
+     - weak
+     - 1.59 / 0.52
+   * - fast_cold
+     - 1.32
+     - bcs / wcs
+     - strong
+     - 0.62 / 0.36
+   * - fast_hot
+     - 1.32
+     - bcs / wcs
+     - strong
+     - 0.51 / 0.24
+   * - slow_cold
+     - 1.32
+     - wcs / bcs
+     - typical
+     - 0.69 / 0.27
+   * - slow_hot
+     - 1.32
+     - wcs / bcs
+     - typical
+     - 0.80 / 0.36
+   * - fast_cold
+     - 1.08
+     - bcs / wcs
+     - typical
+     - 1.10 / 1.30
+   * - fast_hot
+     - 1.08
+     - bcs / wcs
+     - typical
+     - 1.19 / 1.19
+
+The thinnest margins, 0.24 and 0.27 clocks (12 and 14 ns), are at the strong
+edge, about nine times the mismatch sigma at typ. A fourth bin would have to
+split the typical one, but an edge at 3 clocks would leave 0.06 to 0.31 clocks
+between typ, ss at 1.32 V and ff at 1.08 V, which is too little.
+
+Not done yet:
+
+- The block is neither in spice/dldo.spice nor wired to the controller, which
+  still takes its wake-up class from the charge time.
+- There is no layout. The capacitor node's wiring and the MIM's own parasitic
+  capacitance will lengthen the count, so the capacitor must be trimmed after
+  extraction to keep the strong edge centred.
+- The cascode's source error sets most of the spread at the supply crossings.
+  Holding the stack's drain at VREF with an amplifier rather than a cascode on
+  V_REF' would remove most of it, at some current and area.
+- The bench has no rows in the specification, and the mismatch samples were
+  run at typ only.
+
 Quiescent current
 -----------------
 

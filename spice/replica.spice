@@ -53,14 +53,14 @@ xr32 rd rg r31 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as xr1
 xcas ramp vrefp rd vdd sg13_lv_pmos w=1u l=0.5u ng=2 $ as the lttc's M1, whose current is near the stack's
 
 xcap ramp vss cap_cmim w=10.6u l=10.6u $ 170 fF, which centres the strong edge of the count between the MIM corners
-xrst ramp rg vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ empties the capacitor over some 50 ns, which spreads the kick on V_REF'
+xrst ramp rg vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ empties the capacitor over 20 to 70 ns, which spreads the kick on V_REF'
 
 * sense PMOS powered from the capacitor, into VX
 * VX has no pull-down while measuring. The sense PMOS charges it once the capacitor nears the
 * cascode's source, and S1 flips when VX reaches its threshold. The current at that point follows
 * the ramp's slope, so the trip sits a fixed number of kT/q below the cascode's source and no
 * static path hangs on V_REF'.
-xsp vx vrefp ramp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ one finger of xcas, half its density, so it trips some 70 mV below
+xsp vx vrefp ramp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ one finger of xcas, so that it trips a fixed number of kT/q below it
 * VX is emptied only once run falls. After done it follows the capacitor down through the
 * sense PMOS and stops near V_REF' plus a threshold, so the sense PMOS is off when VX falls.
 xsr vx runb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, holds VX low while run is low
