@@ -896,7 +896,9 @@ and not taken (the first two on the same corners as the table):
   corners' lowest VOUT from 0.18 to 0.22 V but took the ready_load case at
   slow_hot into 2 nF from 0.78 to 3.4 us. These runs were on the typed-in tables of
   ``model/params.py``. So the classes stay, and the corner measure waits for
-  the replica and a search start that uses it.
+  a search start that uses it. Its replica is a first cut on the schematic
+  (block descriptions, "Replica of the pass unit"), whose count sorts the
+  corners into three classes at 2 and 5 clocks.
 
 On transistors
 ~~~~~~~~~~~~~~

@@ -339,8 +339,9 @@ controller supply, which is not built yet, so they have no test here.
        into 1.5 nF at slow_cold overshoots to 1.035 V).
      - serious
      - A corner measure from a replica of the pass unit.
-     - the sweep's sweep_wake; the replica's own bench. The measure is not
-       wired to the controller yet, and the classes stay.
+     - the sweep's sweep_wake; the replica's own bench (a first cut, in
+       the block descriptions). The measure is not wired to the controller
+       yet, and the classes stay.
      - partly
    * - R33
      - A header sized for the average current droops 0.15 to 0.4 V at each
