@@ -38,7 +38,7 @@ CLK, EN, TEST, CODE --> ctrl (SV) -->| array_driver|
 | EN | in | high to regulate, low for power-down and reset |
 | TEST | in | test mode, CODE drives the array |
 | CODE[7:0] | in | forced code in test mode |
-| DOUT | out | latched decision in test mode (1 means VOUT below VREF), READY otherwise |
+| DOUT | out | latched decision in test mode (1 means VOUT below VREF), READY otherwise (tracking has settled and the window's corrections are armed) |
 
 The [datasheet](doc/datasheet.rst) gives the operating conditions, the
 figures and curves of the sign-off run and the test-mode procedure.
@@ -191,7 +191,9 @@ Longer runs that CI leaves out are make targets: `make model-records` (the
 loop model's error, ripple and wake-up records at every corner, written to
 `doc/model_records.rst`), `make window-cases` (the loop model's cases of the
 window controller at every corner, written into `doc/controller.rst` from the
-model bench runs of a sign-off), `make crossings` (block
+model bench runs of a sign-off), `make sweep` (the loop model's sweep over
+1 to 2 nF, wake-up loads and load steps after READY, on the same runs),
+`make sweep-points` (its worst points on transistors), `make crossings` (block
 benches, and wake-up at 0 to 4 mA, at the corner crossings), `make offset300` (300 offset samples),
 `make logic` (the controller's logic bench and reset test, also the sign-off
 bench `logic`), `make flow` (the controller through the OpenROAD flow, also the
@@ -206,11 +208,11 @@ while the state belongs to another controller netlist.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the analog blocks (comparator, window detector, latch, pass array, drivers, pull-down, test mux) as hand-written subcircuits and the top level `dldo` |
+| `spice/` | the analog blocks (comparator, window detector, latch, pass array, drivers, pull-down, test mux) as hand-written subcircuits and the top level `dldo`, and the replica of the pass unit for the corner measure (a first cut, not yet in the top level) |
 | `layout/` | klayout.db scripts that draw the comparator core and the latch from the kit's PCells, and their shared kit set-up |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the script that reads their waveforms |
-| `model/` | the discrete-time loop model, its block runs and the model bench, the search for the controller values, the wake-up table of the design and the window controller's cases |
+| `model/` | the discrete-time loop model, its block runs and the model bench, the search for the controller values, the wake-up table of the design, the window controller's cases and the sweep over capacitance, load and step time |
 | `tb/` | the controller's self-checking logic bench and its reset test |
 | `flow/` | the controller's configuration and constraints for the OpenROAD flow |
 | `scripts/` | installation, the kit-cell netlist writer for the synthesised controller, and the writer of the quiescent bench's start state |
