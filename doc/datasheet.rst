@@ -10,7 +10,7 @@ powered from the output. A StrongARM latch samples the comparator once per
 20 MHz clock, three more skewed inverters on the comparator's reference node
 flag an output far from the reference, and a small synthesised controller
 moves the code of a 255-unit binary-weighted PMOS pass array. The macro has no amplifier and no bias
-circuit of its own, so it draws about 13 uA while it regulates with no load.
+circuit of its own, so it draws about 14 uA while it regulates with no load.
 
 .. code-block:: text
 
@@ -167,7 +167,7 @@ Electrical characteristics
 --------------------------
 
 The table gives every row of the sign-off run that ``.ci/run`` made on a clean
-clone of commit 1963100, as signoff printed it. The "From" column says what was simulated:
+clone of commit 7cee569, as signoff printed it. The "From" column says what was simulated:
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ clone of commit 1963100, as signoff printed it. The "From" column says what was 
 
 .. results-table begin
 
-Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 1963100 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 7cee569 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Regulated output error at 1 mA into 1 nF
      - at most 25 mV
      - mixed
-     - met: 4.034 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.034
+     - met: 4.032 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.032
    * - Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF
      - at most 2 us
      - mixed
@@ -219,19 +219,19 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V
      - at most 25 mV
      - mixed
-     - met: 4.72 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.159 to 4.72
+     - met: 4.719 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.175 to 4.719
    * - Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V
      - at most 50 mV
      - mixed
-     - met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.892 to 40.882
+     - met: 40.879 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.891 to 40.879
    * - Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF
      - at most 150 mV
      - mixed
-     - met: 82.565 mV (at most 150) at slow_hot; 5 values from 45.996 to 82.565
+     - met: 82.566 mV (at most 150) at slow_hot; 5 values from 51.165 to 82.566
    * - Time until the output is back and stays within 25 mV of 0.9 V after the step
      - at most 3 us
      - mixed
-     - met: 1.3026 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.3026
+     - met: 1.3025 us (at most 3) at slow_cold; 5 values from 0.6273 to 1.3025
    * - Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed
      - at most 8 mV
      - extracted core
@@ -243,7 +243,7 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Power-down current at 27 C, supply and reference pins together (stretch)
      - at most 1 uA
      - mixed, kit cells
-     - missed on the schematic: 1.110998 uA (at most 1) at fast_cold temp=27; 5 values from 0.20932 to 1.111, 2 outside
+     - missed on the schematic: 1.118879 uA (at most 1) at fast_cold temp=27; 5 values from 0.21005 to 1.1189, 2 outside
    * - Smallest output step between neighbouring forced codes into 450 ohm
      - at least 0 mV
      - mixed
@@ -255,7 +255,7 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Model against transistors on wake-up time
      - at most 15 %
      - model
-     - met: 0.07 % (at most 15) at typ
+     - met: 0.01 % (at most 15) at typ
    * - Failed checks of the self-checking controller bench
      - at most 0 checks
      - RTL
@@ -271,11 +271,11 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Worst setup or hold slack of the routed controller, slow corner, 5% derate
      - at least 0 ns
      - routed controller
-     - met: 0.2703 ns (at least 0) at typ
+     - met: 0.2752 ns (at least 0) at typ
    * - Worst setup or hold slack of the routed controller, fast corner, 5% derate
      - at least 0 ns
      - routed controller
-     - met: 0.1147 ns (at least 0) at typ
+     - met: 0.116 ns (at least 0) at typ
    * - Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF
      - at most 3 us
      - mixed
@@ -283,15 +283,15 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch)
      - at most 300 mV
      - mixed
-     - missed on the schematic: 461.1 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 461.1, 4 outside
+     - missed on the schematic: 461.093 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 461.09, 4 outside
    * - Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF
      - at most 3 us
      - mixed
-     - met: 2.4261 us (at most 3) at slow_cold iload_from=4m iload_to=0.2m; 5 values from 1.116 to 2.4261
+     - met: 2.426 us (at most 3) at slow_cold iload_from=4m iload_to=0.2m; 5 values from 1.1159 to 2.426
    * - Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF
      - at most 3 us
      - mixed
-     - met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.3141 to 1.3179
+     - met: 1.318 us (at most 3) at slow_cold; 5 values from 0.3141 to 1.318
    * - Wake-up time as wakeup_time, 4 mA into 1 nF
      - at most 2 us
      - mixed
@@ -299,7 +299,7 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Wake-up time as wakeup_time, no load (stretch)
      - at most 2 us
      - mixed
-     - missed on the schematic: 2.1885 us (at most 2) at fast_hot iload=0; 5 values from 1.3363 to 2.1885, 2 outside
+     - missed on the schematic: 2.1856 us (at most 2) at fast_hot iload=0 t_stop=4u; 5 values from 1.3363 to 2.1856, 2 outside
    * - Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1
      - at most 50 mV
      - model
@@ -307,7 +307,19 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
    * - Model against transistors on wake-up time, 2 mA into 1 nF, at every corner
      - at most 15 %
      - model
-     - met: 0.22 % (at most 15) at slow_cold; 5 values from 0.07 to 0.22
+     - met: 0.22 % (at most 15) at slow_cold; 5 values from 0.01 to 0.22
+   * - Worst wake-up of the loop model, 0.2 to 4 mA into 1 to 2 nF (stretch)
+     - at most 2 us
+     - model
+     - missed on the schematic: 2.623 us (at most 2) at slow_cold; 5 values from 1.612 to 2.623, 2 outside
+   * - Slowest settling of the loop model after a load step to 0 to 4 mA at READY or up to 40 clocks after it, 1 to 2 nF (stretch)
+     - at most 3 us
+     - model
+     - missed on the schematic: 4 us (at most 3) at typ; 5 values from 4 to 4, 5 outside
+   * - Load steps after READY that take VOUT below 0.5 V in the loop model's sweep (stretch)
+     - at most 0 steps
+     - model
+     - missed on the schematic: 169 steps (at most 0) at slow_hot; 5 values from 22 to 169, 5 outside
    * - Window edge far above the lttc's trip point, every one of 30 fixed-seed samples
      - at most 120 mV
      - mixed
@@ -328,6 +340,14 @@ Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean c
      - at least 17 uA
      - model
      - met: 18.731 uA (at least 17) at slow_hot
+   * - Lowest VOUT from READY when the load rises from 0.2 to 3 mA as READY rises, 10 ns edge (stretch)
+     - at least 0.6 V
+     - mixed
+     - missed on the schematic: 0.4779 V (at least 0.6) at slow_hot cl=1n; 10 values from 0.4779 to 0.638, 6 outside
+   * - Time from READY until back within 25 mV and staying, load 0.2 to 3 mA as READY rises
+     - at most 3 us
+     - mixed
+     - met: 2.0738 us (at most 3) at slow_cold cl=2n; 10 values from 0.7295 to 2.0738
    * - Comparator input-referred offset on the extracted core, sigma of 30 fixed-seed samples, untrimmed
      - at most 8 mV
      - extracted core
@@ -343,7 +363,7 @@ Curves
 ------
 
 The transistor curves are drawn by ``doc/datasheet_plots.py`` from the run
-folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit 1963100), at typ,
+folders of the sign-off run named in each plot's caption (the sign-off run of ``.ci/run`` on a clean clone of commit 7cee569), at typ,
 with the comparator core and latch extracted and the other blocks as
 schematics. The error and ripple curves are the loop model's, drawn by
 ``model/records.py`` (``make model-records``) from the model bench's block
@@ -355,7 +375,7 @@ runs.
    starts near the supply because the bench's operating point is solved
    before the controller asserts PD, and the pull-down clears it before EN.
    At typ the wake-up with no load holds the band from 1.34 us; at the fast
-   corners it takes 2.17 and 2.19 us (signoff/pending).
+   corners it takes 2.16 and 2.19 us (signoff/pending).
 
 .. figure:: loadstep.png
 
@@ -470,14 +490,14 @@ past the trip point lies within a few millivolts of it.
      - Smallest step (mV)
      - Wrong decisions
    * - typ
-     - 52
-     - 0.9017
+     - 53
+     - 0.9075
      - 1.1405
      - 0.2339
      - 0
    * - slow_cold
-     - 109
-     - 0.9035
+     - 110
+     - 0.9053
      - 1.0089
      - 0.2892
      - 0
@@ -488,8 +508,8 @@ past the trip point lies within a few millivolts of it.
      - 0.3214
      - 0
    * - fast_cold
-     - 26
-     - 0.9030
+     - 27
+     - 0.9180
      - 1.2771
      - 0.1678
      - 0
@@ -515,7 +535,7 @@ on the project's pending list with its figures.
 * A wake-up with no load can leave VOUT resting 15 to 25 mV above the
   reference once the bleed's last "below" comes at code 0, where only the
   1 uA of the sense inverter brings it down. typ and the slow corners hold the
-  band from 1.34 to 1.58 us, the fast corners only from 2.17 and 2.19 us,
+  band from 1.34 to 1.58 us, the fast corners only from 2.16 and 2.19 us,
   over the project's 2 us stretch row.
 * The 0.2 to 4 mA step with 10 ns edges into 2 nF dips by 258 to 461 mV,
   over the project's 300 mV stretch row at every corner but fast_hot, though
@@ -525,8 +545,8 @@ on the project's pending list with its figures.
   one-LSB walk on an array with almost no conductance at light load.
 * The wake-up is not yet within the 1 us stretch goal: 0.83 to 1.12 us at
   2 mA over the corners, and up to 1.64 us at 4 mA at the supply crossings.
-* The power-down current at 27 C is 1.111 uA at the fast corners, over its
-  1 uA stretch goal, because the controller's 542 cells leak with the supply
+* The power-down current at 27 C is 1.119 uA at the fast corners, over its
+  1 uA stretch goal, because the controller's 544 cells leak with the supply
   on; a gated controller supply is planned.
 * The comparator's decision delay at 5 mV of overdrive is 26 ns at typ and
   42 ns at slow_cold, over the 15 ns that the loop was first planned with,

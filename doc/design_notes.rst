@@ -929,3 +929,29 @@ at slow_cold (7.52 us) and slow_hot (0.32 us), each about 1.7 ns before a
 rising clock edge, and at typ it gave the same figures with 7% fewer time
 points and 2% less CPU time. A clock with edges of about 3 ns in place of
 1 ns, tried at typ alone, gave the same figures in 236 s.
+
+CI cost of the fifth revision
+-----------------------------
+
+Failure. The clean CI run of 7cee569 (empty HOME, 8 cores) passed with
+SIGNOFF PASS on every configuration, but took 36.7 minutes and 255.6 CPU
+minutes (15261 s user, 78 s system), over both bounds. By the run folders'
+first and last file times the benches took: error 85.5 minutes, bigstep
+24.9, powerdown 18.4, forced 18.1, wakeup 17.0, ready_load 16.7, loadstep
+15.7, regulate 11.1, release 10.3, model 10.1, quiescent 8.2, window 7.4,
+flow 4.1, the offset samples 1.0 and logic 0.9. The ready_load runs came
+last and set the wall time.
+
+Cause. Against the run of 1963100 the forced bench took 13 minutes less
+(one clock a code) and the wakeup bench's loaded runs 1 us less each, while
+the ready_load rows (10 runs) and the model's sweep (about 30 s a corner
+after it was run as one loop) are new. Every unchanged bench ran 31 to 48%
+longer than in that run, the window bench (no controller) from 5.0 to 7.4
+minutes, so the machine ran that much slower on the day. A regulate run at
+typ took 112 s of CPU on the idle machine after the CI run, against about
+92 s a run in the run of 1963100.
+
+State. Not fixed in this revision. Scaled by the window bench's 1.48, the
+run would have taken about 173 CPU minutes on the machine of 1963100. The
+error bench is the lever left (15 runs of 18.5 us), and the ready_load rows
+should start before the short benches so that they do not set the wall time.

@@ -46,8 +46,9 @@ figures and curves of the sign-off run and the test-mode procedure.
 ## Results
 
 The table is written by `doc/datasheet_tables.py` from the sign-off run that
-`.ci/run` made on a clean clone of commit 1963100 with an empty HOME
-(25.6 minutes on 8 cores, 187.4 CPU minutes). It ended SIGNOFF PASS on
+`.ci/run` made on a clean clone of commit 7cee569 with an empty HOME
+(36.7 minutes on 8 cores, 255.6 CPU minutes, over both of CI's bounds; see
+below). It ended SIGNOFF PASS on
 `signoff/dldo.toml`, `signoff/lttc.toml` and `signoff/sa_latch.toml`. In every
 whole-regulator figure ("mixed") the comparator core (`lttc`) and the latch
 (`sa_latch`) are the drawn layouts, extracted with capacitance only, and the
@@ -62,42 +63,47 @@ from the drawn blocks' own configurations.
 
 <!-- results-table begin -->
 
-Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 1963100 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
+Written by doc/datasheet_tables.py from the sign-off run of .ci/run on a clean clone of commit 7cee569 (SIGNOFF PASS on dldo, PASS on lttc, PASS on sa_latch). Each result is signoff's own line for the row.
 
 | Row | Limit | From | Result |
 |---|---|---|---|
 | Regulated output error at 1 mA into 1 nF, typical corner | at most 25 mV | mixed | met: 1.974 mV (at most 25) at typ |
-| Regulated output error at 1 mA into 1 nF | at most 25 mV | mixed | met: 4.034 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.034 |
+| Regulated output error at 1 mA into 1 nF | at most 25 mV | mixed | met: 4.032 mV (at most 25) at fast_cold; 5 values from 0.503 to 4.032 |
 | Wake-up time, enable to within 20 mV of 0.9 V held 500 ns, 2 mA into 1 nF | at most 2 us | mixed | met: 1.1214 us (at most 2) at typ; 5 values from 0.8267 to 1.1214 |
 | Wake-up time, stretch goal (stretch) | at most 1 us | mixed | missed on the schematic: 1.1214 us (at most 1) at typ; 5 values from 0.8267 to 1.1214, 3 outside |
-| Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V | at most 25 mV | mixed | met: 4.72 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.159 to 4.72 |
-| Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V | at most 50 mV | mixed | met: 40.882 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.892 to 40.882 |
-| Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF | at most 150 mV | mixed | met: 82.565 mV (at most 150) at slow_hot; 5 values from 45.996 to 82.565 |
-| Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 us | mixed | met: 1.3026 us (at most 3) at slow_cold; 5 values from 0.6274 to 1.3026 |
+| Worst mean output error, 0.2 to 4 mA, 1.08 to 1.32 V | at most 25 mV | mixed | met: 4.719 mV (at most 25) at slow_cold vdd=1.32; 75 values from 0.175 to 4.719 |
+| Worst steady-state peak-to-peak ripple, 0.2 to 4 mA, 1.08 to 1.32 V | at most 50 mV | mixed | met: 40.879 mV (at most 50) at slow_cold vdd=1.2; 75 values from 4.891 to 40.879 |
+| Undershoot for a 0.5 to 1.0 mA step, 10 ns edges, 2 nF | at most 150 mV | mixed | met: 82.566 mV (at most 150) at slow_hot; 5 values from 51.165 to 82.566 |
+| Time until the output is back and stays within 25 mV of 0.9 V after the step | at most 3 us | mixed | met: 1.3025 us (at most 3) at slow_cold; 5 values from 0.6273 to 1.3025 |
 | Comparator input-referred offset, sigma of 30 fixed-seed samples, untrimmed | at most 8 mV | extracted core | met: 5.092556 mV (at most 8) at typ, sigma of 30 samples |
 | Quiescent current, no load, supply and reference pins together | at most 30 uA | mixed, kit cells | met: 14.194 uA (at most 30) at typ |
-| Power-down current at 27 C, supply and reference pins together (stretch) | at most 1 uA | mixed, kit cells | missed on the schematic: 1.110998 uA (at most 1) at fast_cold temp=27; 5 values from 0.20932 to 1.111, 2 outside |
+| Power-down current at 27 C, supply and reference pins together (stretch) | at most 1 uA | mixed, kit cells | missed on the schematic: 1.118879 uA (at most 1) at fast_cold temp=27; 5 values from 0.21005 to 1.1189, 2 outside |
 | Smallest output step between neighbouring forced codes into 450 ohm | at least 0 mV | mixed | met: 0.1678 mV (at least 0) at fast_cold; 5 values from 0.1678 to 0.3214 |
 | Forced codes with a wrong decision pin, output 0.45 V to supply and over 30 mV from the reference | at most 0 codes | mixed | met: 0 codes (at most 0) at typ; 5 values from 0 to 0 |
-| Model against transistors on wake-up time | at most 15 % | model | met: 0.07 % (at most 15) at typ |
+| Model against transistors on wake-up time | at most 15 % | model | met: 0.01 % (at most 15) at typ |
 | Failed checks of the self-checking controller bench | at most 0 checks | RTL | met: 0 checks (at most 0) at typ |
 | Controller outputs unknown after reset in Icarus | at most 0 outputs | RTL | met: 0 outputs (at most 0) at typ |
 | Routing and design-rule violations of the routed controller | at most 0 violations | routed controller | met: 0 violations (at most 0) at typ |
-| Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 ns | routed controller | met: 0.2703 ns (at least 0) at typ |
-| Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 ns | routed controller | met: 0.1147 ns (at least 0) at typ |
+| Worst setup or hold slack of the routed controller, slow corner, 5% derate | at least 0 ns | routed controller | met: 0.2752 ns (at least 0) at typ |
+| Worst setup or hold slack of the routed controller, fast corner, 5% derate | at least 0 ns | routed controller | met: 0.116 ns (at least 0) at typ |
 | Time until back within 25 mV and staying after a 0.2 to 4 mA step, 10 ns edges, 2 nF | at most 3 us | mixed | met: 1.9143 us (at most 3) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 0.6503 to 1.9143 |
-| Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch) | at most 300 mV | mixed | missed on the schematic: 461.1 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 461.1, 4 outside |
-| Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF | at most 3 us | mixed | met: 2.4261 us (at most 3) at slow_cold iload_from=4m iload_to=0.2m; 5 values from 1.116 to 2.4261 |
-| Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF | at most 3 us | mixed | met: 1.3179 us (at most 3) at slow_cold; 5 values from 0.3141 to 1.3179 |
+| Depth of the dip below 0.9 V after a 0.2 to 4 mA step, 10 ns edges, 2 nF (stretch) | at most 300 mV | mixed | missed on the schematic: 461.093 mV (at most 300) at slow_cold iload_from=0.2m iload_to=4m; 5 values from 258.15 to 461.09, 4 outside |
+| Time until back within 25 mV and staying after a 4 to 0.2 mA step, 10 ns edges, 2 nF | at most 3 us | mixed | met: 2.426 us (at most 3) at slow_cold iload_from=4m iload_to=0.2m; 5 values from 1.1159 to 2.426 |
+| Time until back within 25 mV and staying after a 1 mA load falls to zero, 10 ns edge, 1 nF | at most 3 us | mixed | met: 1.318 us (at most 3) at slow_cold; 5 values from 0.3141 to 1.318 |
 | Wake-up time as wakeup_time, 4 mA into 1 nF | at most 2 us | mixed | met: 1.5714 us (at most 2) at typ iload=4m; 5 values from 1.0238 to 1.5714 |
-| Wake-up time as wakeup_time, no load (stretch) | at most 2 us | mixed | missed on the schematic: 2.1885 us (at most 2) at fast_hot iload=0; 5 values from 1.3363 to 2.1885, 2 outside |
+| Wake-up time as wakeup_time, no load (stretch) | at most 2 us | mixed | missed on the schematic: 2.1856 us (at most 2) at fast_hot iload=0 t_stop=4u; 5 values from 1.3363 to 2.1856, 2 outside |
 | Estimate of the loop model: worst steady-state ripple, 0.2 to 4 mA into 1 nF, trip noise drawn with seed 1 | at most 50 mV | model | met: 37.26 mV (at most 50) at fast_cold; 5 values from 20.2 to 37.26 |
-| Model against transistors on wake-up time, 2 mA into 1 nF, at every corner | at most 15 % | model | met: 0.22 % (at most 15) at slow_cold; 5 values from 0.07 to 0.22 |
+| Model against transistors on wake-up time, 2 mA into 1 nF, at every corner | at most 15 % | model | met: 0.22 % (at most 15) at slow_cold; 5 values from 0.01 to 0.22 |
+| Worst wake-up of the loop model, 0.2 to 4 mA into 1 to 2 nF (stretch) | at most 2 us | model | missed on the schematic: 2.623 us (at most 2) at slow_cold; 5 values from 1.612 to 2.623, 2 outside |
+| Slowest settling of the loop model after a load step to 0 to 4 mA at READY or up to 40 clocks after it, 1 to 2 nF (stretch) | at most 3 us | model | missed on the schematic: 4 us (at most 3) at typ; 5 values from 4 to 4, 5 outside |
+| Load steps after READY that take VOUT below 0.5 V in the loop model's sweep (stretch) | at most 0 steps | model | missed on the schematic: 169 steps (at most 0) at slow_hot; 5 values from 22 to 169, 5 outside |
 | Window edge far above the lttc's trip point, every one of 30 fixed-seed samples | at most 120 mV | mixed | met: 55.087 mV (at least 40, at most 120) at fast_hot kick=0 sample 3; 150 values from 55.087 to 100.17 |
 | Window edge far below the lttc's trip point, every one of 30 fixed-seed samples | at most 120 mV | mixed | met: 50.5 mV (at least 40, at most 120) at slow_cold kick=0 sample 22; 150 values from 50.5 to 82.45 |
 | Window boost edge deep below the lttc's trip point, every one of 30 fixed-seed samples | at most 220 mV | mixed | met: 133.25 mV (at least 120, at most 220) at slow_cold kick=0 sample 22; 150 values from 133.25 to 201.03 |
 | Current into the VREF pin with the window on V_REF', VOUT at 0.9 V | at most 1 uA | mixed | met: 0.968543 uA (at most 1) at fast_hot kick=0 sample 6; 150 values from 0.21793 to 0.96854 |
 | Current of one pass unit at VOUT 0.875 V, from the model bench's pass-array run | at least 17 uA | model | met: 18.731 uA (at least 17) at slow_hot |
+| Lowest VOUT from READY when the load rises from 0.2 to 3 mA as READY rises, 10 ns edge (stretch) | at least 0.6 V | mixed | missed on the schematic: 0.4779 V (at least 0.6) at slow_hot cl=1n; 10 values from 0.4779 to 0.638, 6 outside |
+| Time from READY until back within 25 mV and staying, load 0.2 to 3 mA as READY rises | at most 3 us | mixed | met: 2.0738 us (at most 3) at slow_cold cl=2n; 10 values from 0.7295 to 2.0738 |
 | Comparator input-referred offset on the extracted core, sigma of 30 fixed-seed samples, untrimmed | at most 8 mV | extracted core | met: 5.092556 mV (at most 8) at typ, sigma of 30 samples |
 | Wrong or unresolved Q at the falling CLK edge, over the decisions whose D met the 1 ns setup and hold window | at most 0 samples | extracted latch | met: 0 samples (at most 0) at typ; 5 values from 0 to 0 |
 
@@ -134,23 +140,33 @@ slow_cold, 4 to 0.2 mA). The fast-corner hold slack of the routed controller
 is 0.11 ns, and HOLD_SLACK_MARGIN is the lever there. The quiescent current,
 14.2 uA, includes the charge that the array returns in its kicks (C times
 VOUT's slope over the window). The power-down stretch row is missed
-(1.111 uA at the fast corners), because the controller's leakage grew with
-its 542 cells; the gated controller supply of the plan is the fix.
+(1.119 uA at the fast corners), because the controller's leakage grew with
+its 544 cells; the gated controller supply of the plan is the fix.
 
-CI took 25.6 minutes on 8 cores and 187.4 CPU minutes in that run (11183 s
-user, 62 s system), inside its 30 minute and 200 CPU minute bounds. The run
-before it, of 8ffc497 with longer error, bigstep and release runs, took
-216.2 CPU minutes; the machine's speed moves these totals by a tenth or
-more, so the error bench's later stairs were shortened to 3.5 us and the
-bigstep and release runs lost their unused tails (`doc/design_notes.rst`,
-"CI over its CPU budget"). By the run folders' times the error bench (15 runs
-of 18.5 us) took about 62 CPU minutes and the forced bench about 27; they
-remain the levers. A later clean run of f0c25e3 gave the same row figures in
-26.3 minutes and 193.8 CPU minutes, only 3% inside the bound.
+READY rises at tracking's first turn from "above" to "below", where the
+window's corrections arm. A load that rises from 0.2 to 3 mA as READY rises
+is back within 25 mV within 2.07 us at every corner into 1 and 2 nF (31% to
+spare), where the fourth revision never came back in six of those ten runs,
+but VOUT dips to 0.48 V into 1 nF (the stretch row's floor is 0.6 V). The
+loop model's sweep over 1 to 2 nF, wake-up loads of 0 to 4 mA and steps at
+and after READY counts 22 to 169 steps a corner below 0.5 V, every one to 3
+or 4 mA into 1 to 1.5 nF, and wakes within 2 us except at the slow corners
+(2.62 us at 0.5 mA into 1.5 nF). Both wait for the unclocked deep path and
+the corner measure (`doc/controller.rst`, "READY armed, fifth revision").
 
-![Wake-up at 2 mA into 1 nF at typ, sign-off run of 1963100](doc/wakeup_typ.png)
+CI took 36.7 minutes on 8 cores and 255.6 CPU minutes in that run (15261 s
+user, 78 s system), over its 30 minute and 200 CPU minute bounds. The forced
+bench now holds a code for one clock and the loaded wake-up runs end at
+3 us, which took about 16 CPU minutes out, and the ready_load rows and the
+model's sweep put about 24 back. Every bench also ran about 40% longer than
+in the run of 1963100 (187.4 CPU minutes), the unchanged window bench as
+much as the others, so most of the excess is the machine's speed on the day
+(`doc/design_notes.rst`, "CI cost of the fifth revision"). The error bench
+(85 CPU minutes in this run) is the lever that remains.
 
-![Load stairs into 1 nF at typ, sign-off run of 1963100](doc/stairs_typ.png)
+![Wake-up at 2 mA into 1 nF at typ, sign-off run of 7cee569](doc/wakeup_typ.png)
+
+![Load stairs into 1 nF at typ, sign-off run of 7cee569](doc/stairs_typ.png)
 
 The load stairs step by up to 2 mA with 10 ns edges, far beyond the
 specification's 0.5 mA step. This run woke at 0.2 mA, which at typ falls into
