@@ -952,6 +952,6 @@ typ took 112 s of CPU on the idle machine after the CI run, against about
 92 s a run in the run of 1963100.
 
 State. Not fixed in this revision. Scaled by the window bench's 1.48, the
-run would have taken about 173 CPU minutes on the machine of 1963100. The
+run would come to about 173 CPU minutes on the machine of 1963100, an estimate only. The
 error bench is the lever left (15 runs of 18.5 us), and the ready_load rows
 should start before the short benches so that they do not set the wall time.
