@@ -12,9 +12,10 @@ include mk/*.mk
 # the regulator at typical: wake-up at 2 mA and regulation on transistors
 # Only the load of the specification's wake-up row is run here, which keeps
 # the main job to two runs; the wakeup bench's 4 mA and no-load rows run in
-# make test. signoff judges every wakeup row that it prints at the 2 mA run.
+# make test. signoff judges every wakeup row that it prints at the 2 mA run,
+# and t_stop is given so that the no-load row's longer run is not added.
 typ: all
-	signoff sim signoff/dldo.toml wakeup --corner typ --at iload=2m --out build/typ/wakeup
+	signoff sim signoff/dldo.toml wakeup --corner typ --at iload=2m --at t_stop=3u --out build/typ/wakeup
 	signoff sim signoff/dldo.toml regulate --corner typ --out build/typ/regulate
 
 # unit tests, then the whole sign-off run of every configuration, the drawn

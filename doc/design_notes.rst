@@ -955,3 +955,8 @@ State. Not fixed in this revision. Scaled by the window bench's 1.48, the
 run would come to about 173 CPU minutes on the machine of 1963100, an estimate only. The
 error bench is the lever left (15 runs of 18.5 us), and the ready_load rows
 should start before the short benches so that they do not set the wall time.
+
+The clean CI run of 4f03a3e, with the same benches, passed on every
+configuration in 39.4 minutes and 283.9 CPU minutes (16940 s user, 93 s
+system); its error bench took 95.6 minutes by the run folders' times, and its
+window bench again 7.4, so both bounds stay missed on this machine.

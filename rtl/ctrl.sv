@@ -394,7 +394,8 @@ module ctrl #(
             test_sync <= {test_sync[0], test};
 
     // READY is never high while the window's rules are disarmed (R29), so a
-    // load may step at its first clock. It holds through a restarted search.
+    // load that starts with READY meets them armed. It holds through a
+    // restarted search.
     assign sw = code;
     assign ready = settled;
 
