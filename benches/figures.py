@@ -283,18 +283,24 @@ READY_RUN_AFTER = 3.5e-6
 READY_RUN_SLACK = 1e-9
 
 
-def ready_load(wave, vdd, t_enable=110e-9, after=READY_RUN_AFTER, floor=0.6):
-    """The load rises as READY rises: the dip, the time below the floor and the settling, from READY."""
+def after_ready(wave, vdd, t_enable):
+    """READY's rise, and VOUT from it to the end of the run."""
     time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
     t_ready = rising_crossing(time, dout, vdd / 2, t_enable)
     if t_ready is None:
         raise WaveError("READY never rose after EN")
-    if time[-1] < t_ready + after - READY_RUN_SLACK:
-        raise WaveError(f"the run ended {(time[-1] - t_ready) * 1e6:.4f} us after READY, "
-                        f"short of {after * 1e6:g} us")
-
     times, samples = window(time, vout, t_ready, time[-1])
     print(f"t_ready_us = {(t_ready - t_enable) * 1e6:.4f}")
+    return t_ready, times, samples
+
+
+def ready_load(wave, vdd, t_enable=110e-9, after=READY_RUN_AFTER, floor=0.6):
+    """The load rises as READY rises: the dip, the time below the floor and the settling, from READY."""
+    t_ready, times, samples = after_ready(wave, vdd, t_enable)
+    if times[-1] < t_ready + after - READY_RUN_SLACK:
+        raise WaveError(f"the run ended {(times[-1] - t_ready) * 1e6:.4f} us after READY, "
+                        f"short of {after * 1e6:g} us")
+
     print(f"vout_min_v = {samples.min():.4f}")
     print(f"t_below_0v6_us = {time_below(times, samples, floor) * 1e6:.4f}")
     print(f"t_settle_us = {settle_time(times, samples, t_ready) * 1e6:.4f}")
@@ -302,21 +308,16 @@ def ready_load(wave, vdd, t_enable=110e-9, after=READY_RUN_AFTER, floor=0.6):
 
 def ready_step(wave, vdd, t_enable=110e-9):
     """A point of the model's sweep: dip and peak from READY, settling from the load's step."""
-    time, vout, dout = column(wave, "time"), column(wave, "vout"), column(wave, "dout")
-    t_ready = rising_crossing(time, dout, vdd / 2, t_enable)
-    if t_ready is None:
-        raise WaveError("READY never rose after EN")
-    t_step = rising_crossing(time, column(wave, "load_on"), 0.5, t_ready)
+    t_ready, times, samples = after_ready(wave, vdd, t_enable)
+    t_step = rising_crossing(column(wave, "time"), column(wave, "load_on"), 0.5, t_ready)
     if t_step is None:
         raise WaveError("the load never stepped after READY")
 
-    times, samples = window(time, vout, t_ready, time[-1])
-    print(f"t_ready_us = {(t_ready - t_enable) * 1e6:.4f}")
     print(f"t_step_us = {(t_step - t_ready) * 1e6:.4f}")
     print(f"vout_min_v = {samples.min():.4f}")
     print(f"vout_max_v = {samples.max():.4f}")
     print(f"t_below_0v6_us = {time_below(times, samples, 0.6) * 1e6:.4f}")
-    print(f"t_settle_us = {settle_time(time, vout, t_step) * 1e6:.4f}")
+    print(f"t_settle_us = {settle_time(times, samples, t_step) * 1e6:.4f}")
 
 
 # cload of benches/quiescent.inc and benches/quiescent_steady.inc

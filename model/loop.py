@@ -407,7 +407,6 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             # above, and in the STRONG class's search before settling.
             running = (state == SEARCH) | (state == TRACK)
             settled = running & (settled | (track & dec & ~last_track))
-            ready = settled
             bleed = running & ~dec & (bleed | ((far_above | ~settled) & (code == 0)))
             boost = bleed & (far_above | (~settled & (wake_class == STRONG) & (state == SEARCH)))
 
@@ -419,7 +418,7 @@ def simulate(cases, duration, timing=Timing(), seed=None):
             edge_states[:, edge_count] = state
             edge_bleed[:, edge_count] = bleed
             edge_flags[:, edge_count] = far_above * 1 + far_below * 2 + deep_below * 4
-            edge_ready[:, edge_count] = ready
+            edge_ready[:, edge_count] = settled
             edge_count += 1
             apply_at = n + driver
 

@@ -74,7 +74,7 @@ def ready_times(run):
     return np.where(rising, run.edge_time[first] + READY_DELAY, np.nan)
 
 
-def from_each(time, values, starts):
+def from_each(time, starts):
     """Mask of the samples at or after each case's own start time."""
     return time[None, :] >= starts[:, None] - figures.TIME_TOLERANCE
 
@@ -82,7 +82,7 @@ def from_each(time, values, starts):
 def settle_from(time, vout, starts, band=SETTLE_BAND, hold=SETTLE_HOLD, target=0.9):
     """Time from each case's start until VOUT is inside the band and stays, NaN if not by hold before the end."""
     time, vout = figures._check(time, vout)
-    after = from_each(time, vout, starts)
+    after = from_each(time, starts)
     outside = after & (np.abs(vout - target) > band + 1e-12)
     any_out = outside.any(axis=1)
     last_out = time.size - 1 - np.argmax(outside[:, ::-1], axis=1)
@@ -93,7 +93,7 @@ def settle_from(time, vout, starts, band=SETTLE_BAND, hold=SETTLE_HOLD, target=0
 
 def extremes_from(time, vout, starts):
     """Lowest and highest VOUT and the time below 0.6 V, from each case's start."""
-    after = from_each(time, vout, starts)
+    after = from_each(time, starts)
     low = np.where(after, vout, np.inf).min(axis=1)
     high = np.where(after, vout, -np.inf).max(axis=1)
     step = np.diff(time, append=time[-1])
@@ -154,13 +154,14 @@ def describe(label):
 
 
 def sweep_wake(result, capacitances=CAPACITANCES, wake_loads=WAKE_LOADS, stop=STOP):
-    """Worst wake-up from SWEEP_WAKE_FROM up, the run's length where one never holds the band."""
+    """Worst wake-up from SWEEP_WAKE_FROM up, the run's length where one never holds the band, and the count over 2 us."""
     loads = np.array(wake_loads)
-    part = result.wake[:, loads >= SWEEP_WAKE_FROM - 1e-12]
+    judged = loads >= SWEEP_WAKE_FROM - 1e-12
+    part = result.wake[:, judged]
     held = np.where(np.isnan(part), stop, part)
     i, j = np.unravel_index(np.argmax(held), held.shape)
-    chosen = loads[loads >= SWEEP_WAKE_FROM - 1e-12][j]
-    return float(held[i, j]), bool(np.isnan(part[i, j])), capacitances[i], chosen
+    over = int(np.sum(held > 2e-6))
+    return float(held[i, j]), bool(np.isnan(part[i, j])), capacitances[i], loads[judged][j], over
 
 
 def report(result, capacitances=CAPACITANCES, wake_loads=WAKE_LOADS, stop=STOP, out=sys.stdout):
@@ -170,13 +171,12 @@ def report(result, capacitances=CAPACITANCES, wake_loads=WAKE_LOADS, stop=STOP, 
 
     if not result.labels:
         raise ValueError(f"{result.corner}: no wake-up reached READY, so no step was run")
-    wake, never, capacitance, load = sweep_wake(result, capacitances, wake_loads, stop)
+    wake, never, capacitance, load, slow_wakes = sweep_wake(result, capacitances, wake_loads, stop)
     prefix = "at least " if never else ""
     say(f"sweep: {len(result.labels)} steps after READY at {result.corner}, noiseless model")
     say(f"sweep: worst wake-up {prefix}{wake * 1e6:.3f} us at {capacitance * 1e9:g} nF and {load * 1e3:g} mA")
     say(f"sweep_wake_us = {wake * 1e6:.3f}")
-    slow_wakes = np.sum(np.where(np.isnan(result.wake), np.inf, result.wake)[:, np.array(wake_loads) >= SWEEP_WAKE_FROM - 1e-12] > 2e-6)
-    say(f"sweep_wake_over_2us = {int(slow_wakes)}")
+    say(f"sweep_wake_over_2us = {slow_wakes}")
 
     say(f"sweep_brownouts = {result.brownouts}")
     worst = int(np.argmin(result.dip))

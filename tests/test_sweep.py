@@ -81,20 +81,20 @@ def result(wake):
 def test_worst_wake_skips_no_load_and_picks_the_slowest():
     loads = (0.0, 0.2e-3, 4e-3)
     capacitances = (1e-9, 2e-9)
-    wake, never, capacitance, load = sweep.sweep_wake(
+    wake, never, capacitance, load, _ = sweep.sweep_wake(
         result([[9e-6, 1.1e-6, 1.4e-6], [9e-6, 1.9e-6, 1.2e-6]]), capacitances, loads)
     assert (wake, never, capacitance, load) == (pytest.approx(1.9e-6), False, 2e-9, 0.2e-3)
 
-    wake, never, capacitance, load = sweep.sweep_wake(
+    wake, never, capacitance, load, _ = sweep.sweep_wake(
         result([[9e-6, 1.9e-6, 1.2e-6], [9e-6, 1.1e-6, 1.4e-6]]), capacitances, loads)
     assert (wake, never, capacitance, load) == (pytest.approx(1.9e-6), False, 1e-9, 0.2e-3)
 
 
 def test_a_wake_that_never_holds_counts_as_the_whole_run():
     loads = (0.0, 0.2e-3, 4e-3)
-    wake, never, _, load = sweep.sweep_wake(
+    wake, never, _, load, over = sweep.sweep_wake(
         result([[9e-6, 1.1e-6, np.nan], [9e-6, 1.9e-6, 1.2e-6]]), (1e-9, 2e-9), loads, stop=12e-6)
-    assert never and wake == pytest.approx(12e-6) and load == 4e-3
+    assert never and wake == pytest.approx(12e-6) and load == 4e-3 and over == 1
 
 
 # A small sweep on the typed-in typical corner
