@@ -4,12 +4,14 @@ misty-drop datasheet
 misty-drop is a digital low-dropout regulator hard macro on IHP SG13G2. It
 turns a 1.08 to 1.32 V supply into 0.9 V for a baseband logic domain that is
 switched on for every connection event of a duty-cycled radio, and brings its
-output into regulation within 2 us of enable. Its comparator is a pair of
-matched logic-threshold inverters, one biased from the reference and one
-powered from the output. A StrongARM latch samples the comparator once per
-20 MHz clock, three more skewed inverters on the comparator's reference node
-flag an output far from the reference, and a small synthesised controller
-moves the code of a 255-unit binary-weighted PMOS pass array. The macro has no amplifier and no bias
+output into regulation within 2 us of enable at 2 mA into 1 nF; at the slow
+corners a light load into 1.5 to 2 nF takes up to 2.62 us (`Known
+limitations`_). Its comparator is a pair of matched logic-threshold inverters,
+one biased from the reference and one powered from the output. A StrongARM
+latch samples the comparator once per 20 MHz clock, three more skewed
+inverters on the comparator's reference node flag an output far from the
+reference, and a small synthesised controller moves the code of a 255-unit
+binary-weighted PMOS pass array. The macro has no amplifier and no bias
 circuit of its own, so it draws about 14 uA while it regulates with no load.
 
 .. code-block:: text
@@ -543,6 +545,14 @@ on the project's pending list with its figures.
 * The steady ripple reaches 40.9 mV at slow_cold and 1.2 V at 0.2 mA, 18%
   inside the 50 mV row, where the loop's delay of about two clocks meets a
   one-LSB walk on an array with almost no conductance at light load.
+* At the slow corners a load of 0.5 to 1 mA into 1.5 to 2 nF wakes later
+  than 2 us: 2.62 us at slow_cold (0.5 mA, 1.5 nF) and 2.26 us at slow_hot
+  (1 mA, 2 nF), in the loop model's sweep on the model bench runs of
+  6d4bfa4 with this controller. CHARGE lasts longer into the larger
+  capacitor, so the SLOW wake-up class takes it for a heavier load, starts
+  the search at code 134 and walks down 12 codes a clock for 11 clocks
+  before its first reversal. The corner measure that should set the search
+  start is not wired yet.
 * The wake-up is not yet within the 1 us stretch goal: 0.83 to 1.12 us at
   2 mA over the corners, and up to 1.64 us at 4 mA at the supply crossings.
 * The power-down current at 27 C is 1.119 uA at the fast corners, over its

@@ -380,3 +380,11 @@ controller supply, which is not built yet, so they have no test here.
        search that holds its step while the deep flag stays up was tried in
        the model (controller description).
      - no
+   * - R38
+     - A 2 nF board misses the stated 2 us wake-up at the slow corners:
+       0.5 mA into 1.5 nF takes 2.62 us.
+     - minor
+     - README and datasheet state the wake-up's conditions and list the
+       miss.
+     - sweep_wake (pending).
+     - yes

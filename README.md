@@ -2,7 +2,9 @@
 
 misty-drop is a digital low-dropout regulator hard macro on IHP SG13G2. It
 turns a 1.08 to 1.32 V supply into 0.9 V for the baseband logic domain of a
-duty-cycled radio, and wakes from enable to regulation within 2 us. A
+duty-cycled radio, and wakes from enable to regulation within 2 us at 2 mA
+into 1 nF; at the slow corners a light load into 1.5 to 2 nF takes up to
+2.62 us (the loop model's sweep in the sign-off run of 7cee569, pending). A
 comparator made of two matched logic-threshold inverters decides once per
 20 MHz clock whether the output is below the reference, a StrongARM latch
 samples that decision, and a small SystemVerilog controller moves the code of
